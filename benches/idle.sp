@@ -1,0 +1,36 @@
+* idle: supply current between pulses, VIN = 0 V, shorting on, from a transient
+* The mean of all current the channel draws from VDDH and VDDL, IBIAS included (its bench source
+* hangs from the channel's VDDH), over 20 us of the shorting interval (30 to 50 us), after the
+* level shifters have been driven to their state.
+.include ../spice/stim_channel.spice
+.include inc/logic_drive.inc
+.include inc/electrode.inc
+.param vdd=3.3 vddl=1.2
+VDDH vddh 0 {vdd}
+VDDLC vddl 0 {vddl}
+VDDLG vddlg 0 {vddl}
+IB vddh ibias 5u
+RIB vddh ibias 10meg
+VPIX pix 0 0
+RPIX pix vin 10k
+CWVIN vin 0 0.2p
+* idle: RANGE=1, bridge off, SHORT=1; every input toggles once at 2 us so each shifter is driven
+* through a real edge to its idle state
+VRNG lrng 0 PWL(0 0 2u 0 2.005u {vddl})
+VPCH lpch 0 PWL(0 {vddl} 2u {vddl} 2.005u 0)
+VPREF lpref 0 PWL(0 {vddl} 2u {vddl} 2.005u 0)
+VNCH lnch 0 PWL(0 {vddl} 2u {vddl} 2.005u 0)
+VNREF lnref 0 PWL(0 {vddl} 2u {vddl} 2.005u 0)
+VSH lsh 0 PWL(0 0 2u 0 2.005u {vddl})
+xlog vddlg 0 lrng lpch lpref lnch lnref lsh range pch pref nch nref short logic_drive
+xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref stim_channel
+.save i(vddh) i(vddlc) v(ch) v(ref) v(vddh)
+.control
+tran 10n 50u
+meas tran ih avg i(vddh) from=30u to=50u
+meas tran il avg i(vddlc) from=30u to=50u
+let supply_ua = -(ih + il)*1e6
+meas tran vch find v(ch) at=50u
+let ch_below_mv = 1000*(v(vddh)[0] - vch)
+print supply_ua ch_below_mv
+.endc

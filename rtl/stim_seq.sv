@@ -1,0 +1,114 @@
+`timescale 1ns/1ps
+// stim_seq: pulse sequencer of the biphasic stimulator channel.
+// VDDL domain, clocked at 1 MHz; every count below is in clock cycles.
+//
+// One pulse, counted from the clock edge that sees start high in idle:
+//   settle   20   shrt=1, bridge off; range_q holds the range latched at start, so the
+//                 current loop settles on it before the cathodic phase (R5)
+//   dead      1   all off (shrt=0, bridge off)
+//   cathodic 100  pref=1, nch=1
+//   gap      10   all off
+//   anodic   100  pch=1, nref=1
+//   dead      1   all off (R9)
+//   short    500  shrt=1, busy still high; then idle (shrt=1, busy=0)
+// busy rises with the edge that accepts start and falls 500 shorting cycles after the
+// anodic phase; a start seen while busy is ignored. start is sampled as a level, so a start
+// held high repeats the pulse as soon as busy falls.
+//
+// Reset: rst_n low turns the bridge off and shorting on at once (asynchronous assert,
+// through the clear of the reset synchroniser's flops); its release is synchronised by two
+// flops, after which busy stays high for 500 shorting cycles (R8), 502 cycles from the first
+// clock edge that sees rst_n high.
+//
+// Every output is a flop, loaded from the next state, so no output is decoded after a flop
+// and none can glitch. All outputs change on one clock edge, and every change between a
+// bridge phase and shorting passes through an all-off cycle: no cycle has a P and an N
+// switch of one side on together, nor shorting with a bridge switch.
+module stim_seq (
+  input  logic clk,        // 1 MHz
+  input  logic rst_n,      // asynchronous assert, synchronised release
+  input  logic start,      // sampled in idle
+  input  logic range_sel,  // 1: 100 uA range, sampled with start
+  output logic pch,        // P switch, CH side (anodic)
+  output logic pref,       // P switch, REF side (cathodic)
+  output logic nch,        // N switch, CH side (cathodic)
+  output logic nref,       // N switch, REF side (anodic)
+  output logic shrt,       // electrode shorting
+  output logic range_q,    // range in use, latched at start
+  output logic busy        // from start to the end of the shorting interval
+);
+
+  localparam int unsigned NSettle = 20;
+  localparam int unsigned NDead   = 1;
+  localparam int unsigned NCath   = 100;
+  localparam int unsigned NGap    = 10;
+  localparam int unsigned NAnod   = 100;
+  localparam int unsigned NShort  = 500;
+
+  typedef enum logic [2:0] {
+    Idle, Settle, DeadA, Cath, Gap, Anod, DeadB, Short
+  } state_t;
+
+  state_t     state, state_d;
+  logic [8:0] left, left_d;    // cycles left in the state, less one; 9 bits hold 499
+  logic [1:0] rst_sync;        // reset release synchroniser
+  logic       rst_s_n;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) rst_sync <= 2'b00;
+    else        rst_sync <= {rst_sync[0], 1'b1};
+  end
+  assign rst_s_n = rst_sync[1];
+
+  // Next state and its count.
+  always_comb begin
+    state_d = state;
+    left_d  = left - 9'd1;
+    case (state)
+      Idle: begin
+        left_d = 9'd0;
+        if (start) begin
+          state_d = Settle;
+          left_d  = 9'(NSettle - 1);
+        end
+      end
+      Settle: if (left == 9'd0) begin state_d = DeadA; left_d = 9'(NDead - 1);  end
+      DeadA:  if (left == 9'd0) begin state_d = Cath;  left_d = 9'(NCath - 1);  end
+      Cath:   if (left == 9'd0) begin state_d = Gap;   left_d = 9'(NGap - 1);   end
+      Gap:    if (left == 9'd0) begin state_d = Anod;  left_d = 9'(NAnod - 1);  end
+      Anod:   if (left == 9'd0) begin state_d = DeadB; left_d = 9'(NDead - 1);  end
+      DeadB:  if (left == 9'd0) begin state_d = Short; left_d = 9'(NShort - 1); end
+      Short:  if (left == 9'd0) begin state_d = Idle;  left_d = 9'd0;           end
+      default: begin               // unused code: make safe
+        state_d = Short;
+        left_d  = 9'(NShort - 1);
+      end
+    endcase
+  end
+
+  // State, count and outputs, all on one edge; outputs from the next state.
+  always_ff @(posedge clk or negedge rst_s_n) begin
+    if (!rst_s_n) begin
+      state   <= Short;
+      left    <= 9'(NShort - 1);
+      pch     <= 1'b0;
+      pref    <= 1'b0;
+      nch     <= 1'b0;
+      nref    <= 1'b0;
+      shrt    <= 1'b1;
+      range_q <= 1'b0;
+      busy    <= 1'b1;
+    end else begin
+      state   <= state_d;
+      left    <= left_d;
+      pch     <= (state_d == Anod);
+      nref    <= (state_d == Anod);
+      pref    <= (state_d == Cath);
+      nch     <= (state_d == Cath);
+      shrt    <= (state_d == Idle) || (state_d == Settle) || (state_d == Short);
+      busy    <= (state_d != Idle);
+      if (state == Idle && start) range_q <= range_sel;
+    end
+  end
+
+endmodule

@@ -1,0 +1,141 @@
+"""Tests of the project's own measurements (benches/inc/*_measure.inc) on synthetic records.
+
+Each case in tests/cases/ is run through ngspice; its figures are compared with answers worked
+out here independently, from the case's own PWL breakpoints and the definitions of the
+specification (section 3). Garbled records must fail, not print figures.
+"""
+
+import math
+import os
+import re
+import subprocess
+import tempfile
+from pathlib import Path
+
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+NUMBER = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run(name):
+    """Run a case in an empty folder with an empty HOME (no start-up file); return (figures, log)."""
+    with tempfile.TemporaryDirectory() as folder:
+        env = {k: v for k, v in os.environ.items() if not k.startswith("SPICE")} | {"HOME": folder}
+        done = subprocess.run(["ngspice", "-b", str(CASES / name)], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=120)
+    log = done.stdout + done.stderr
+    figures = {}
+    for line in log.split("\n"):
+        match = NUMBER.match(line)
+        if match:
+            figures[match[1].lower()] = float(match[2])
+    return figures, log
+
+
+def pwl(name, source):
+    """The breakpoints (t, value) of a PWL source line of a case, parsed from the case file."""
+    text = (CASES / name).read_text()
+    line = re.search(rf"(?im)^{source}\s.*PWL\(([^)]*)\)", text)[1]
+    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3, "": 1.0}
+    words = [float(w[:-1]) * scale[w[-1]] if w[-1] in "unm" else float(w) for w in line.split()]
+    return list(zip(words[0::2], words[1::2]))
+
+
+def value(points, t):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= t <= t1:
+            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
+    return points[-1][1] if t > points[-1][0] else points[0][1]
+
+
+def integral(points, a, b):
+    """Exact integral of a piecewise-linear record from a to b."""
+    cuts = sorted({a, b, *(t for t, _ in points if a < t < b)})
+    return sum((value(points, t0) + value(points, t1)) / 2 * (t1 - t0) for t0, t1 in zip(cuts, cuts[1:]))
+
+
+def crossing(points, level, rising, after=0.0):
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t1 > after and v0 != v1 and min(v0, v1) <= level <= max(v0, v1) and (v1 > v0) == rising:
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise ValueError("no crossing")
+
+
+def expected_pulse(name):
+    """The pulse figures by the specification's definitions, from the case's breakpoints."""
+    half = 0.6
+    short, nch, pch, cur = (pwl(name, s) for s in ("VSHORT", "VNCH", "VPCH", "ITIS"))
+    sh_end = crossing(short, half, False, 300e-6)
+    c_start, c_end = crossing(nch, half, True, 300e-6), crossing(nch, half, False, 300e-6)
+    a_start, a_end = crossing(pch, half, True, 300e-6), crossing(pch, half, False, 300e-6)
+    sh_begin = crossing(short, half, True, a_end)
+    mid = (c_end + a_start) / 2
+    qc, qa = integral(cur, sh_end, mid), integral(cur, mid, sh_begin)
+    droop = max(100 * abs(value(cur, s + 10e-6) - value(cur, e - 1e-6)) / abs(value(cur, s + 10e-6))
+                for s, e in ((c_start, c_end), (a_start, a_end)))
+    return {"q_cath_nc": abs(qc) * 1e9, "q_anod_nc": abs(qa) * 1e9, "imbalance_pct": 100 * abs(qc + qa) / abs(qc),
+            "droop_pct": droop, "gap_us": (a_start - c_end) * 1e6}
+
+
+@pytest.mark.parametrize("name, rise_us, residual_mv, function_ok", [
+    ("pulse_a.sp", 1.5, 1.5, 1),   # the cathodic phase settles slowly, the anodic one droops
+    ("pulse_b.sp", 3.0, 0.8, 1),   # swapped: the anodic phase settles slowly, the cathodic one droops
+    ("pulse_d.sp", 0.0, 0.0, 0),   # a 12 us gap: the function fails, the figures stand
+])
+def test_pulse_known_answers(name, rise_us, residual_mv, function_ok):
+    figures, log = run(name)
+    want = expected_pulse(name)
+    for key in ("q_cath_nc", "q_anod_nc", "droop_pct", "gap_us"):
+        assert figures[key] == pytest.approx(want[key], rel=2e-3, abs=2e-3), key
+    assert figures["imbalance_pct"] == pytest.approx(want["imbalance_pct"], rel=1e-2, abs=2e-3)
+    assert figures["rise_us"] == pytest.approx(rise_us, abs=0.02)
+    assert figures["residual_mv"] == pytest.approx(residual_mv, abs=1e-6)
+    assert figures["function_ok"] == function_ok
+    assert figures["cath_us"] == pytest.approx(100, abs=0.01) and figures["anod_us"] == pytest.approx(100, abs=0.01)
+
+
+def test_pulse_worst_phase_in_both_orders():
+    a, _ = run("pulse_a.sp")
+    b, _ = run("pulse_b.sp")
+    assert a["droop_pct"] == pytest.approx(1.0, abs=0.01) and b["droop_pct"] == pytest.approx(2.0, abs=0.01)
+    assert a["rise_us"] < b["rise_us"]
+    # the larger charge is cathodic in A and anodic in B: imbalance is a magnitude in both
+    assert a["q_cath_nc"] > a["q_anod_nc"] and b["q_anod_nc"] > b["q_cath_nc"]
+    assert a["imbalance_pct"] > 0 and b["imbalance_pct"] > 0
+
+
+def test_pulse_garbled_record_fails():
+    figures, log = run("pulse_c.sp")
+    assert "failed" in log
+    for key in ("imbalance_pct", "function_ok", "q_anod_nc", "residual_mv"):
+        assert key not in figures
+
+
+@pytest.mark.parametrize("name, inl, fs", [("inl_a.sp", 1.0, 100e-6), ("inl_b.sp", 2.0, 25e-6)])
+def test_inl_known_answers(name, inl, fs):
+    figures, _ = run(name)
+    assert figures["inl"] == pytest.approx(inl, rel=1e-3)
+    assert figures["fs"] == pytest.approx(fs, rel=1e-6)
+
+
+def test_inl_garbled_input_fails():
+    figures, log = run("inl_c.sp")
+    assert "inl" not in figures and "invalid" in log
+
+
+def test_loop_known_margin():
+    figures, _ = run("loop_a.sp")
+    p1, p2, a0 = 100.0, 1e6, 1e4
+    f = 1e5
+    for _ in range(100):  # solve |T(f)| = 1 by Newton steps on the log of the gain
+        gain = a0 / math.sqrt((1 + (f / p1) ** 2) * (1 + (f / p2) ** 2))
+        f *= gain ** 0.5
+    pm = 180 - math.degrees(math.atan(f / p1)) - math.degrees(math.atan(f / p2))
+    assert figures["ugf"] == pytest.approx(f / 1e6, rel=5e-3)
+    assert figures["pm"] == pytest.approx(pm, abs=0.3)
+
+
+def test_loop_without_crossover_fails():
+    figures, log = run("loop_b.sp")
+    assert "pm" not in figures and "failed" in log
