@@ -16,13 +16,8 @@ seq_drive: the sequencer through d_cosim, with kit receivers and drivers, phase 
 *   early_start_ignored  1 if PREF stayed low through the START at 100 us
 *   range_ok     1 if RANGE is high during the cathodic phase
 *
-* Needs the co-simulation built first: `make cosim` in the project's root.
-* Run by hand (models and kit cells are added to a scratch copy; $ROOT becomes the path):
-*   mkdir -p /tmp/run/benches/blocks /tmp/run/benches/inc && cd /tmp/run
-*   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/blocks/ && echo 'set num_threads=1' >> benches/blocks/.spiceinit
-*   sed 's#\$ROOT#/work/main#' /work/main/benches/inc/seq_drive.inc > benches/inc/seq_drive.inc
-*   sed '/^\.include/a .lib cornerMOSlv.lib mos_tt\n.include sg13g2_stdcell.spice' /work/main/benches/blocks/seq_drive.sp > benches/blocks/seq_drive.sp
-*   cd benches/blocks && PDK=ihp-sg13g2 ngspice -b seq_drive.sp
+* Run (the sign-off tool supplies the kit's models, its standard cells and the corner):
+*   make cosim && signoff sim signoff/stim.toml blocks_seq --corner tt    (or slow, fast, skew)
 
 .include ../inc/seq_drive.inc
 

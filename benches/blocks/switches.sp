@@ -17,17 +17,8 @@
 * Timeline (us): 0-6 shorting on (Ron at 2.5 and 4.0); 7-15 cathodic (Ron at SNK 0.7 V at 10,
 * at 1.2 V at 12.5); 17-25 anodic (at 20 and 22.5); 27 shorting on again; end 29.
 *
-* The kit's models, the standard cells (sg13g2_buf_2) and the corner are not in this deck: the
-* sign-off tool supplies them. By hand, with PROJ set to the project's root, from an empty
-* scratch folder (here the skew corner; about 3 s of CPU):
-*   cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit . && echo 'set num_threads=1' >> .spiceinit
-*   printf '%s\n' '* switches, skew' '.lib cornerMOShv.lib mos_sf' '.lib cornerMOSlv.lib mos_sf' \
-*     '.lib cornerRES.lib res_typ' '.lib cornerCAP.lib cap_typ' \
-*     ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
-*     ".include $PROJ/benches/blocks/switches.sp" '.param vdd=3.6' '.param vddl=1.08' \
-*     '.temp 0' '.end' > run.sp && PDK=ihp-sg13g2 ngspice -b run.sp | grep -E '^(ls|ron)_'
-* Other corners: tt: mos_tt, res_typ, cap_typ, vdd 3.3, vddl 1.2, 27 C; slow: mos_ss, res_bcs,
-* cap_wcs, 3.0, 1.08, 0 C; fast: mos_ff, res_wcs, cap_bcs, 3.6, 1.32, 85 C.
+* Run (the sign-off tool supplies the kit's models, its standard cells and the corner):
+*   signoff sim signoff/stim.toml blocks_switches --corner tt    (or slow, fast, skew)
 
 .include ../../spice/stim_lvlshift.spice
 .include ../../spice/stim_hbridge.spice

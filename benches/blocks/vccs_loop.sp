@@ -13,15 +13,8 @@
 * gate_fs_v (M_SET gate at full scale, 100 uA range), fsw_mv (force-switch drop there),
 * offset_mv (SENSE - VIN at full scale, 100 uA range).
 *
-* Hand run (no model lines here; a corner file appended after the deck supplies them, and its
-* .param vdd, coming last, wins). ngspice resolves the relative .include against the last file
-* read, so run a copy with absolute includes, in a folder holding the kit's .spiceinit with
-* 'set num_threads=1' appended, with PDK=ihp-sg13g2 exported:
-*   sed 's#\.\./\.\./spice/#/work/main/spice/#' /work/main/benches/blocks/vccs_loop.sp > vl.sp
-*   printf '* tt\n.lib cornerMOShv.lib mos_tt\n.lib cornerMOSlv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.temp 27\n.param vdd=3.3\n' > corner.sp
-*   ngspice -b vl.sp corner.sp
-* slow: mos_ss res_bcs cap_wcs, .temp 0, vdd=3.0; fast: mos_ff res_wcs cap_bcs, .temp 85,
-* vdd=3.6; skew: mos_sf res_typ cap_typ, .temp 0, vdd=3.6.
+* Run (the sign-off tool supplies the kit's models, its standard cells and the corner):
+*   signoff sim signoff/stim.toml blocks_vccs --corner tt    (or slow, fast, skew)
 
 .include ../../spice/stim_ota.spice
 .include ../../spice/stim_rset.spice

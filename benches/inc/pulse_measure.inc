@@ -1,17 +1,18 @@
 * pulse_measure: the pulse figures of the specification (section 3) and the design review's
 * diagnostics, from the waveforms of a transient already run. Expects the vectors v(short),
 * v(nch), v(pch) (logic at the level shifters' inputs), i(vit) (tissue current, < 0 cathodic),
-* v(e,ref) (double layer), v(ch), v(ref), v(vddl), v(vddh), v(rsels) and i(vddh).
+* v(e,ref) (double layer), v(ch), v(ref), v(vddl), v(vddh), v(rsels) and i(vddh), and the
+* scalar t_from: the pulse measured is the first whose shorting ends after t_from.
 * Included inside a .control section, after the tran. Tested on synthetic waveforms of known
 * figures by tests/test_measure.py (tests/cases/pulse_*.sp).
 let vh = v(vddl)[0]/2
 let vhh = v(vddh)[0]
 * logic edges at the level shifters' inputs (50% of VDDL)
-meas tran t_sh_end when v(short)=$&vh fall=1 td=300u
-meas tran t_c_start when v(nch)=$&vh rise=1 td=300u
-meas tran t_c_end when v(nch)=$&vh fall=1 td=300u
-meas tran t_a_start when v(pch)=$&vh rise=1 td=300u
-meas tran t_a_end when v(pch)=$&vh fall=1 td=300u
+meas tran t_sh_end when v(short)=$&vh fall=1 td=$&t_from
+meas tran t_c_start when v(nch)=$&vh rise=1 td=$&t_from
+meas tran t_c_end when v(nch)=$&vh fall=1 td=$&t_from
+meas tran t_a_start when v(pch)=$&vh rise=1 td=$&t_from
+meas tran t_a_end when v(pch)=$&vh fall=1 td=$&t_from
 meas tran t_sh_begin when v(short)=$&vh rise=1 td=$&t_a_end
 let t_gap_mid = (t_c_end + t_a_start)/2
 let t_c50 = t_c_start + 50u
@@ -90,7 +91,8 @@ let ipeak_ua = vecmax(isup*win)*1e6
 let okc = (i50c lt 0) * (abs(cath_us-100) le 1) * (abs(anod_us-100) le 1) * (abs(gap_us-10) le 1)
 let oks = (sh_delay_us ge 0) * (sh_delay_us le 2) * (short_dev_mv le 10)
 * nominal phase charge: 100 us at full scale, 10 nC on the 100 uA range, 2.5 nC on the 25 uA range
-let qnom = (v(rsels)[0] gt vh)*7.5n + 2.5n
+meas tran rsel_at find v(rsels) at=$&t_c_start
+let qnom = (rsel_at gt vh)*7.5n + 2.5n
 let okq = (abs(abs(qc)/qnom-1) le 0.15) * (abs(abs(qa)/qnom-1) le 0.15)
 let function_ok = okc * oks * okq
 print imbalance_pct residual_mv droop_pct rise_us q_cath_nc q_anod_nc function_ok cath_us gap_us anod_us

@@ -16,6 +16,7 @@ VE e ref -0.8m
 VREF ref vddh 0
 .control
 tran 0.1u 1.2m
+let t_from = 300u
 .include ../../benches/inc/pulse_measure.inc
 .endc
 .end

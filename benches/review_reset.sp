@@ -1,0 +1,31 @@
+* review_reset: design review R8. Reset in the middle of the cathodic phase (577 us, 2 us long):
+* the bridge must turn off and shorting on at once, busy must stay high for 500 cycles after
+* reset, and a START 100 us after reset must be ignored. Prints the delays from reset's falling
+* edge, the double-layer voltage at reset and 500 us later, busy's hold after reset's release,
+* and restart_ignored (1 when NCH stays low from 1 us to 400 us after reset). Not a sign-off
+* row: run by `make review`.
+.param rsel=1 slope=0 start2=677u trsel2=1 rsel2=1 treset2=577u
+.include inc/channel_tb.inc
+.control
+tran 0.2u 1.2m
+let vh = v(vddl)[0]/2
+meas tran t_rst when v(rst_n)=$&vh fall=1 td=500u
+meas tran t_rel when v(rst_n)=$&vh rise=1 td=500u
+meas tran t_off when v(nch)=$&vh fall=1 td=500u
+meas tran t_sh when v(short)=$&vh rise=1 td=500u
+meas tran t_busy when v(busy)=$&vh fall=1 td=$&t_rel
+let t_500 = t_rst + 500u
+let t_win = t_rst + 400u
+let t_w0 = t_rst + 1u
+let vdl = v(e) - v(ref)
+meas tran vdl_rst find vdl at=$&t_rst
+meas tran vdl_500 find vdl at=$&t_500
+meas tran nch_max max v(nch) from=$&t_w0 to=$&t_win
+let off_delay_ns = (t_off - t_rst)*1e9
+let short_delay_ns = (t_sh - t_rst)*1e9
+let vdl_at_reset_mv = 1000*vdl_rst
+let vdl_500us_mv = 1000*vdl_500
+let busy_hold_us = (t_busy - t_rel)*1e6
+let restart_ignored = nch_max lt vh
+print off_delay_ns short_delay_ns vdl_at_reset_mv vdl_500us_mv busy_hold_us restart_ignored
+.endc
