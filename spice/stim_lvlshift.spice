@@ -22,4 +22,6 @@ XMO1 OUT A VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMO2 OUT A VDDH VDDH sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2x the nMOS for pMOS mobility
 XMO3 OUTB B VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ the same as MO1
 XMO4 OUTB B VDDH VDDH sg13_hv_pmos w=2u l=0.4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ the same as MO2
+Cw_out OUT VSS 20f    ; estimate: route from the shifter to its switch gate across the channel
+Cw_outb OUTB VSS 20f  ; estimate: the same for the complement
 .ends stim_lvlshift

@@ -3,8 +3,7 @@
 * What it shows, at one corner:
 *  - each of the five level shifters (PCH PREF NCH NREF SHORT) driven by a kit buffer
 *    (sg13g2_buf_2 at VDDL, its input from a PULSE through 1 kOhm), loaded by its real switch
-*    gate plus 20 fF of estimated wire on every output (on an output that the channel leaves
-*    unused the 20 fF is margin); flip times from 50% of the shifter's input to 50% of OUT and
+*    gate and the cell's own 20 fF wire estimate on each output (Cw_out, Cw_outb); flip times from 50% of the shifter's input to 50% of OUT and
 *    of OUTB, both input edges: ls_<name>_<out|outb>_<rise|fall>_ns, worst ls_flip_max_ns;
 *  - ls_start_ok = 1 when every switch gate starts in its idle level (shorting on, bridge off);
 *  - the shifters' static current per shifter (their own VDDH and VDDL sources), averaged in
@@ -59,16 +58,6 @@ Xlpch vddhls vddlls 0 l_pch o_pch pchb stim_lvlshift
 Xlpref vddhls vddlls 0 l_pref o_pref prefb stim_lvlshift
 Xlnch vddhls vddlls 0 l_nch nch ob_nch stim_lvlshift
 Xlnref vddhls vddlls 0 l_nref nref ob_nref stim_lvlshift
-Cw_shb shb 0 20f $ * estimate: shifter to shorting switch gate
-Cw_pchb pchb 0 20f $ * estimate: shifter to P_CH gate
-Cw_prefb prefb 0 20f $ * estimate: shifter to P_REF gate
-Cw_nch nch 0 20f $ * estimate: shifter to N_CH gate
-Cw_nref nref 0 20f $ * estimate: shifter to N_REF gate
-Cw_osh o_sh 0 20f $ * estimate: unused output, 20 fF as margin
-Cw_opch o_pch 0 20f $ * estimate: unused output, 20 fF as margin
-Cw_opref o_pref 0 20f $ * estimate: unused output, 20 fF as margin
-Cw_obnch ob_nch 0 20f $ * estimate: unused output, 20 fF as margin
-Cw_obnref ob_nref 0 20f $ * estimate: unused output, 20 fF as margin
 
 * the switches
 Xhb vddh 0 snk ch ref pchb prefb nch nref stim_hbridge

@@ -46,15 +46,15 @@ build/signoff/stim/spec/values.csv. Corners: tt (tt, 3.3 V, 27 C, VDDL 1.2 V); s
 
 | row (specification) | limit | bench | tt | slow | fast | skew | status |
 |---|---|---|---|---|---|---|---|
-| charge imbalance, 100 uA range | <= 0.5 % | pulse_hi | 0.0137 | 0.0164 | 0.0138 | 0.0133 | met (schematic) |
-| charge imbalance, 25 uA range | <= 0.5 % | pulse_lo | 0.0118 | 0.0125 | 0.0121 | 0.0119 | met (schematic) |
+| charge imbalance, 100 uA range | <= 0.5 % | pulse_hi | 0.0140 | 0.0165 | 0.0130 | 0.0133 | met (schematic) |
+| charge imbalance, 25 uA range | <= 0.5 % | pulse_lo | 0.0121 | 0.0126 | 0.0118 | 0.0119 | met (schematic) |
 | imbalance, stretch, both ranges | <= 0.1 % | pulse_hi, pulse_lo | as above | | | | met (schematic) |
 | residual double-layer voltage, 100 uA range | <= 2 mV | pulse_hi | 0.036 | 0.044 | 0.031 | 0.034 | met (schematic) |
-| residual double-layer voltage, 25 uA range | <= 2 mV | pulse_lo | 0.0087 | 0.0105 | 0.0076 | 0.0083 | met (schematic) |
+| residual double-layer voltage, 25 uA range | <= 2 mV | pulse_lo | 0.0087 | 0.0105 | 0.0075 | 0.0083 | met (schematic) |
 | droop over a 100 uA phase | <= 1 % | pulse_hi | 0.0039 | 0.0069 | 0.0024 | 0.0034 | met (schematic) |
-| rise, stretch, 100 uA range | <= 2 us | pulse_hi | 0.038 | 0.039 | 0.045 | 0.039 | met (schematic) |
-| rise, stretch, 25 uA range | <= 2 us | pulse_lo | 0.060 | 0.056 | 0.072 | 0.062 | met (schematic) |
-| cathodic charge at full scale, 100 uA range (function_typ) | 10 nC +- 5 %, tt | pulse_hi | 10.002 nC | (11.157) | (8.996) | (10.046) | met (schematic) |
+| rise, stretch, 100 uA range | <= 2 us | pulse_hi | 0.040 | 0.041 | 0.042 | 0.041 | met (schematic) |
+| rise, stretch, 25 uA range | <= 2 us | pulse_lo | 0.063 | 0.053 | 0.072 | 0.063 | met (schematic) |
+| cathodic charge at full scale, 100 uA range (function_typ) | 10 nC +- 5 %, tt | pulse_hi | 10.002 nC | (11.16) | (8.996) | (10.05) | met (schematic) |
 | pulse function (function_ok) | = 1 | pulse_hi | 1 | 1 | 1 | 1 | met (schematic) |
 | INL, 100 uA range | <= 1 % FS | dc | 0.013 | 0.002 | 0.096 | 0.035 | met (schematic) |
 | INL, 25 uA range | <= 1 % FS | dc | 0.042 | 0.012 | 0.197 | 0.076 | met (schematic) |

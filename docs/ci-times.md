@@ -6,14 +6,14 @@ signoff/stim.toml (a run's time-out) is set from these, at most twice the archit
 
 | bench | corners and samples | s a run | runs | budget (architecture) | minutes |
 |---|---|---|---|---|---|
-| pulse_hi | tt slow fast skew | 100 to 112 | 4 | 3 CPU-min each | 6 |
-| pulse_lo | tt slow fast skew | 101 to 112 | 4 | 3 CPU-min each | 6 |
-| dc | tt slow fast skew | 1.7 to 4.4 | 4 | 8 CPU-min with mc, loop, idle | 2 |
+| pulse_hi | tt slow fast skew | 119 to 138 | 4 | 3 CPU-min each | 6 |
+| pulse_lo | tt slow fast skew | 117 to 134 | 4 | 3 CPU-min each | 6 |
+| dc | tt slow fast skew | 1.8 to 3.2 | 4 | 8 CPU-min with mc, loop, idle | 2 |
 | mc | tt, 30 samples | 1.1 to 1.6 | 30 | (as dc) | 2 |
-| loop | tt slow fast skew | 3.2 to 4.4 | 4 | (as dc) | 2 |
-| idle | tt | 7.0 | 1 | (as dc) | 2 |
-| faults (dc and loop rerun) | as their rows | 5.7 in all | 2 | 15 CPU-min with seq and flow | - |
+| loop | tt slow fast skew | 2.8 to 4.1 | 4 | (as dc) | 2 |
+| idle | tt | 7.6 | 1 | (as dc) | 2 |
+| faults (dc and loop rerun) | as their rows | about 5 in all | 2 | 15 CPU-min with seq and flow | - |
 
-The whole run took 2 min 4 s of wall time (15.5 CPU-min). Not in CI (no row uses them):
+The whole run took 2 min 27 s of wall time (18.5 CPU-min). Not in CI (no row uses them):
 review_range (2.0 ms transient), review_slope and review_reset, blocks_seq (about 45 s),
 blocks_switches and blocks_vccs (a few s each).

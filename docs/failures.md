@@ -39,7 +39,8 @@ from the schematic unless said otherwise.
   about 1,750 time points per 20 us, against 250 with the clock stopped; and a 20 ns maximum step.
 - Fix: the clock goes from its 1 kOhm source, with its 5 ns edges, straight into the adc_bridge
   with a 5 fF pin load; the transient's step is 0.2 us (breakpoints still resolve every edge).
-  About 890 points per 20 us; a whole pulse bench takes 100 to 112 s a corner.
+  About 890 points per 20 us; a whole pulse bench takes about 2 minutes a corner (117 to 138 s
+  with eight runs sharing eight cores, whole run).
 
 ## 5. Bench measurements lost across analyses
 - Seen: dc at tt, first run: "RHS il[n-1] invalid"; the run was void.
