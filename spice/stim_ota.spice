@@ -13,9 +13,10 @@
 *
 * Bias: every current is a repeat of the VBP unit (sg13_hv_pmos w=5u l=2u at VDDH carries
 * 5 uA). The cascode gates VNC and VCPI are made here from VBP-fed branches, not taken from
-* stim_bias's VCP (about VDDH - 1.6 V) and VCN (about 1.35 V): with VCP the output could
-* not rise above about VDDH - 0.9 V (2.1 V at the slow corner, the M_SET gate needs 2.10 V
-* there), and with VCN the output could not fall below about 0.65 V (the M_SET gate sits
+* stim_bias's VCP and VCN, which are set for the mirror and the sink at up to 111 uA (about
+* VDDH - 1.7 V and 1.5 V): with a VCP near VDDH - 1.6 V the output could not rise above about
+* VDDH - 0.9 V (2.1 V at the slow corner, the M_SET gate needs 2.10 V there), and with a VCN
+* near 1.35 V the output could not fall below about 0.65 V (the M_SET gate sits
 * near 0.4 V at small VIN on the fast corner). VCP and VCN are therefore ports with no
 * device on them in this cell.
 *
