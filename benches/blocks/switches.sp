@@ -3,8 +3,8 @@
 * What it shows, at one corner:
 *  - each of the five level shifters (PCH PREF NCH NREF SHORT) driven by a kit buffer
 *    (sg13g2_buf_2 at VDDL, its input from a PULSE through 1 kOhm), loaded by its real switch
-*    gate and the cell's own 20 fF wire estimate on each output (Cw_out, Cw_outb); flip times from 50% of the shifter's input to 50% of OUT and
-*    of OUTB, both input edges: ls_<name>_<out|outb>_<rise|fall>_ns, worst ls_flip_max_ns;
+*    gate and the cell's own 20 fF wire estimate on each output (Cw_out, Cw_outb); flip times
+*    from 50% of the shifter's input to 50% of OUT and of OUTB, both input edges: ls_<name>_<out|outb>_<rise|fall>_ns, worst ls_flip_max_ns;
 *  - ls_start_ok = 1 when every switch gate starts in its idle level (shorting on, bridge off);
 *  - the shifters' static current per shifter (their own VDDH and VDDL sources), averaged in
 *    quiet windows of three logic states: ls_static_<idle|cath|gap>_pa;

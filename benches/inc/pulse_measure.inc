@@ -1,7 +1,7 @@
 * pulse_measure: the pulse figures of the specification (section 3) and the design review's
 * diagnostics, from the waveforms of a transient already run. Expects the vectors v(short),
 * v(nch), v(pch) (logic at the level shifters' inputs), i(vit) (tissue current, < 0 cathodic),
-* v(e,ref) (double layer), v(ch), v(ref), v(vddl), v(vddh), v(rsels) and i(vddh), and the
+* v(e) and v(ref) (across the double layer), v(ch), v(vddl), v(vddh), v(rsels) and i(vddh), and the
 * scalar t_from: the pulse measured is the first whose shorting ends after t_from.
 * Included inside a .control section, after the tran. Tested on synthetic waveforms of known
 * figures by tests/test_measure.py (tests/cases/pulse_*.sp).
