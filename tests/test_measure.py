@@ -139,3 +139,27 @@ def test_loop_known_margin():
 def test_loop_without_crossover_fails():
     figures, log = run("loop_b.sp")
     assert "pm" not in figures and "failed" in log
+
+
+def test_copy_known_answers():
+    figures, _ = run("copy_a.sp")
+    assert figures["copy2"] == pytest.approx(1.98, abs=1e-4)
+    assert figures["copy10"] == pytest.approx(1.10, abs=1e-4)
+    assert figures["copy100"] == pytest.approx(0.02, abs=1e-6)
+    assert figures["izero"] == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_copy_sign_follows_the_order_of_the_currents():
+    a, _ = run("copy_a.sp")
+    b, _ = run("copy_b.sp")
+    # the sink copies long in A and short in B: 2 uA against 2.0396 uA at 2 % of full scale
+    assert b["copy2"] == pytest.approx(100 * (2e-6 / 2.0396e-6 - 1), abs=1e-3)
+    assert a["copy2"] > 0 > b["copy2"] and a["copy100"] > 0 > b["copy100"]
+    assert b["izero"] == 0
+
+
+def test_copy_garbled_input_fails():
+    figures, log = run("copy_c.sp")
+    assert "failed" in log
+    for key in ("copy2", "copy10", "copy100", "izero"):
+        assert key not in figures
