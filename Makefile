@@ -4,7 +4,7 @@
 #                 at the typical corner, whole channel on transistors, its figures printed
 #   make test     CI's check: build from source, the project's own tests, then `signoff run` on
 #                 each configuration in signoff/, and the open items of signoff/pending
-#   make review   the design review's benches (R5, R8, R10) at the typical corner
+#   make review   the design review's benches (range change, reset mid-pulse, VIN drift) at tt
 #   make blocks   the block benches of the first cut at the typical corner
 #   make cosim    the sequencer compiled for ngspice's d_cosim (Icarus, through ivlng):
 #                 build/cosim/stim_seq.vvp, which benches/inc/seq_drive.inc loads
@@ -52,10 +52,10 @@ signoff: cosim
 	exit $$status
 
 review: cosim
-	for bench in review_range review_reset review_slope; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
+	for bench in range_change reset_mid_pulse vin_drift; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
 
 blocks: cosim
-	for bench in blocks_switches blocks_vccs blocks_seq; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
+	for bench in blocks_switches blocks_vccs blocks_mirror_chain blocks_seq; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
 
 clean:
 	rm -rf $(BUILD)

@@ -67,13 +67,13 @@ let outa = (abs(it-i50a) gt 0.1*abs(i50a)) * (tt ge t_a_start) * (tt le t_a50)
 let rise_c = (max(vecmax(outc*tt), t_c_start) - t_c_start)*1e6
 let rise_a = (max(vecmax(outa*tt), t_a_start) - t_a_start)*1e6
 let rise_us = max(rise_c, rise_a)
-* the sink's own rise (R12): the same definition on the switch current, that is the tissue current
+* the sink's own rise: the same definition on the switch current, that is the tissue current
 * less the displacement current of the 1 pF wiring on the switched electrode node
 let isw = it - 1p*deriv(v(ch)) + 1p*deriv(v(ref))
 let outsc = (abs(isw-i50c) gt 0.1*abs(i50c)) * (tt ge t_c_start) * (tt le t_c50)
 let outsa = (abs(isw-i50a) gt 0.1*abs(i50a)) * (tt ge t_a_start) * (tt le t_a50)
 let sink_rise_us = max(max(vecmax(outsc*tt), t_c_start) - t_c_start, max(vecmax(outsa*tt), t_a_start) - t_a_start)*1e6
-* edge charge (R4): the charge of the first 5 us of each phase beyond its settled current, in pC
+* edge charge: the charge of the first 5 us of each phase beyond its settled current, in pC
 let t_c5 = t_c_start + 5u
 let t_a5 = t_a_start + 5u
 meas tran qec integ i(vit) from=$&t_c_start to=$&t_c5
@@ -81,7 +81,7 @@ meas tran qea integ i(vit) from=$&t_a_start to=$&t_a5
 let edge_cath_pc = 1e12*(i50c*5u - qec)
 let edge_anod_pc = 1e12*(qea - i50a*5u)
 let edge_diff_pc = edge_cath_pc - edge_anod_pc
-* peak supply current from VDDH around the pulse (R9: no shoot-through)
+* peak vddh current
 let isup = -i(vddh)
 let win = (tt ge t_sh_end-2u) * (tt le t_sh2)
 let ipeak_ua = vecmax(isup*win)*1e6

@@ -1,9 +1,5 @@
-* review_reset: design review R8. Reset in the middle of the cathodic phase (577 us, 2 us long):
-* the bridge must turn off and shorting on at once, busy must stay high for 500 cycles after
-* reset, and a START 100 us after reset must be ignored. Prints the delays from reset's falling
-* edge, the double-layer voltage at reset and 500 us later, busy's hold after reset's release,
-* and restart_ignored (1 when NCH stays low from 1 us to 400 us after reset). Not a sign-off
-* row: run by `make review`.
+* reset_mid_pulse: reset for 2 us in the middle of the cathodic phase, then a START 100 us later
+* restart_ignored is 1 when NCH stays low from 1 us to 400 us after reset.
 .param rsel=1 slope=0 start2=677u trsel2=1 rsel2=1 treset2=577u
 .include inc/channel_tb.inc
 .control

@@ -1,8 +1,5 @@
-* review_range: design review R5. Two pulses back to back, the second on the other range: the
-* first on the 100 uA range, then RANGE_SEL falls 2 us before the second START, which comes as
-* soon as busy has fallen. The sequencer latches the range at START and waits 20 cycles with
-* shorting on, so the loop's settling tail stays out of the cathodic window. Prints both pulses'
-* figures (first, then second). Not a sign-off row: run by `make review`.
+* range_change: two pulses back to back, the first on the 100 uA range, the second on the 25 uA range
+* RANGE_SEL falls 2 us before the second START, which comes as soon as busy has fallen.
 .param rsel=1 slope=0 start2=1242u trsel2=1240u rsel2=0 treset2=1
 .include inc/channel_tb.inc
 .control

@@ -1,0 +1,90 @@
+# Design reference
+
+This page holds the arithmetic behind the channel's sizes: bias levels, headroom, matching and
+switch resistance. Hand calculations are marked as such. Every simulated figure names the
+bench and corner that reproduce it (`signoff sim signoff/stim.toml BENCH --corner C`, or
+`benches/crossings.toml` for a crossing) and is from the schematic unless it says extracted.
+
+## Current path
+
+The OTA holds the top of the selected range leg at VIN, so M_SET carries Iref = VIN / R. The
+pMOS mirror copies M_SET's drain current 1:1 into the nMOS sink, whose output SNK is the only
+current source that the electrode sees. The H-bridge steers that one current through the
+electrode in both phases, so the two phase amplitudes share every gain error of the chain and
+match by construction. Between pulses the shorting switches tie CH and REF to VDDH, where each
+phase starts, and every path to VSS runs through the sink.
+
+| headroom at full scale, 100 uA range, slow corner (ss, 3.0 V, 0 C, rppd bcs: 111 uA) | V |
+|---|---|
+| electrode: 111 uA x 10 kOhm + 111 uA x 100 us / 20 nF | 1.67 |
+| P switch and N switch, each at most 0.10 V | 0.20 |
+| sink, wide-swing cascode | 0.60 |
+| margin | 0.53 |
+
+In the current-setting branch 1.11 V sits on the leg, at most 0.06 V on the force switch, at
+least 0.2 V on M_SET and about 1.2 V on the mirror's input, which leaves about 0.5 V.
+
+## Bias (stim_bias)
+
+Every bias comes from the 5 uA IBIAS input, and no loop is self-biased, so the cell needs no
+start-up circuit. The VBP unit is an hv pMOS w=5u l=2u at VDDH, so every such device on VBP
+carries 5 uA. VCP, the mirror's cascode gate, comes from a 1u/6u pMOS diode at 2.5 uA and sits
+about 1.7 V below VDDH, tracking the process (hand calculation: 1.69 V tt, 1.73 V ss, 1.67 V
+ff). VCN, the sink's cascode gate, comes from a 0.5u/7u nMOS diode at 2.5 uA, about 1.45 V at
+tt, which puts the sink's bottom devices at about 0.4 V of Vds. The cell draws 5 (IBIAS) + 5
+(VBP) + 2.5 (VCP) + 2.5 (VCN) = 15 uA against a budget of 20 uA. The 1.9 pF capacitors on VCP and
+VCN hold the cascode gates against the Cgd kicks of the switched nodes (diode impedance about
+200 kOhm, tau about 0.4 us).
+
+## Range legs and M_SET (stim_rset)
+
+Four identical 20 kOhm rppd units (w=2u l=154.5u, 309 um2, 77 squares at 260 Ohm/sq plus heads)
+make both legs: two in parallel give 10 kOhm (100 uA range), two in series 40 kOhm (25 uA range).
+Each unit is its own instance, so each has its own mismatch draw, and the range ratio's sigma is
+about one unit's sigma. The kit's rppd mismatch scales with area; 225 um2 or more keeps a unit
+within the 0.1 % budget. The sense switches tap each leg's top and carry only the OTA's input
+leakage, so the force switch's drop never enters the loop.
+
+M_SET (w=100u l=1u, W/L 100) works in weak to moderate inversion, so its gate stays low: at 111
+uA at the slow corner, with the source at 1.03 V, its gate sits at about 2.10 V, inside the OTA's
+output swing (blocks_vccs, slow: gate_fs_v). The force switches (10u/0.5u) drop about 30 mV at
+111 uA there (blocks_vccs, slow: fsw_mv), against a budget of 60 mV.
+
+## Mirror and sink (stim_mirror, stim_sink)
+
+Both are 1:1 wide-swing cascode mirrors. The Vth term of a mirror's copy error is
+gm/I x sqrt(2) x Avt / sqrt(W L) (hand calculation):
+
+| mirror | main devices | W L | Avt | gm/I at 111 uA | Vth term |
+|---|---|---|---|---|---|
+| pMOS (stim_mirror) | 160u / 6u | 960 um2 | 4.5 mV um | about 4 /V | 0.08 % |
+| nMOS (stim_sink) | 160u / 10u | 1600 um2 | 7 mV um | about 4.5 /V | 0.11 % |
+
+Each stays inside the 0.15 % budget that keeps the range ratio's sigma under 0.25 %: the mirrors
+carry 100 uA on one range and 25 uA on the other, so their errors do not cancel between ranges.
+
+The cascode gates are set for 111 uA. At small currents the mirror's input cascode leaves
+saturation and the input side acts as a plain diode, so the copy gain moves with amplitude. The
+dc bench prints the whole chain's copy error, the sink current over M_SET's current less one, at
+2, 10 and 100 % of full scale on each range (copy_hi_*_pct, copy_lo_*_pct). M_SET's current is
+SENSE over the selected leg's resistance, read from replica legs in the bench. The block bench
+blocks_mirror_chain prints the copy error of bias, mirror and sink alone from 0.5 to 111 uA, and
+the sink's output resistance against SNK.
+
+## Switches (stim_hbridge, stim_short)
+
+The bridge and the shorting switches are hv devices at minimum length, no wider than their
+resistance budget needs, because each switch injects its channel charge into CH or REF at its
+edges. The CH and REF halves are identical device for device.
+
+| switch | size | budget | worst figure |
+|---|---|---|---|
+| P_CH, P_REF | 9u / 0.4u, 2 fingers | 900 Ohm at 111 uA | see docs/crossings.md |
+| N_CH, N_REF | 9u / 0.45u, 2 fingers | 900 Ohm at 111 uA | see docs/crossings.md |
+| shorting | 9u / 0.4u, 2 fingers | 1 kOhm | see docs/crossings.md |
+
+The N switches' source is SNK, which sits highest when the current is smallest (rppd wcs) and the
+supply lowest, so their gate drive is least there. At 5 um they dropped 0.124 V at ss, 3.0 V,
+85 C with rppd wcs; at 9 um the drop scales to about 0.07 V. Junction areas follow the kit's
+formula with w/ng per finger: as = w x 0.34u, ad = w x 0.19u, ps = 2 (w + 0.68u), pd = w + 0.76u
+for two fingers with the drain between them.
