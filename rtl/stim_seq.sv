@@ -7,7 +7,9 @@
 //                 current loop settles on it before the cathodic phase (R5)
 //   dead      1   all off (shrt=0, bridge off)
 //   cathodic 100  pref=1, nch=1
-//   gap      10   all off
+//   gap      10   pref=1 alone: REF stays at VDDH and CH settles to VDDH less the double
+//                 layer's voltage, so the anodic phase starts from levels like the cathodic
+//                 one's and the two phase edges carry the same charge
 //   anodic   100  pch=1, nref=1
 //   dead      1   all off (R9)
 //   short    500  shrt=1, busy still high; then idle (shrt=1, busy=0)
@@ -103,7 +105,7 @@ module stim_seq (
       left    <= left_d;
       pch     <= (state_d == Anod);
       nref    <= (state_d == Anod);
-      pref    <= (state_d == Cath);
+      pref    <= (state_d == Cath) || (state_d == Gap);
       nch     <= (state_d == Cath);
       shrt    <= (state_d == Idle) || (state_d == Settle) || (state_d == Short);
       busy    <= (state_d != Idle);

@@ -4,21 +4,21 @@ Each entry: what failed, where it was seen (run and corner), its cause, and the 
 from the schematic unless said otherwise.
 
 ## 1. Mirror bias: main pMOS devices in triode at the slow corner
-- Seen: DC runs of stim_mirror with an ideal VCP (hand decks of the first cut, ss, 3.0 V, 0 C):
-  with VCP = VDDH - 1.45 V and 40 um cascodes, the main devices sat at Vsd = 0.21 V at 111 uA
-  (Vov about 0.45 V), in triode.
+- Seen: DC runs of stim_mirror with an ideal VCP, in a first-cut deck that was not kept (ss,
+  3.0 V, 0 C): with VCP = VDDH - 1.45 V and 40 um cascodes, the main devices sat at Vsd = 0.21 V
+  at 111 uA (Vov about 0.45 V), in triode.
 - Cause: the wide-swing cascode gate was set for typical Vth; at ss the cascode's Vsg grows by
   about 0.1 V and takes the main device's headroom.
 - Fix: cascodes widened to 80 um (Vov about 0.2 V) and VCP moved to VDDH - 1.7 V, made by a
   1u/6u pMOS diode at 2.5 uA that tracks the process (1.69 V tt, 1.73 V ss, 1.67 V ff). At low
   currents the input cascode then goes to triode and the input acts as a plain diode; the chain
-  bias-mirror-sink copies 111 uA within 0.011 % and 5 uA within 0.49 % (hand DC runs, all four
-  corners).
+  bias-mirror-sink copies 111 uA within 0.013 % and 2 uA within 0.64 % at the four corners
+  (blocks_mirror_chain, tt, slow, fast and skew; the worst of each is at fast).
 
 ## 2. OTA: no output swing with the shared cascode biases
-- Seen: stim_ota's first cut with the bias cell's VCP and VCN (hand runs by the OTA's designer):
-  the output reached only about VDDH - 0.9 V and did not go below about 0.65 V, short of the
-  2.10 V that M_SET's gate needs at the slow corner.
+- Seen: stim_ota's first cut with the bias cell's VCP and VCN, in runs of a first-cut deck that
+  was not kept: the output reached only about VDDH - 0.9 V and did not go below about 0.65 V,
+  short of the 2.10 V that M_SET's gate needs at the slow corner.
 - Cause: VCP and VCN are set for the mirror and the sink at up to 111 uA, not for the OTA's
   5 uA branches.
 - Fix: the OTA makes its own cascode and sink biases from VBP-fed branches; its VCP and VCN pins
@@ -26,8 +26,9 @@ from the schematic unless said otherwise.
   3.0 V, slow corner.
 
 ## 3. Switches too weak at slow process, low supply, hot
-- Seen: block bench switches (hand runs), ss, 3.0 V, 85 C, a crossing the specification's
-  ranges allow: N switch Ron 960 Ohm and shorting switch Ron 1009 Ohm against 900 and 1000.
+- Seen: block bench switches at ss, 3.0 V, 85 C (a crossing the specification's ranges allow,
+  now `make crossings`): N switch Ron 960 Ohm and shorting switch Ron 1009 Ohm against 900 and
+  1000.
 - Cause: sized at the slow corner (0 C) only; hot mobility loss.
 - Fix: N switches 4.5 -> 5 um, shorting pMOS 8 -> 9 um (two fingers); now 858 Ohm and 880 Ohm
   there.
@@ -64,7 +65,7 @@ from the schematic unless said otherwise.
 - Fix: the patch's description now says what the slip does (the gain of the 25 uA range doubles).
 
 ## 8. Inline comments with '*'
-- Seen: the first-cut brief wrote device comments as `... pd=1u   * reason`; one designer's run
-  reported a netlist error on such a line, another's runs read it silently.
+- Seen: device comments written as `... pd=1u   * reason` in the first cut: one run reported a
+  netlist error on such a line, others read it silently.
 - Cause: in ngspice only `$` and `;` start an inline comment.
-- Fix: every inline comment in spice/ and benches/ starts with `;` or `$`.
+- Fix: every inline comment in spice/ and benches/ starts with `;`, the one inline marker.
