@@ -5,7 +5,11 @@
 #   make test     CI's check: build from source, the project's own tests, then `signoff run` on
 #                 each configuration in signoff/, and the open items of signoff/pending
 #   make review   the design review's benches (range change, reset mid-pulse, VIN drift) at tt
-#   make blocks   the block benches of the first cut at the typical corner
+#   make blocks   the block benches at the typical corner
+#   make edges    one pulse with the phase edges' charges: 1 pF and 5 pF on CH and REF, and at
+#                 10 % of full scale, at the typical corner
+#   make crossings  each block's shortest bench at the crossings that the four corners miss
+#                 (benches/crossings.toml); docs/crossings.md records the table
 #   make cosim    the sequencer compiled for ngspice's d_cosim (Icarus, through ivlng):
 #                 build/cosim/stim_seq.vvp, which benches/inc/seq_drive.inc loads
 #   make clean    remove build/
@@ -18,7 +22,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 
-.PHONY: all pulse cosim test unit signoff review blocks clean
+.PHONY: all pulse cosim test unit signoff review blocks edges crossings clean
 
 all: pulse
 
@@ -56,6 +60,14 @@ review: cosim
 
 blocks: cosim
 	for bench in blocks_switches blocks_vccs blocks_mirror_chain blocks_seq; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
+
+edges: cosim
+	signoff sim signoff/stim.toml edge_charge edge_charge_5pf edge_charge_10pct --corner tt -j 3 --out $(BUILD)/edges
+
+CROSSINGS := ss_hot_rbcs,ss_hot_rwcs,ff_hot_lowv,ff_cold_lowv,ss_rwcs_cbcs,ff_rbcs_cwcs
+crossings: cosim
+	signoff sim benches/crossings.toml blocks_switches blocks_vccs blocks_mirror_chain dc loop pulse_hi \
+	  --corner $(CROSSINGS) -j 8 --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -69,3 +69,28 @@ from the schematic unless said otherwise.
   netlist error on such a line, others read it silently.
 - Cause: in ngspice only `$` and `;` start an inline comment.
 - Fix: every inline comment in spice/ and benches/ starts with `;`, the one inline marker.
+
+## 9. Phase edges carrying unequal charge
+- Seen: edge_charge at tt (schematic): the charge of the first 5 us of each phase beyond its
+  settled current was 0.40 pC cathodic and 1.62 pC anodic, a difference of 1.22 pC against a
+  budget of 0.5 pC; 5.36 pC with 5 pF on each of CH and REF (edge_charge_5pf, imbalance
+  0.056 %). Before the cathodic phase CH and REF sat at 3.32 V, but before the anodic phase at
+  2.11 V and 2.61 V (edge_charge, tt), so P_CH stepped CH by about 1.1 V and the tissue current
+  peaked at 197 uA against 116 uA at the cathodic edge.
+- Cause: in the all-off gap both electrode nodes float, and their wiring charge spreads across
+  the tissue until CH and REF sit either side of the double layer's voltage. The anodic phase
+  then starts from levels that the cathodic phase never sees.
+- Attempt 1, kept: P_REF held on through the gap (stim_seq). REF stays at VDDH and CH settles to
+  VDDH less the double layer's voltage, within the cathodic window. Edge difference 0.48 pC at
+  tt, 0.54 at slow, 0.45 at fast, 0.47 at skew (edge_charge at tt, pulse_hi at the others);
+  imbalance 0.0001 % (tt), 2.48 pC and 0.0017 % with 5 pF (edge_charge_5pf, tt), 0.03 pC at 10 %
+  of full scale (edge_charge_10pct, tt).
+- Attempt 2, dropped: a clamp on SNK (hv nMOS from VDDH with its gate on VCN) so that the sink's
+  output does not collapse to 0 V between phases. Edge difference 1.21 pC at tt, unchanged: the
+  clamp moves both edges alike.
+- Attempt 3, dropped: P_CH held on through the gap in place of P_REF. REF then floats above VDDH
+  and the double layer discharges through the tissue in the gap: imbalance 0.56 % at slow.
+- What remains: about the electrode node's capacitance times the double layer's voltage at the
+  end of the cathodic phase (1.1 pF x 0.5 V), because the anodic phase's switched node starts
+  that much closer to its working level. At the slow corner, with the most current, it is
+  0.54 pC, 0.04 pC over the budget; the imbalance there is 0.0037 %.
