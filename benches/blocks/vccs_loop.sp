@@ -1,20 +1,7 @@
-* vccs_loop: stim_ota + stim_rset, DC transfer and loop gain of the current-setting loop, both ranges
-*
-* Circuit: VIN through 10 kOhm into the OTA's INP; OTA output on M_SET's gate; M_SET's drain
-* fed by a diode-connected hv pMOS w=80u l=6u from VDDH (stand-in for stim_mirror's input);
-* VBP from a diode-connected VBP unit (w=5u l=2u) carrying the bench's 5 uA (stand-in for
-* stim_bias). stim_ota makes its own cascode biases, so its VCP and VCN pins are tied to
-* VSS here. The loop is broken between SENSE and INN (R3): a 1 GH inductor closes it at DC,
-* a 1 F capacitor injects the AC test signal into INN; loop gain = -v(sense)/v(inn).
-*
-* Prints: fs_hi_ua fs_lo_ua ratio inl_hi_pct inl_lo_pct (end-point INL, VIN 0..1.0 V in 10 mV),
-* pm_hi_deg pm_lo_deg ugf_hi_mhz ugf_lo_mhz (worst of VIN = 0.05, 0.5, 1.0 V),
-* ota_ua (OTA supply current at VIN = 0 V), ota_fs_ua (at VIN = 1.0 V, 100 uA range),
-* gate_fs_v (M_SET gate at full scale, 100 uA range), fsw_mv (force-switch drop there),
-* offset_mv (SENSE - VIN at full scale, 100 uA range).
-*
-* Run (the sign-off tool supplies the kit's models, its standard cells and the corner):
-*   signoff sim signoff/stim.toml blocks_vccs --corner tt    (or slow, fast, skew)
+* vccs_loop: stim_ota and stim_rset, DC transfer, loop gain and output range of the current-setting loop
+* Stand-ins: a diode-connected pMOS (w=80u l=6u) for stim_mirror's input, and one VBP unit as a
+* diode on the bench's 5 uA for stim_bias. The loop is broken between SENSE and INN: a 1 GH
+* choke closes it at DC and 1 F injects the AC test signal into INN.
 
 .include ../../spice/stim_ota.spice
 .include ../../spice/stim_rset.spice
@@ -24,15 +11,14 @@
 .param rng=1
 
 VDDH vddh 0 {vdd}
-* OTA supply through its own ammeter
 VOTA vddh vddh_ota 0
 
-* bias stand-in: the bench's 5 uA drawn from a diode-connected VBP unit (no 10 MOhm here:
-* across this diode it would add 0.23 uA to every unit; it belongs on stim_bias's IBIAS pin)
+* bias stand-in
+* No 10 MOhm here: across this diode it would add 0.23 uA to every unit.
 XMBIAS vbp vbp vddh vddh sg13_hv_pmos w=5u l=2u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 IBIAS vbp 0 5u
 
-* mirror-input stand-in, with an ammeter on M_SET's drain current
+* mirror-input stand-in, ammeter on M_SET's drain
 XMMIR md md vddh vddh sg13_hv_pmos w=80u l=6u as=27.2p ad=27.2p ps=160.68u pd=160.68u
 VAM md drain 0
 
@@ -50,13 +36,25 @@ LBRK sense inn 1g
 CBRK inn acin 1
 VAC acin 0 0 ac 1
 
+* output range: a second OTA held at the output level vset by a DC servo and open at AC
+* A choke closes the servo at DC, so INN settles where OUTS = vset plus the input offset.
+XOTAS vddh 0 inps inns outs vbp 0 0 stim_ota
+VINPS inps 0 0.5
+ESET innset inps outs vset 1
+VSET vset 0 1.0
+LSET innset inns 1g
+CSET inns acs 1
+VACS acs 0 0 ac 0
+
 .save i(vam) i(vota) v(vin) v(inp) v(sense) v(inn) v(gate) v(xrset.src) v(xrset.toph)
+.save v(xota.fl) v(xota.mid) v(xota.d1) v(outs) v(inns)
 
 .control
 set num_threads=1
 foreach r 1 0
   alterparam rng=$r
   reset
+
   * DC transfer, end-point INL in percent of the current at 1.000 V
   dc vin 0 1.0 0.01
   let id = i(vam)
@@ -65,25 +63,36 @@ foreach r 1 0
   let i0 = 1e6*id[0]
   let fit = i0 + (ifs - i0)*v(vin)
   let inl = 100*vecmax(abs(1e6*id - fit))/ifs
+  let izero = 1e9*id[0]
+  let gzero = v(gate)[0]
   if $r = 1
     set fshi = "$&ifs"
     echo "fs_hi_ua = $&ifs"
     echo "inl_hi_pct = $&inl"
+    echo "i_zero_hi_na = $&izero"
+    echo "gate_zero_hi_v = $&gzero"
     let gfs = v(gate)[n-1]
     let fsw = 1000*(v(xrset.src)[n-1] - v(xrset.toph)[n-1])
     let ofs = 1000*(v(sense)[n-1] - v(vin)[n-1])
     let iota0 = 1e6*i(vota)[0]
     let iotafs = 1e6*i(vota)[n-1]
+    let fold = v(xota.fl)[n-1]
+    let midd1 = v(xota.mid)[n-1] - v(xota.d1)[n-1]
     echo "ota_ua = $&iota0"
     echo "ota_fs_ua = $&iotafs"
     echo "gate_fs_v = $&gfs"
     echo "fsw_mv = $&fsw"
     echo "offset_mv = $&ofs"
+    echo "fold_v = $&fold"
+    echo "mid_over_d1_v = $&midd1"
   else
     set fslo = "$&ifs"
     echo "fs_lo_ua = $&ifs"
     echo "inl_lo_pct = $&inl"
+    echo "i_zero_lo_na = $&izero"
+    echo "gate_zero_lo_v = $&gzero"
   end
+
   * loop gain at three input levels; keep the worst phase margin and the lowest UGF
   set pmw = 1000
   set ugw = 1e12
@@ -105,16 +114,67 @@ foreach r 1 0
       set ugw = "$&ugm"
     end
   end
+
+  * OTA gain (gate over INN) at 1 Hz: at VIN = 0, and the lowest of the three levels above
+  set gainw = 1000
+  foreach v 0 0.05 0.5 1.0
+    alter vin dc = $v
+    ac lin 1 1 1
+    let ogain = db(v(gate)/v(inn))
+    let lgain = db(-v(sense)/v(inn))
+    echo "gain range=$r vin=$v ota_db=$&ogain loop_db=$&lgain"
+    if $v = 0
+      set gainzero = "$&ogain"
+    else
+      if ogain < $gainw
+        set gainw = "$&ogain"
+      end
+    end
+  end
   alter vin dc = 1.0
   if $r = 1
     echo "pm_hi_deg = $pmw"
     echo "ugf_hi_mhz = $ugw"
+    echo "ota_gain_zero_hi_db = $gainzero"
+    echo "ota_gain_hi_db = $gainw"
   else
     echo "pm_lo_deg = $pmw"
     echo "ugf_lo_mhz = $ugw"
+    echo "ota_gain_zero_lo_db = $gainzero"
+    echo "ota_gain_lo_db = $gainw"
   end
 end
 let ratio = $fshi/$fslo
 echo "ratio = $&ratio"
+
+* open-loop gain at 1 Hz against the output level, lowest from 0.1 V to 2.3 V
+alter vac acmag = 0
+alter vacs acmag = 1
+set gainw = 1000
+foreach o 0.05 0.1 0.3 1.0 2.0 2.3
+  alter vset dc = $o
+  op
+  let olevel = v(outs)
+  set olev = "$&olevel"
+  ac lin 1 1 1
+  let ogain = db(v(outs)/v(inns))
+  echo "range out_set=$o out_v=$olev ota_db=$&ogain"
+  if $o > 0.06
+    if ogain < $gainw
+      set gainw = "$&ogain"
+    end
+  end
+end
+echo "ota_gain_range_db = $gainw"
+
+* output limits: the servo asked for levels beyond either rail
+alter vset dc = 4
+op
+let ohigh = v(outs)
+echo "out_high_v = $&ohigh"
+alter vset dc = -1
+op
+let olow = v(outs)
+echo "out_low_v = $&olow"
 .endc
 .end
