@@ -88,3 +88,48 @@ supply lowest, so their gate drive is least there. At 5 um they dropped 0.124 V 
 85 C with rppd wcs; at 9 um the drop scales to about 0.07 V. Junction areas follow the kit's
 formula with w/ng per finger: as = w x 0.34u, ad = w x 0.19u, ps = 2 (w + 0.68u), pd = w + 0.76u
 for two fingers with the drain between them.
+
+## OTA (stim_ota)
+
+The OTA is a p-input folded cascode followed by a class-A output stage. The pair (40u/3u, 5 uA
+a side, gm about 51 uS at tt) folds into nMOS sinks of 10 uA a side; wide n cascodes carry 5 uA
+up into a pMOS low-voltage-cascode mirror (10u/6u). The mirror's output side, MID, drives a pMOS
+common-source device (10u/2u, gm about 36 uS) against one nMOS sink unit at 5 uA, so OUT reaches
+VSS and comes within about 15 mV of VDDH. The second stage inverts, so INP feeds the pair device
+on the output side. The pMOS pair with its bulk at VDDH works with both inputs at 0 V.
+
+Bias levels at tt, 3.3 V (hand calculation from the operating point): VBP = VDDH - 1.02 V; VNB
+= 0.78 V (sink Vov 0.22 V); VNC = 1.27 V from a 1u/8u diode at 2.5 uA, which puts the fold nodes
+at 0.51 V, 0.30 V above the sinks' Vdsat; D1 = VDDH - 1.14 V; P1 and P2 = VDDH - 0.41 V; MID about
+0.23 V above D1. The tail sits at 1.48 V with VIN = 0 and 2.23 V at 1.0 V.
+
+MID just above D1 gives the output-side n cascode the larger Vds, so its finite gain and its
+avalanche current put SENSE a few uV above VIN at every corner. At VIN = 0 the loop then holds a
+small current (the offset over R, 0.1 to 3.5 nA) instead of pinning the output at its lowest
+level (dc: izero_hi_na, izero_lo_na; blocks_vccs: gate_zero_hi_v, gate_zero_lo_v).
+
+The loop's crossover is gm1 / (2 pi Cc). The compensation capacitor (four 25 x 25 um cap_cmim
+units, about 3.8 pF; the kit's generator stops at 30 um) returns from OUT to the fold node FR,
+the low-impedance source of the output cascode, so no feed-forward path and no right-half-plane
+zero appear, and no nulling resistor is needed. M_SET's source-follower gain gm R / (1 + gm R)
+sets the loop's crossover at 0.8 to 2.1 MHz (loop, every corner and crossing), with a phase
+margin of 88 to 91 deg.
+
+| OTA supply current at tt | uA |
+|---|---|
+| tail | 10.0 |
+| mirror branches, 2 x 5.19 | 10.4 |
+| output stage | 5.2 |
+| three bias branches, 3 x 2.57 | 7.7 |
+| total (blocks_vccs, tt: ota_ua) | 33.2 |
+
+| offset source at tt (hand calculation; Avt 7 mV um nMOS, 4.5 mV um pMOS) | referred to the input, mV |
+|---|---|
+| pair: 4.5 / sqrt(120) = 0.41 mV per device, x sqrt(2) | 0.58 |
+| fold sinks: 0.55 mV per unit, as a current difference over gm1 | 0.92 |
+| p mirror: 0.58 mV per device, x sqrt(2) x 20.9 / 50.9 | 0.34 |
+| root sum of squares | 1.14 |
+
+The 30-sample mismatch run of the closed loop gives 1.02 mV sigma (blocks_ota_offset, tt,
+`--samples 30`; row ota_offset_sigma, budget 3 mV). The second stage's offset, divided by the
+first stage's gain, is negligible.

@@ -22,8 +22,9 @@ from the schematic unless said otherwise.
 - Cause: VCP and VCN are set for the mirror and the sink at up to 111 uA, not for the OTA's
   5 uA branches.
 - Fix: the OTA makes its own cascode and sink biases from VBP-fed branches; its VCP and VCN pins
-  stay in the port list (the architecture's) and carry no device. Swing now about 2.45 V at
-  3.0 V, slow corner.
+  stay in the port list (the architecture's) and carry no device. Swing then about 2.45 V at
+  3.0 V, slow corner; since the output stage of entry 10 the output reaches 2.986 V there
+  (blocks_vccs, slow: out_high_v).
 
 ## 3. Switches too weak at slow process, low supply, hot
 - Seen: block bench switches at ss, 3.0 V, 85 C (a crossing the specification's ranges allow,
@@ -94,3 +95,33 @@ from the schematic unless said otherwise.
   end of the cathodic phase (1.1 pF x 0.5 V), because the anodic phase's switched node starts
   that much closer to its working level. At the slow corner, with the most current, it is
   0.54 pC, 0.04 pC over the budget; the imbalance there is 0.0037 %.
+
+## 10. Current-setting loop not regulating at VIN = 0
+- Seen: dc at fast (schematic): 130 nA and 61 nA flowed at VIN = 0 on the 100 uA and 25 uA
+  ranges (19 and 8 nA at tt), with M_SET's gate at 0.29 to 0.37 V.
+- Cause: the OTA's output came off its folded-cascode stack, whose fold sinks sat just above
+  their Vdsat; below about 0.35 V the output cascode went into triode and the gain fell to about
+  30 dB, while M_SET still leaked at that gate voltage.
+- Fix: a class-A output stage (pMOS common source on the folded cascode's output, one sink unit
+  as its load) that reaches VSS, with the input pair's sides swapped because the stage inverts.
+  Now 0.70 and 0.18 nA at tt, at most 3.0 nA at fast, gate 0.036 to 0.363 V at the corners and
+  crossings (dc: izero_*_na; blocks_vccs: i_zero_*_na and gate_zero_*_v).
+
+## 11. OTA output stage: first tries
+- nMOS common-source stage: offset -84 uV at tt and -150 uV at fast (scratch runs of the open
+  OTA, not kept), so SENSE sat below VIN and the loop would pin the output at VIN = 0. MID sat at
+  one nMOS Vgs against D1 at 2.2 V, which unbalanced the cascodes' Vds. Replaced by a pMOS stage,
+  whose MID sits just above D1.
+- pMOS stage with the fold nodes at 0.27 V: +110 uV at fast, 10 nA at VIN = 0, from avalanche
+  current in the output-side n cascode (6.5 nA at Vds 2.53 V against 2.1 nA at 2.28 V on the
+  diode side, read from the device's iavl). Longer cascodes did not help; the fold nodes were
+  lifted to 0.5 V (VNC diode 1u/8u at 2.5 uA): +34 uV, 3.0 nA.
+- Miller capacitor with an rppd nulling resistor: phase margin 24 to 59 deg with 39 kOhm, 60 to
+  116 deg for other values, and singular-matrix warnings at the node between them. The
+  capacitor now returns to the fold node FR, with no resistor: 87.8 to 91.1 deg (loop, every
+  corner and crossing).
+- Supply current: with the output stage added the OTA drew 39.9 uA against its 40 uA budget;
+  the three bias branches were halved at the same current density, giving 33.2 uA.
+- A half-unit output load raised MID 0.3 V above D1 and the offset to 5.7 nA at fast; dropped.
+- A control variable named gmin in vccs_loop set ngspice's gmin option and voided the run; it
+  was renamed.
