@@ -1,0 +1,440 @@
+# load reads any stim_core.mag left in the folder and paints over it: start from none.
+foreach old [glob -nocomplain *.mag] { file delete $old }
+
+drc off
+units microns
+load stim_core
+box values 0 0 0 0
+
+# Every device comes from the kit's sg13g2 generators. Each row of devices has a channel of
+# metal3 tracks above it, reached by metal4 risers; nets that leave a channel run on metal4
+# columns at the right edge (the spine), where the ports are labelled.
+
+set ports {VDDH VSS VIN INN SENSE VBP VCP VCN RNG RNGB PCHB PREFB NCH NREF CH REF}
+set risers {}
+set tracks {}
+set ends {}
+set xmax 0
+
+proc grid {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc cut {layer x y {h 0.1}} { rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+
+proc rise {net x y} {
+    global risers xmax
+    lappend risers [list $net $x $y]
+    set xmax [expr {max($xmax, $x)}]
+}
+
+proc place {cell name x y {orient ""}} {
+    box values 0 0 0 0
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [grid $x] [grid $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [grid $x] [grid $y]
+    }
+    identify $name
+}
+
+proc moscell {type w l nf guard} {
+    magic::gencell_makecell sg13g2::sg13_hv_$type w $w l $l nf $nf guard $guard \
+        conn_gates [expr {$nf > 1}] viasrc 70 viadrn 70 viagate 100 viagl [expr {$guard ? 100 : 0}]
+}
+
+# one guarded device, its terminals strapped in metal3 and raised to the channel
+# nets: drain gate source bulk
+proc mos {name type w l nf x y flip nets} {
+    lassign $nets nd ng ns nb
+    place [moscell $type $w $l $nf 1] $name $x $y [expr {$flip ? "h" : ""}]
+    set p [expr {$l + 0.38}]
+    set half [expr {$nf * $p / 2.0}]
+    set ring [expr {$half + 0.51}]
+    set s [expr {$flip ? -1 : 1}]
+    set span [expr {2 * $ring}]
+    set xg [expr {$x + $s * (-$ring + $span / 4)}]
+    set xd [expr {$x + $s * (-$ring + $span / 2)}]
+    set xs [expr {$x + $s * (-$ring + 3 * $span / 4)}]
+    set xb [expr {$x - $s * $ring}]
+    set yd [expr {$y + $w / 5.0}]
+    set ys [expr {$y - $w / 5.0}]
+
+    # drain and source straps
+    foreach net [list $nd $ns] yy [list $yd $ys] xr [list $xd $xs] parity {0 1} {
+        set lo [expr {min($x - $half, $xr) - 0.25}]
+        set hi [expr {max($x + $half, $xr) + 0.25}]
+        rect metal3 $lo [expr {$yy - 0.15}] $hi [expr {$yy + 0.15}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            if {$k % 2 == $parity} { cut via2 [expr {$x + $s * (-$half + $k * $p)}] $yy }
+        }
+        cut via3 $xr $yy
+        rise $net $xr $yy
+    }
+
+    # gate, from the top gate row
+    set yg [expr {$y + $w / 2.0 + 0.22}]
+    if {$nf == 1} {
+        # single-finger pads of short gates are under the metal2 minimum area
+        foreach sy {1 -1} {
+            rect metal2 [expr {$x - $l / 2.0 + 0.11}] [expr {$y + $sy * ($w / 2.0 + 0.075)}] \
+                [expr {$x + $l / 2.0 - 0.11}] [expr {$y + $sy * ($w / 2.0 + 0.65)}]
+        }
+    }
+    set best 0
+    for {set k 0} {$k < $nf} {incr k} {
+        set fx [expr {$x + $s * (-$half + ($k + 0.5) * $p)}]
+        if {$k == 0 || abs($fx - $xg) < abs($best - $xg)} { set best $fx }
+    }
+    cut via2 $best $yg
+    set lo [expr {min($best, $xg) - 0.15}]
+    set hi [expr {max($best, $xg) + 0.15}]
+    if {$hi - $lo < 0.6} {
+        if {$s > 0} { set hi [expr {$lo + 0.6}] } else { set lo [expr {$hi - 0.6}] }
+    }
+    rect metal3 $lo [expr {$yg - 0.15}] $hi [expr {$yg + 0.15}]
+    cut via3 $xg $yg
+    rise $ng $xg $yg
+
+    # bulk, from the ring's metal2 side
+    set yb [expr {$y - $w / 2.0 - 0.2}]
+    cut via2 $xb $yb
+    cut via3 $xb $yb
+    rect metal3 [expr {$xb - 0.1}] [expr {$yb - 0.4}] [expr {$xb + 0.1}] [expr {$yb + 0.4}]
+    rise $nb $xb $yb
+}
+
+# tap strip with its contact row, raised at x to the channel
+proc tap {net kind x1 x2 y xr} {
+    if {$kind eq "n"} {
+        rect hvnsubdiff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+        rect hvnsc [expr {$x1 + 0.15}] [expr {$y - 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.15}]
+    } elseif {$kind eq "p"} {
+        rect hvpsubdiff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+        rect hvpsc [expr {$x1 + 0.15}] [expr {$y - 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.15}]
+    } else {
+        rect psubdiff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
+        rect psc [expr {$x1 + 0.15}] [expr {$y - 0.15}] [expr {$x2 - 0.15}] [expr {$y + 0.15}]
+    }
+    rect metal1 [expr {$x2 - 0.3}] [expr {$y - 0.15}] [expr {$xr + 0.25}] [expr {$y + 0.15}]
+    rect metal2 [expr {$xr - 0.15}] [expr {$y - 0.3}] [expr {$xr + 0.15}] [expr {$y + 0.3}]
+    rect metal3 [expr {$xr - 0.15}] [expr {$y - 0.3}] [expr {$xr + 0.15}] [expr {$y + 0.3}]
+    cut via1 $xr $y
+    cut via2 $xr $y
+    cut via3 $xr $y
+    rise $net $xr $y
+}
+
+# common-centroid array of nf=1 fingers, two fingers a pair around a shared drain,
+# a dummy at each row end; one pattern string a row, A and B name the two devices
+# nets: source drainA drainB gateA gateB bulk; taps: rows with a tap strip above them
+proc ccarray {name type w l x0 y0 pitch patterns nets taps} {
+    lassign $nets ns na nb ga gb nbulk
+    set p [expr {$l + 0.38}]
+    set cell [moscell $type $w $l 1 0]
+    set kind [expr {$type eq "pmos" ? "n" : "p"}]
+    set n [string length [lindex $patterns 0]]
+    set xend [expr {$x0 + (2 * $n + 2) * $p}]
+    set slot [expr {$xend + 1.2}]
+    set yg [expr {$w / 2.0 + 0.22}]
+    set r 0
+    foreach pattern $patterns {
+        set y [expr {$y0 + $r * $pitch}]
+        for {set i 0} {$i < 2 * $n + 2} {incr i} {
+            place $cell ${name}_${r}_$i [expr {$x0 + ($i + 0.5) * $p}] $y [expr {$i % 2 ? "h" : ""}]
+        }
+
+        # dummy gates tied to their outer source columns
+        foreach i [list 0 [expr {2 * $n + 1}]] col [list 0 [expr {2 * $n + 2}]] {
+            set xc [expr {$x0 + $col * $p}]
+            set xf [expr {$x0 + ($i + 0.5) * $p}]
+            rect metal2 [expr {$xc - 0.1}] [expr {$y + 0.3 * $w}] [expr {$xc + 0.1}] [expr {$y + $yg + 0.145}]
+            rect metal2 $xc [expr {$y + $yg - 0.145}] $xf [expr {$y + $yg + 0.145}]
+        }
+
+        # source and drain straps
+        set ya [expr {$y}]
+        set yb [expr {$y + 0.25 * $w}]
+        set yss [expr {$y - 0.25 * $w}]
+        set straps [list $ns $yss $na $ya $nb $yb]
+        if {$ga eq $gb} {
+            lappend straps $ga [expr {$y + $yg}]
+        } else {
+            lappend straps $ga [expr {$y + $yg}] $gb [expr {$y - $yg}]
+        }
+        foreach {net yy} $straps {
+            set hw [expr {$net eq $ga || $net eq $gb ? 0.15 : 0.25}]
+            rect metal3 [expr {$x0 - 0.25}] [expr {$yy - $hw}] [expr {$slot + 0.25}] [expr {$yy + $hw}]
+            cut via3 $slot $yy
+            rise $net $slot $yy
+            set slot [expr {$slot + 0.5}]
+        }
+        for {set c 0} {$c <= 2 * $n + 2} {incr c} {
+            set xc [expr {$x0 + $c * $p}]
+            if {$c % 2 || $c == 0 || $c == 2 * $n + 2} {
+                cut via2 $xc $yss
+            } else {
+                set dev [string index $pattern [expr {$c / 2 - 1}]]
+                cut via2 $xc [expr {$dev eq "A" ? $ya : $yb}]
+            }
+        }
+        for {set i 1} {$i <= 2 * $n} {incr i} {
+            set xf [expr {$x0 + ($i + 0.5) * $p}]
+            set dev [string index $pattern [expr {($i - 1) / 2}]]
+            if {$dev eq "A" || $ga eq $gb} {
+                cut via2 $xf [expr {$y + $yg}]
+            } else {
+                cut via2 $xf [expr {$y - $yg}]
+            }
+        }
+
+        if {$r in $taps} {
+            tap $nbulk $kind [expr {$x0 - 0.6}] [expr {$xend + 0.6}] [expr {$y + $pitch / 2.0}] $slot
+            set slot [expr {$slot + 0.5}]
+        }
+        incr r
+    }
+    if {$type eq "pmos"} {
+        rect nwell [expr {$x0 - 1.6}] [expr {$y0 - $w / 2.0 - 1.2}] [expr {$xend + 1.6}] \
+            [expr {$y0 + ($r - 1) * $pitch + $w / 2.0 + 2.2}]
+    }
+    return $slot
+}
+
+# channel of metal3 tracks above ytop for the risers drawn since the last one; returns its top
+proc channel {ytop} {
+    global risers tracks
+    set y [expr {$ytop + 1.0}]
+    set order {}
+    foreach r $risers {
+        set net [lindex $r 0]
+        if {![dict exists $order $net]} {
+            dict set order $net $y
+            set y [expr {$y + 0.9}]
+        }
+    }
+    set row {}
+    foreach r $risers {
+        lassign $r net x yy
+        set yt [dict get $order $net]
+        rect metal4 [expr {$x - 0.1}] [expr {$yy - 0.15}] [expr {$x + 0.1}] [expr {$yt + 0.15}]
+        cut via3 $x $yt
+        dict lappend row $net $x
+    }
+    dict for {net xs} $row {
+        lappend tracks [list $net [dict get $order $net] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set risers {}
+    return [expr {$y + 0.5}]
+}
+
+# ---- bridge: CH half on the left, REF half its mirror image ----
+set y 4.0
+set xc 40.0
+mos MNCH nmos 4.5 0.45 2 [expr {$xc - 8.0}] $y 0 {CH NCH SNK VSS}
+mos MPCH pmos 4.5 0.4 2 [expr {$xc - 2.5}] $y 0 {CH PCHB VDDH VDDH}
+mos MPREF pmos 4.5 0.4 2 [expr {$xc + 2.5}] $y 1 {REF PREFB VDDH VDDH}
+mos MNREF nmos 4.5 0.45 2 [expr {$xc + 8.0}] $y 1 {REF NREF SNK VSS}
+set top [channel [expr {$y + 4.5}]]
+
+# ---- sink: 4 rows, common centroid, cascodes beside ----
+set y [expr {$top + 7.5}]
+set slot [ccarray MSNK nmos 10 10 2.0 $y 12.4 {ABBA BAAB ABBA BAAB} {VSS N1 N2 MOUT MOUT VSS} {0 2}]
+set yc [expr {$y + 1.5 * 12.4}]
+mos MN1C nmos 10 1 4 [expr {$slot + 6.0}] $yc 0 {MOUT VCN N1 VSS}
+mos MN2C nmos 10 1 4 [expr {$slot + 15.0}] $yc 1 {SNK VCN N2 VSS}
+set top [channel [expr {$y + 3 * 12.4 + 6.5}]]
+
+# ---- mirror: 2 rows, common centroid, cascodes beside ----
+set y [expr {$top + 8.0}]
+set slot [ccarray MMIR pmos 10 6 2.0 $y 12.4 {ABBAABBA BAABBAAB} {VDDH A1 A2 DRAIN DRAIN VDDH} {0}]
+set yc [expr {$y + 6.2}]
+mos MP1C pmos 10 1 8 [expr {$slot + 9.0}] $yc 0 {DRAIN VCP A1 VDDH}
+mos MP2C pmos 10 1 8 [expr {$slot + 22.0}] $yc 1 {MOUT VCP A2 VDDH}
+set top [channel [expr {$y + 12.4 + 7.0}]]
+
+# ---- range set: M_SET between the force switches, sense switches outside ----
+# Each sense switch reaches its leg's top by a wire of its own (net names ending in /s).
+set y [expr {$top + 15.0}]
+set xc 40.0
+mos MSS1 nmos 2 0.5 1 [expr {$xc - 16.0}] $y 0 {SENSE RNG TOPH/s VSS}
+mos MSF1 nmos 5 0.5 2 [expr {$xc - 10.0}] $y 0 {SRC RNG TOPH VSS}
+mos MSET nmos 25 1 4 $xc $y 0 {DRAIN GATE SRC VSS}
+mos MSF0 nmos 5 0.5 2 [expr {$xc + 10.0}] $y 1 {SRC RNGB TOPL VSS}
+mos MSS0 nmos 2 0.5 1 [expr {$xc + 16.0}] $y 1 {SENSE RNGB TOPL/s VSS}
+set top [channel [expr {$y + 14.0}]]
+
+# ---- range resistors: dummy, U1, U3, U4, U2, dummy ----
+# U1 and U2 (10 kOhm leg) and U3, U4 (40 kOhm leg) share one centroid.
+# Each leg top has a force via and, on the same head, a sense via with its own wire.
+set rl 154.5
+set rw 2
+set rpitch 3.5
+set res [magic::gencell_makecell sg13g2::rppd w $rw l $rl bar 0 guard 0]
+set x0 [expr {$rl / 2.0 + 8.0}]
+set y0 [expr {$top + 4.0}]
+set xl [expr {$x0 - $rl / 2.0 - 0.24}]
+set xr [expr {$x0 + $rl / 2.0 + 0.24}]
+set heads {
+    {VSS {} VSS}
+    {TOPH TOPH/s VSS}
+    {TOPL TOPL/s MIDL}
+    {VSS {} MIDL}
+    {TOPH {} VSS}
+    {VSS {} VSS}
+}
+tap VSS x [expr {$xl - 0.3}] [expr {$xr + 0.3}] [expr {$y0 - $rpitch}] [expr {$xr + 5.0}]
+set k 0
+foreach h $heads {
+    lassign $h left sense right
+    set yb [expr {$y0 + $k * $rpitch}]
+    place $res RU$k $x0 $yb 90
+
+    set xs [expr {$xl - 1.2 - 0.5 * $k}]
+    set yf [expr {$sense eq "" ? $yb : $yb - 0.45}]
+    cut via2 $xl $yf
+    rect metal3 [expr {$xs - 0.15}] [expr {$yf - 0.15}] [expr {$xl + 0.15}] [expr {$yf + 0.15}]
+    cut via3 $xs $yf
+    rise $left $xs $yf
+    if {$sense ne ""} {
+        set xs [expr {$xl + 1.5 + 0.5 * $k}]
+        cut via2 $xl [expr {$yb + 0.45}]
+        rect metal3 [expr {$xl - 0.15}] [expr {$yb + 0.3}] [expr {$xs + 0.15}] [expr {$yb + 0.6}]
+        cut via3 $xs [expr {$yb + 0.45}]
+        rise $sense $xs [expr {$yb + 0.45}]
+    }
+
+    set xs [expr {$xr + 1.2 + 0.5 * $k}]
+    cut via2 $xr $yb
+    rect metal3 [expr {$xr - 0.15}] [expr {$yb - 0.15}] [expr {$xs + 0.15}] [expr {$yb + 0.15}]
+    cut via3 $xs $yb
+    rise $right $xs $yb
+    incr k
+}
+tap VSS x [expr {$xl - 0.3}] [expr {$xr + 0.3}] [expr {$y0 + 6 * $rpitch}] [expr {$xr + 5.5}]
+set top [channel [expr {$y0 + 6 * $rpitch + 0.5}]]
+
+# ---- stim_ota ----
+# ota sizes: name type w(one finger) l nf drain gate source bulk (schematic w = w x nf)
+set ota_n {
+    MN1A  nmos 10 8 2  FL   VNB  VSS  VSS
+    MN1B  nmos 10 8 2  FL   VNB  VSS  VSS
+    MNC1  nmos 10 2 4  D1   VNC  FL   VSS
+    MNB   nmos 10 8 2  VNB  VNB  VSS  VSS
+    MNCB  nmos 6  8 1  VNC  VNC  VSS  VSS
+    MNB2  nmos 10 8 2  VCPI VNB  VSS  VSS
+    MNC2  nmos 10 2 4  GATE VNC  FR   VSS
+    MN2B  nmos 10 8 2  FR   VNB  VSS  VSS
+    MN2A  nmos 10 8 2  FR   VNB  VSS  VSS
+}
+set ota_p {
+    MB1   pmos 5  2 1  VNB  VBP  VDDH VDDH
+    MB2   pmos 5  2 1  VNC  VBP  VDDH VDDH
+    MT1   pmos 5  2 1  TAIL VBP  VDDH VDDH
+    MT2   pmos 5  2 1  TAIL VBP  VDDH VDDH
+    MP1   pmos 10 6 1  P1   D1   VDDH VDDH
+    MPC1  pmos 10 2 2  D1   VCPI P1   VDDH
+    MPC2  pmos 10 2 2  GATE VCPI P2   VDDH
+    MP2   pmos 10 6 1  P2   D1   VDDH VDDH
+    MPBA  pmos 4  6 1  XA   VCPI VDDH VDDH
+    MPBB  pmos 10 1 1  VCPI VCPI XA   VDDH
+}
+# input pair: nf=1 fingers of w x l, pairs in the pattern, 4 fingers a side
+set ota_pair {w 10 l 3 pattern ABBA}
+
+proc devrow {table x y} {
+    foreach {name type w l nf d g s b} $table {
+        set half [expr {$nf * ($l + 0.38) / 2.0 + 0.51}]
+        set x [expr {$x + $half}]
+        mos X$name $type $w $l $nf $x $y 0 [list $d $g $s $b]
+        set x [expr {$x + $half + 1.2}]
+    }
+}
+
+set y [expr {$top + 8.0}]
+devrow $ota_n 2.0 $y
+set top [channel [expr {$y + 7.0}]]
+
+set y [expr {$top + 8.0}]
+set slot [ccarray MPAIR pmos [dict get $ota_pair w] [dict get $ota_pair l] 2.0 $y 12.4 \
+    [list [dict get $ota_pair pattern]] {TAIL FL FR VIN INN VDDH} {0}]
+devrow $ota_p [expr {$slot + 3.0}] $y
+set top [channel [expr {$y + 7.5}]]
+
+# compensation capacitor: 2 x 2 units of 25 x 25 um, top plate on GATE
+set cx 30.0
+set cy [expr {$top + 30.0}]
+place [magic::gencell_makecell sg13g2::cap_cmim w 25 l 25 nx 2 ny 2] XCC $cx $cy
+set capvss [expr {$cy - 27.9}]
+set capgate [expr {$cy + 28.4}]
+
+# plate tabs lengthened to the bars, which keep clear of the plates' spacing rules
+foreach sx {-1 1} {
+    rect metal5 [expr {$cx + $sx * 13.4 - 0.5}] [expr {$cy - 27.3}] [expr {$cx + $sx * 13.4 + 0.5}] [expr {$cy - 26.7}]
+    rect metal6 [expr {$cx + $sx * 13.4 - 0.82}] [expr {$cy + 26.6}] [expr {$cx + $sx * 13.4 + 0.82}] [expr {$cy + 27.8}]
+}
+
+# ---- spine: one metal4 column a net that leaves its channel, and the ports ----
+set count {}
+foreach t $tracks { dict incr count [lindex $t 0] }
+set spine {}
+set xs [expr {$xmax + 3.0}]
+foreach net [concat $ports [dict keys $count]] {
+    if {[dict exists $spine $net]} continue
+    if {$net in $ports || [dict get $count $net] > 1} {
+        dict set spine $net $xs
+        set xs [expr {$xs + 1.0}]
+    }
+}
+set low {}
+set high {}
+foreach t $tracks {
+    lassign $t net yt x1 x2
+    if {[dict exists $spine $net]} {
+        set xsp [dict get $spine $net]
+        set x2 $xsp
+        cut via3 $xsp $yt
+        dict lappend ys $net $yt
+    }
+    rect metal3 [expr {$x1 - 0.2}] [expr {$yt - 0.2}] [expr {$x2 + 0.2}] [expr {$yt + 0.2}]
+}
+
+# capacitor plates to their columns
+set xv [dict get $spine VSS]
+rect metal5 [expr {$cx - 14.2}] [expr {$capvss - 0.7}] [expr {$xv + 0.4}] [expr {$capvss + 0.7}]
+cut via4 $xv $capvss 0.2
+dict lappend ys VSS $capvss
+set xgt [dict get $spine GATE]
+rect metal6 [expr {$cx - 14.5}] [expr {$capgate - 0.9}] [expr {$xgt + 0.9}] [expr {$capgate + 0.9}]
+rect metal5 [expr {$xgt - 0.7}] [expr {$capgate - 0.7}] [expr {$xgt + 0.7}] [expr {$capgate + 0.7}]
+cut via5 $xgt $capgate 0.31
+cut via4 $xgt $capgate 0.2
+dict lappend ys GATE $capgate
+
+set ypin [expr {$cy + 31.0}]
+dict for {net xsp} $spine {
+    set yy [dict get $ys $net]
+    set lo [tcl::mathfunc::min {*}$yy]
+    set hi [tcl::mathfunc::max {*}$yy]
+    if {$net in $ports} { set hi $ypin }
+    rect metal4 [expr {$xsp - 0.2}] [expr {$lo - 0.3}] [expr {$xsp + 0.2}] [expr {$hi + 0.3}]
+}
+
+# ---- ports, in the subcircuit's order ----
+set index 1
+foreach net $ports {
+    set xsp [dict get $spine $net]
+    box values [grid [expr {$xsp - 0.2}]] [grid [expr {$ypin - 1.0}]] [grid [expr {$xsp + 0.2}]] [grid [expr {$ypin + 0.3}]]
+    label $net c metal4
+    port make $index
+    incr index
+}
+
+select top cell
+writeall force
+gds write stim_core_magic.gds
+quit -noprompt
