@@ -12,7 +12,4 @@ XMNCH CH NCH SNK VSS sg13_hv_nmos w=9u l=0.45u ng=2 as=3.06p ad=1.71p ps=19.36u 
 XMNREF REF NREF SNK VSS sg13_hv_nmos w=9u l=0.45u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u   ; same as N_CH
 
 * wire loads
-Cw_ch CH VSS 10f   ; estimate: CH inside the bridge to the shorting switch and pin
-Cw_ref REF VSS 10f   ; estimate: same as CH
-Cw_snk SNK VSS 15f   ; estimate: between N_CH, N_REF and the sink output
 .ends stim_hbridge

@@ -12,6 +12,4 @@ XMP1 A1 IN VDDH VDDH sg13_hv_pmos w=160u l=6u ng=16 as=33.4p ad=30.4p ps=186.7u 
 XMP1C IN VCP A1 VDDH sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; input cascode, wide: Vov ~0.2 V at 111 uA
 XMP2 A2 IN VDDH VDDH sg13_hv_pmos w=160u l=6u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u   ; output main, separate instance (own mismatch draw)
 XMP2C OUT VCP A2 VDDH sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; output cascode, same as input side
-Cw_in IN VDDH 30f   ; estimate: M_SET drain wire and the two main gates' strap
-Cw_out OUT VDDH 20f   ; estimate: wire to the sink's input
 .ends stim_mirror

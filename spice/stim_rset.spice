@@ -32,9 +32,4 @@ XRU3 TOPL MIDL VSS rppd w=2u l=154.5u b=0   ; 25 uA leg, unit 1 of 2 in series
 XRU4 MIDL VSS VSS rppd w=2u l=154.5u b=0   ; 25 uA leg, unit 2 of 2 in series
 *
 * wire loads
-Cw_gate GATE VSS 50f   ; * estimate: OTA output to M_SET gate
-Cw_sense SENSE VSS 50f   ; * estimate: sense line back to the OTA's INN
-Cw_src SRC VSS 30f   ; * estimate: M_SET source to the two force switches
-Cw_toph TOPH VSS 30f   ; * estimate: top of the 100 uA leg
-Cw_topl TOPL VSS 30f   ; * estimate: top of the 25 uA leg
 .ends stim_rset

@@ -11,6 +11,4 @@ XMN1 N1 IN VSS VSS sg13_hv_nmos w=160u l=10u ng=16 as=33.4p ad=30.4p ps=186.7u p
 XMN1C IN VCN N1 VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; input cascode, Vov ~0.25 V
 XMN2 N2 IN VSS VSS sg13_hv_nmos w=160u l=10u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u   ; output main, separate instance (own mismatch draw)
 XMN2C SNK VCN N2 VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; output cascode, same as input side
-Cw_in IN VSS 30f   ; estimate: the mirror gate strap
-Cw_snk SNK VSS 40f   ; estimate: wire from the sink to the H-bridge's N switches
 .ends stim_sink
