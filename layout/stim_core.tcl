@@ -8,7 +8,8 @@ box values 0 0 0 0
 
 # Every device comes from the kit's sg13g2 generators. Each row of devices has a channel of
 # metal3 tracks above it, reached by metal4 risers; nets that leave a channel run on metal4
-# columns at the right edge (the spine), where the ports are labelled.
+# columns at the right edge (the spine); the ports are labelled at the spine's ends, the
+# bridge's at the bottom and the others at the top.
 
 set ports {VDDH VSS VIN INN SENSE VBP VCP VCN RNG RNGB PCHB PREFB NCH NREF CH REF}
 set risers {}
@@ -206,10 +207,14 @@ proc ccarray {name type w l x0 y0 pitch patterns nets taps} {
 }
 
 # channel of metal3 tracks above ytop for the risers drawn since the last one; returns its top
-proc channel {ytop} {
+proc channel {ytop {first {}}} {
     global risers tracks
     set y [expr {$ytop + 1.0}]
     set order {}
+    foreach net $first {
+        dict set order $net $y
+        set y [expr {$y + 0.9}]
+    }
     foreach r $risers {
         set net [lindex $r 0]
         if {![dict exists $order $net]} {
@@ -233,13 +238,15 @@ proc channel {ytop} {
 }
 
 # ---- bridge: CH half on the left, REF half its mirror image ----
+# It sits near the spine, and each output's track lies between its own switches' gate
+# tracks, so CH and REF see equal wiring.
 set y 4.0
-set xc 40.0
+set xc 150.0
 mos MNCH nmos 4.5 0.45 2 [expr {$xc - 8.0}] $y 0 {CH NCH SNK VSS}
 mos MPCH pmos 4.5 0.4 2 [expr {$xc - 2.5}] $y 0 {CH PCHB VDDH VDDH}
 mos MPREF pmos 4.5 0.4 2 [expr {$xc + 2.5}] $y 1 {REF PREFB VDDH VDDH}
 mos MNREF nmos 4.5 0.45 2 [expr {$xc + 8.0}] $y 1 {REF NREF SNK VSS}
-set top [channel [expr {$y + 4.5}]]
+set top [channel [expr {$y + 4.5}] {VSS NCH CH PCHB VDDH PREFB REF NREF SNK}]
 
 # ---- sink: 4 rows, common centroid, cascodes beside ----
 set y [expr {$top + 7.5}]
@@ -383,7 +390,9 @@ set count {}
 foreach t $tracks { dict incr count [lindex $t 0] }
 set spine {}
 set xs [expr {$xmax + 3.0}]
-foreach net [concat $ports [dict keys $count]] {
+set order {VDDH VSS VIN INN SENSE VBP VCP VCN RNG RNGB NCH PCHB CH REF PREFB NREF}
+set lowpins {NCH PCHB CH REF PREFB NREF}
+foreach net [concat $order [dict keys $count]] {
     if {[dict exists $spine $net]} continue
     if {$net in $ports || [dict get $count $net] > 1} {
         dict set spine $net $xs
@@ -416,11 +425,16 @@ cut via4 $xgt $capgate 0.2
 dict lappend ys GATE $capgate
 
 set ypin [expr {$cy + 31.0}]
+set ybot 1.0
 dict for {net xsp} $spine {
     set yy [dict get $ys $net]
     set lo [tcl::mathfunc::min {*}$yy]
     set hi [tcl::mathfunc::max {*}$yy]
-    if {$net in $ports} { set hi $ypin }
+    if {$net in $lowpins} {
+        set lo $ybot
+    } elseif {$net in $ports} {
+        set hi $ypin
+    }
     rect metal4 [expr {$xsp - 0.2}] [expr {$lo - 0.3}] [expr {$xsp + 0.2}] [expr {$hi + 0.3}]
 }
 
@@ -428,7 +442,8 @@ dict for {net xsp} $spine {
 set index 1
 foreach net $ports {
     set xsp [dict get $spine $net]
-    box values [grid [expr {$xsp - 0.2}]] [grid [expr {$ypin - 1.0}]] [grid [expr {$xsp + 0.2}]] [grid [expr {$ypin + 0.3}]]
+    set yl [expr {$net in $lowpins ? $ybot + 1.0 : $ypin - 1.0}]
+    box values [grid [expr {$xsp - 0.2}]] [grid [expr {$yl - 0.3}]] [grid [expr {$xsp + 0.2}]] [grid [expr {$yl + 1.0}]]
     label $net c metal4
     port make $index
     incr index
