@@ -68,3 +68,31 @@ from the schematic unless said otherwise.
   reported a netlist error on such a line, another's runs read it silently.
 - Cause: in ngspice only `$` and `;` start an inline comment.
 - Fix: every inline comment in spice/ and benches/ starts with `;` or `$`.
+
+## 9. Layout script painted over its previous run
+- Seen: a change to the capacitor bars of layout/stim_core.tcl seemed to have no effect: the
+  next GDS still held the old bars beside the new ones, and the same DRC errors came back.
+- Cause: Magic's `load stim_core` reads a stim_core.mag left in the build folder by the last
+  run, and the script then paints on top of it.
+- Fix: the script deletes every .mag file in its folder before `load`, and `make layout`
+  removes the old GDS first, so a failed run cannot leave a stale one behind.
+
+## 10. First DRC of the drawn core: pad areas, via ends and the capacitor's bars
+- Seen: `signoff run signoff/stim_core.toml --only drc`: M2.d (4), V3.c1 (14), and MIM.e,
+  TM1.a, TM1.b, M5.b, M5.f around the compensation capacitor.
+- Cause: the gate pads of the 0.5 um single-finger sense switches are below the Metal2 minimum
+  area; the resistor head stubs ended flush with their Via3; the bars joining the 2 x 2
+  cap_cmim array ran within 0.2 um of the plates and were 1.6 um wide.
+- Fix: single-finger gate pads are lengthened outward in Metal2; every stub runs 0.15 um past
+  its via; the plates' own tabs are lengthened so that the Metal5 and TopMetal1 bars keep 0.7 um
+  and 1.8 um from the plates, and the TopMetal1 bar is 1.8 um wide.
+
+## 11. CH and REF saw unequal wiring in the first floorplan
+- Seen: the first extraction of stim_core: CH coupled 23 fF to NREF and REF 11.5 fF to PCHB,
+  while REF to NCH and CH to PCHB were below 1 fF.
+- Cause: the bridge sat at the far left, so its tracks ran 130 um to the spine in the order the
+  devices were met, each output beside the other half's gate; the bridge's ports ran up the
+  whole spine to the top edge.
+- Fix: the bridge sits next to the spine, each output's track lies between its own switches'
+  gate tracks, and the bridge's ports leave at the bottom edge. CH and REF now see 4.2 and
+  3.5 fF to their N gates, 4.9 and 5.1 fF to their P gates, and 1.0 fF to each other.
