@@ -352,6 +352,8 @@ set ota_p {
 }
 # input pair: nf=1 fingers of w x l, pairs in the pattern, 4 fingers a side
 set ota_pair {w 10 l 3 pattern ABBA}
+# compensation: 2 x 2 cap_cmim units of w x w, together the schematic's 50 x 50 um
+set ota_cap {w 25}
 
 proc devrow {table x y} {
     foreach {name type w l nf d g s b} $table {
@@ -372,17 +374,19 @@ set slot [ccarray MPAIR pmos [dict get $ota_pair w] [dict get $ota_pair l] 2.0 $
 devrow $ota_p [expr {$slot + 3.0}] $y
 set top [channel [expr {$y + 7.5}]]
 
-# compensation capacitor: 2 x 2 units of 25 x 25 um, top plate on GATE
-set cx 30.0
-set cy [expr {$top + 30.0}]
-place [magic::gencell_makecell sg13g2::cap_cmim w 25 l 25 nx 2 ny 2] XCC $cx $cy
-set capvss [expr {$cy - 27.9}]
-set capgate [expr {$cy + 28.4}]
+# compensation capacitor: 2 x 2 units, top plate on GATE
+set cu [dict get $ota_cap w]
+set cx [expr {$cu + 5.0}]
+set cy [expr {$top + $cu + 5.0}]
+set ux [expr {($cu + 1.8) / 2.0}]
+place [magic::gencell_makecell sg13g2::cap_cmim w $cu l $cu nx 2 ny 2] XCC $cx $cy
+set capvss [expr {$cy - $cu - 2.9}]
+set capgate [expr {$cy + $cu + 3.4}]
 
 # plate tabs lengthened to the bars, which keep clear of the plates' spacing rules
 foreach sx {-1 1} {
-    rect metal5 [expr {$cx + $sx * 13.4 - 0.5}] [expr {$cy - 27.3}] [expr {$cx + $sx * 13.4 + 0.5}] [expr {$cy - 26.7}]
-    rect metal6 [expr {$cx + $sx * 13.4 - 0.82}] [expr {$cy + 26.6}] [expr {$cx + $sx * 13.4 + 0.82}] [expr {$cy + 27.8}]
+    rect metal5 [expr {$cx + $sx * $ux - 0.5}] [expr {$cy - $cu - 2.3}] [expr {$cx + $sx * $ux + 0.5}] [expr {$cy - $cu - 1.7}]
+    rect metal6 [expr {$cx + $sx * $ux - 0.82}] [expr {$cy + $cu + 1.6}] [expr {$cx + $sx * $ux + 0.82}] [expr {$cy + $cu + 2.8}]
 }
 
 # ---- spine: one metal4 column a net that leaves its channel, and the ports ----
@@ -414,17 +418,17 @@ foreach t $tracks {
 
 # capacitor plates to their columns
 set xv [dict get $spine VSS]
-rect metal5 [expr {$cx - 14.2}] [expr {$capvss - 0.7}] [expr {$xv + 0.4}] [expr {$capvss + 0.7}]
+rect metal5 [expr {$cx - $ux - 0.8}] [expr {$capvss - 0.7}] [expr {$xv + 0.4}] [expr {$capvss + 0.7}]
 cut via4 $xv $capvss 0.2
 dict lappend ys VSS $capvss
 set xgt [dict get $spine GATE]
-rect metal6 [expr {$cx - 14.5}] [expr {$capgate - 0.9}] [expr {$xgt + 0.9}] [expr {$capgate + 0.9}]
+rect metal6 [expr {$cx - $ux - 1.1}] [expr {$capgate - 0.9}] [expr {$xgt + 0.9}] [expr {$capgate + 0.9}]
 rect metal5 [expr {$xgt - 0.7}] [expr {$capgate - 0.7}] [expr {$xgt + 0.7}] [expr {$capgate + 0.7}]
 cut via5 $xgt $capgate 0.31
 cut via4 $xgt $capgate 0.2
 dict lappend ys GATE $capgate
 
-set ypin [expr {$cy + 31.0}]
+set ypin [expr {$cy + $cu + 6.0}]
 set ybot 1.0
 dict for {net xsp} $spine {
     set yy [dict get $ys $net]
