@@ -96,3 +96,12 @@ from the schematic unless said otherwise.
 - Fix: the bridge sits next to the spine, each output's track lies between its own switches'
   gate tracks, and the bridge's ports leave at the bottom edge. CH and REF now see 4.2 and
   3.5 fF to their N gates, 4.9 and 5.1 fF to their P gates, and 1.0 fF to each other.
+
+## 12. Circuit faults no longer reached the benches
+- Seen: with stim_core simulated from its extraction, the range_leg_parallel patch applied to a
+  copy left dc at tt unchanged (ratio 3.9994, `signoff sim` in the faulted copy).
+- Cause: both circuit faults patch schematics of blocks inside the drawn core; the benches
+  simulate the core's extraction, which the patches did not touch.
+- Fix: each circuit fault makes the same slip in the layout script and rebuilds the layout
+  (`build = "make layout"`). In faulted copies at tt the range ratio reads 1.9999 and the
+  phase margin 40.5 deg (100 uA range), both caught.
