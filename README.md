@@ -6,9 +6,10 @@ into a charge-balanced biphasic current pulse into a Pt-black electrode, on 0 to
 85 C. One current sink under an H-bridge carries both phases, so the cathodic and anodic
 amplitudes match by construction; an electrode shorting switch to VDDH follows each pulse.
 
-Status: first whole circuit, on transistors (schematic), every analog block a first cut; the
-core is not drawn yet, and the real-number model, the sequencer's own bench and its OpenROAD
-flow are not built yet. What is not met or not built stands in `signoff/pending`.
+Status: first whole circuit, on transistors, every analog block a first cut; the core
+(stim_ota, stim_rset, stim_mirror, stim_sink, stim_hbridge) is drawn by a Magic script and the
+benches simulate its extraction. The real-number model, the sequencer's own bench and its
+OpenROAD flow are not built yet. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -79,8 +80,9 @@ circuit faults (tests/faults/) are caught by the same run: a range-bank wiring s
 
 Tools the project needs: `signoff` (the sign-off command of this machine; only a last line of
 SIGNOFF PASS is signed off, SIGNOFF OPEN means that all that failed is on signoff/pending),
-ngspice 45 with XSPICE d_cosim and ivlng, Icarus Verilog, Python 3 with pytest (for the
-measurement tests), and the IHP SG13G2 kit under $PDK_ROOT.
+ngspice 45 with XSPICE d_cosim and ivlng, Icarus Verilog, Magic, a Python with KLayout's
+module in $PYTHON_EXE (for the layout), Python 3 with pytest (for the measurement tests), and
+the IHP SG13G2 kit under $PDK_ROOT.
 
 - `make` runs the main job: builds the sequencer for the co-simulation and simulates one
   full-scale pulse on the 100 uA range at the typical corner (whole channel with its sequencer),
@@ -89,6 +91,9 @@ measurement tests), and the IHP SG13G2 kit under $PDK_ROOT.
   (tests/: the bench measurements on synthetic records of known figures), runs
   `signoff run` on each configuration in signoff/ (failing on SIGNOFF FAIL or ERROR), and prints
   signoff/pending. `.ci/run` installs what it uses and calls `make test`.
+- `make layout` draws stim_core (layout/stim_core.tcl in Magic, from the kit's generators) and
+  adds EXTBlock over its rppd bodies (layout/extblock.py in KLayout): build/layout/stim_core.gds.
+  `$PYTHON_EXE layout/plot.py build/layout/stim_core.gds docs/layout.png` redraws the picture.
 - `make review` runs the design review's benches (R5, R8, R10) at the typical corner;
   `make blocks` the block benches of the first cut. One bench at one corner:
   `signoff sim signoff/stim.toml BENCH --corner tt`.
@@ -102,11 +107,13 @@ measurement tests), and the IHP SG13G2 kit under $PDK_ROOT.
 - benches/: plain ngspice decks: pulse_hi, pulse_lo, dc, mc, idle, loop (sign-off rows);
   review_* (design review); blocks/ (block benches); inc/ (the test bench of the channel, the
   electrode model, the logic drivers, and the measurements, which tests/ checks).
+- layout/: stim_core.tcl (the Magic script of the core), extblock.py, plot.py.
 - signoff/: stim.limits.toml (the locked limits, an exact copy), stim.toml (cells, benches,
-  faults), pending (what is not met or not built, with reasons).
+  faults), stim_core.toml (DRC, LVS and the loop's phase margin on the drawn core, and its
+  layout fault), pending (what is not met or not built, with reasons).
 - tests/: test_measure.py, cases/ (synthetic records the project wrote), faults/ (planted
   faults, each a patch that says it is a deliberate test bug).
-- docs/: review.md (the design review's findings and what shows each handled), failures.md
+- docs/: layout.png (the drawn core), review.md (the design review's findings and what shows each handled), failures.md
   (design failures met, cause and fix), ci-times.md (bench run times).
 
 ## Interface requirements (so far)
