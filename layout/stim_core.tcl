@@ -1,4 +1,4 @@
-# load reads any stim_core.mag left in the folder and paints over it: start from none.
+# load reads a stim_core.mag left here by an earlier run and paints over it, so delete it first
 foreach old [glob -nocomplain *.mag] { file delete $old }
 
 drc off
@@ -6,10 +6,7 @@ units microns
 load stim_core
 box values 0 0 0 0
 
-# Every device comes from the kit's sg13g2 generators. Each row of devices has a channel of
-# metal3 tracks above it, reached by metal4 risers; nets that leave a channel run on metal4
-# columns at the right edge (the spine); the ports are labelled at the spine's ends, the
-# bridge's at the bottom and the others at the top.
+# device rows, each with a channel of metal3 tracks above; metal4 spine at the right edge
 
 set ports {VDDH VSS VIN INN SENSE VBP VCP VCN RNG RNGB PCHB PREFB NCH NREF CH REF}
 set risers {}
@@ -48,7 +45,7 @@ proc moscell {type w l nf guard} {
         conn_gates [expr {$nf > 1}] viasrc 70 viadrn 70 viagate 100 viagl [expr {$guard ? 100 : 0}]
 }
 
-# one guarded device, its terminals strapped in metal3 and raised to the channel
+# guarded device, straps and risers
 # nets: drain gate source bulk
 proc mos {name type w l nf x y flip nets} {
     lassign $nets nd ng ns nb
@@ -77,7 +74,7 @@ proc mos {name type w l nf x y flip nets} {
         rise $net $xr $yy
     }
 
-    # gate, from the top gate row
+    # gate, top row
     set yg [expr {$y + $w / 2.0 + 0.22}]
     if {$nf == 1} {
         # single-finger pads of short gates are under the metal2 minimum area
@@ -101,7 +98,7 @@ proc mos {name type w l nf x y flip nets} {
     cut via3 $xg $yg
     rise $ng $xg $yg
 
-    # bulk, from the ring's metal2 side
+    # bulk, ring side
     set yb [expr {$y - $w / 2.0 - 0.2}]
     cut via2 $xb $yb
     cut via3 $xb $yb
@@ -109,7 +106,7 @@ proc mos {name type w l nf x y flip nets} {
     rise $nb $xb $yb
 }
 
-# tap strip with its contact row, raised at x to the channel
+# tap strip, riser at xr
 proc tap {net kind x1 x2 y xr} {
     if {$kind eq "n"} {
         rect hvnsubdiff $x1 [expr {$y - 0.3}] $x2 [expr {$y + 0.3}]
@@ -130,9 +127,8 @@ proc tap {net kind x1 x2 y xr} {
     rise $net $xr $y
 }
 
-# common-centroid array of nf=1 fingers, two fingers a pair around a shared drain,
-# a dummy at each row end; one pattern string a row, A and B name the two devices
-# nets: source drainA drainB gateA gateB bulk; taps: rows with a tap strip above them
+# common-centroid rows of nf=1 fingers, pairs around shared drains, end dummies
+# nets: source drainA drainB gateA gateB bulk; taps: rows with a strip above
 proc ccarray {name type w l x0 y0 pitch patterns nets taps} {
     lassign $nets ns na nb ga gb nbulk
     set p [expr {$l + 0.38}]
@@ -206,7 +202,7 @@ proc ccarray {name type w l x0 y0 pitch patterns nets taps} {
     return $slot
 }
 
-# channel of metal3 tracks above ytop for the risers drawn since the last one; returns its top
+# channel above ytop for the pending risers, returns its top
 proc channel {ytop {first {}}} {
     global risers tracks
     set y [expr {$ytop + 1.0}]
@@ -237,9 +233,9 @@ proc channel {ytop {first {}}} {
     return [expr {$y + 0.5}]
 }
 
-# ---- bridge: CH half on the left, REF half its mirror image ----
-# It sits near the spine, and each output's track lies between its own switches' gate
-# tracks, so CH and REF see equal wiring.
+# bridge, REF half mirrored
+# next to the spine, each output's track between its own gate tracks, so CH and REF see
+# equal wiring
 set y 4.0
 set xc 150.0
 mos MNCH nmos 4.5 0.45 2 [expr {$xc - 8.0}] $y 0 {CH NCH SNK VSS}
@@ -248,7 +244,7 @@ mos MPREF pmos 4.5 0.4 2 [expr {$xc + 2.5}] $y 1 {REF PREFB VDDH VDDH}
 mos MNREF nmos 4.5 0.45 2 [expr {$xc + 8.0}] $y 1 {REF NREF SNK VSS}
 set top [channel [expr {$y + 4.5}] {VSS NCH CH PCHB VDDH PREFB REF NREF SNK}]
 
-# ---- sink: 4 rows, common centroid, cascodes beside ----
+# sink, common centroid
 set y [expr {$top + 7.5}]
 set slot [ccarray MSNK nmos 10 10 2.0 $y 12.4 {ABBA BAAB ABBA BAAB} {VSS N1 N2 MOUT MOUT VSS} {0 2}]
 set yc [expr {$y + 1.5 * 12.4}]
@@ -256,7 +252,7 @@ mos MN1C nmos 10 1 4 [expr {$slot + 6.0}] $yc 0 {MOUT VCN N1 VSS}
 mos MN2C nmos 10 1 4 [expr {$slot + 15.0}] $yc 1 {SNK VCN N2 VSS}
 set top [channel [expr {$y + 3 * 12.4 + 6.5}]]
 
-# ---- mirror: 2 rows, common centroid, cascodes beside ----
+# mirror, common centroid
 set y [expr {$top + 8.0}]
 set slot [ccarray MMIR pmos 10 6 2.0 $y 12.4 {ABBAABBA BAABBAAB} {VDDH A1 A2 DRAIN DRAIN VDDH} {0}]
 set yc [expr {$y + 6.2}]
@@ -264,8 +260,8 @@ mos MP1C pmos 10 1 8 [expr {$slot + 9.0}] $yc 0 {DRAIN VCP A1 VDDH}
 mos MP2C pmos 10 1 8 [expr {$slot + 22.0}] $yc 1 {MOUT VCP A2 VDDH}
 set top [channel [expr {$y + 12.4 + 7.0}]]
 
-# ---- range set: M_SET between the force switches, sense switches outside ----
-# Each sense switch reaches its leg's top by a wire of its own (net names ending in /s).
+# range set
+# the sense switches reach the leg tops by wires of their own (nets ending in /s)
 set y [expr {$top + 15.0}]
 set xc 40.0
 mos MSS1 nmos 2 0.5 1 [expr {$xc - 16.0}] $y 0 {SENSE RNG TOPH/s VSS}
@@ -275,9 +271,8 @@ mos MSF0 nmos 5 0.5 2 [expr {$xc + 10.0}] $y 1 {SRC RNGB TOPL VSS}
 mos MSS0 nmos 2 0.5 1 [expr {$xc + 16.0}] $y 1 {SENSE RNGB TOPL/s VSS}
 set top [channel [expr {$y + 14.0}]]
 
-# ---- range resistors: dummy, U1, U3, U4, U2, dummy ----
-# U1 and U2 (10 kOhm leg) and U3, U4 (40 kOhm leg) share one centroid.
-# Each leg top has a force via and, on the same head, a sense via with its own wire.
+# range units: dummy, U1, U3, U4, U2, dummy
+# heads: left, sense, right; a sense via shares its head with the force via, not its wire
 set rl 154.5
 set rw 2
 set rpitch 3.5
@@ -325,7 +320,7 @@ foreach h $heads {
 tap VSS x [expr {$xl - 0.3}] [expr {$xr + 0.3}] [expr {$y0 + 6 * $rpitch}] [expr {$xr + 5.5}]
 set top [channel [expr {$y0 + 6 * $rpitch + 0.5}]]
 
-# ---- stim_ota ----
+# stim_ota
 # ota sizes: name type w(one finger) l nf drain gate source bulk (schematic w = w x nf)
 set ota_n {
     MN1A  nmos 10 8 2  FL   VNB  VSS  VSS
@@ -374,7 +369,7 @@ set slot [ccarray MPAIR pmos [dict get $ota_pair w] [dict get $ota_pair l] 2.0 $
 devrow $ota_p [expr {$slot + 3.0}] $y
 set top [channel [expr {$y + 7.5}]]
 
-# compensation capacitor: 2 x 2 units, top plate on GATE
+# compensation capacitor
 set cu [dict get $ota_cap w]
 set cx [expr {$cu + 5.0}]
 set cy [expr {$top + $cu + 5.0}]
@@ -389,7 +384,7 @@ foreach sx {-1 1} {
     rect metal6 [expr {$cx + $sx * $ux - 0.82}] [expr {$cy + $cu + 1.6}] [expr {$cx + $sx * $ux + 0.82}] [expr {$cy + $cu + 2.8}]
 }
 
-# ---- spine: one metal4 column a net that leaves its channel, and the ports ----
+# spine
 set count {}
 foreach t $tracks { dict incr count [lindex $t 0] }
 set spine {}
@@ -442,7 +437,7 @@ dict for {net xsp} $spine {
     rect metal4 [expr {$xsp - 0.2}] [expr {$lo - 0.3}] [expr {$xsp + 0.2}] [expr {$hi + 0.3}]
 }
 
-# ---- ports, in the subcircuit's order ----
+# ports, in subcircuit order
 set index 1
 foreach net $ports {
     set xsp [dict get $spine $net]
