@@ -242,10 +242,10 @@ mos MNCH nmos 4.5 0.45 2 [expr {$xc - 8.0}] $y 0 {CH NCH SNK VSS}
 mos MPCH pmos 4.5 0.4 2 [expr {$xc - 2.5}] $y 0 {CH PCHB VDDH VDDH}
 mos MPREF pmos 4.5 0.4 2 [expr {$xc + 2.5}] $y 1 {REF PREFB VDDH VDDH}
 mos MNREF nmos 4.5 0.45 2 [expr {$xc + 8.0}] $y 1 {REF NREF SNK VSS}
-set top [channel [expr {$y + 4.5}] {VSS NCH CH PCHB VDDH PREFB REF NREF SNK}]
+channel [expr {$y + 4.5}] {VSS NCH CH PCHB VDDH PREFB REF NREF SNK}
 
-# sink, common centroid
-set y [expr {$top + 7.5}]
+# sink, common centroid, beside the bridge and its channel
+set y 7.5
 set slot [ccarray MSNK nmos 10 10 2.0 $y 12.4 {ABBA BAAB ABBA BAAB} {VSS N1 N2 MOUT MOUT VSS} {0 2}]
 set yc [expr {$y + 1.5 * 12.4}]
 mos MN1C nmos 10 1 4 [expr {$slot + 6.0}] $yc 0 {MOUT VCN N1 VSS}
@@ -357,6 +357,7 @@ proc devrow {table x y} {
         mos X$name $type $w $l $nf $x $y 0 [list $d $g $s $b]
         set x [expr {$x + $half + 1.2}]
     }
+    return $x
 }
 
 set y [expr {$top + 8.0}]
@@ -366,13 +367,13 @@ set top [channel [expr {$y + 7.0}]]
 set y [expr {$top + 8.0}]
 set slot [ccarray MPAIR pmos [dict get $ota_pair w] [dict get $ota_pair l] 2.0 $y 12.4 \
     [list [dict get $ota_pair pattern]] {TAIL FL FR VIN INN VDDH} {0}]
-devrow $ota_p [expr {$slot + 3.0}] $y
+set xend [devrow $ota_p [expr {$slot + 3.0}] $y]
 set top [channel [expr {$y + 7.5}]]
 
-# compensation capacitor
+# compensation capacitor, beside the pMOS row; the channel's tracks pass under it
 set cu [dict get $ota_cap w]
-set cx [expr {$cu + 5.0}]
-set cy [expr {$top + $cu + 5.0}]
+set cx [expr {$xend + $cu + 3.0}]
+set cy [expr {$y - 4.5 + $cu + 3.0}]
 set ux [expr {($cu + 1.8) / 2.0}]
 place [magic::gencell_makecell sg13g2::cap_cmim w $cu l $cu nx 2 ny 2] XCC $cx $cy
 set capvss [expr {$cy - $cu - 2.9}]
