@@ -11,7 +11,6 @@ box values 0 0 0 0
 set ports {VDDH VSS VIN INN SENSE VBP VCP VCN RNG RNGB PCHB PREFB NCH NREF CH REF}
 set risers {}
 set tracks {}
-set ends {}
 set xmax 0
 
 proc grid {v} { format %.3f [expr {round($v * 200.0) / 200.0}] }
@@ -399,8 +398,6 @@ foreach net [concat $order [dict keys $count]] {
         set xs [expr {$xs + 1.0}]
     }
 }
-set low {}
-set high {}
 foreach t $tracks {
     lassign $t net yt x1 x2
     if {[dict exists $spine $net]} {
@@ -424,7 +421,7 @@ cut via5 $xgt $capgate 0.31
 cut via4 $xgt $capgate 0.2
 dict lappend ys GATE $capgate
 
-set ypin [expr {$cy + $cu + 6.0}]
+set ypin [expr {max($cy + $cu + 6.0, $top + 1.0)}]
 set ybot 1.0
 dict for {net xsp} $spine {
     set yy [dict get $ys $net]
