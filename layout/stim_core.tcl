@@ -60,11 +60,26 @@ proc mos {name type w l nf x y flip nets} {
     set xb [expr {$x - $s * $ring}]
     set yd [expr {$y + $w / 5.0}]
     set ys [expr {$y - $w / 5.0}]
+    set narrow [expr {$w < 2.0 && $nf == 1}]
+    if {$narrow} {
+        # too narrow for two straps: one row, each strap kept to its own side
+        set yd $y
+        set ys $y
+        set xd [expr {$x + $s * (-$half + 0.6)}]
+        set xs [expr {$x + $s * ($half - 0.6)}]
+        set xg $x
+    }
 
     # drain and source straps
     foreach net [list $nd $ns] yy [list $yd $ys] xr [list $xd $xs] parity {0 1} {
         set lo [expr {min($x - $half, $xr) - 0.25}]
         set hi [expr {max($x + $half, $xr) + 0.25}]
+        if {$narrow} {
+            set xc [expr {$x + $s * (-$half + $parity * $p)}]
+            set lo [expr {min($xc, $xr) - 0.15}]
+            set hi [expr {max($xc, $xr) + 0.15}]
+            rect metal2 [expr {$xc - 0.1}] [expr {$y - 0.42}] [expr {$xc + 0.1}] [expr {$y + 0.42}]
+        }
         rect metal3 $lo [expr {$yy - 0.15}] $hi [expr {$yy + 0.15}]
         for {set k 0} {$k <= $nf} {incr k} {
             if {$k % 2 == $parity} { cut via2 [expr {$x + $s * (-$half + $k * $p)}] $yy }
@@ -325,28 +340,30 @@ set ota_n {
     MN1A  nmos 10 8 2  FL   VNB  VSS  VSS
     MN1B  nmos 10 8 2  FL   VNB  VSS  VSS
     MNC1  nmos 10 2 4  D1   VNC  FL   VSS
-    MNB   nmos 10 8 2  VNB  VNB  VSS  VSS
-    MNCB  nmos 6  8 1  VNC  VNC  VSS  VSS
-    MNB2  nmos 10 8 2  VCPI VNB  VSS  VSS
-    MNC2  nmos 10 2 4  GATE VNC  FR   VSS
+    MNB   nmos 10 8 1  VNB  VNB  VSS  VSS
+    MNCB  nmos 1  8 1  VNC  VNC  VSS  VSS
+    MNB2  nmos 10 8 1  VCPI VNB  VSS  VSS
+    MOL   nmos 10 8 2  GATE VNB  VSS  VSS
+    MNC2  nmos 10 2 4  MID  VNC  FR   VSS
     MN2B  nmos 10 8 2  FR   VNB  VSS  VSS
     MN2A  nmos 10 8 2  FR   VNB  VSS  VSS
 }
 set ota_p {
-    MB1   pmos 5  2 1  VNB  VBP  VDDH VDDH
-    MB2   pmos 5  2 1  VNC  VBP  VDDH VDDH
+    MB1   pmos 2.5 2 1  VNB  VBP  VDDH VDDH
+    MB2   pmos 2.5 2 1  VNC  VBP  VDDH VDDH
     MT1   pmos 5  2 1  TAIL VBP  VDDH VDDH
     MT2   pmos 5  2 1  TAIL VBP  VDDH VDDH
     MP1   pmos 10 6 1  P1   D1   VDDH VDDH
     MPC1  pmos 10 2 2  D1   VCPI P1   VDDH
-    MPC2  pmos 10 2 2  GATE VCPI P2   VDDH
+    MPC2  pmos 10 2 2  MID  VCPI P2   VDDH
     MP2   pmos 10 6 1  P2   D1   VDDH VDDH
-    MPBA  pmos 4  6 1  XA   VCPI VDDH VDDH
-    MPBB  pmos 10 1 1  VCPI VCPI XA   VDDH
+    MO    pmos 10 2 1  GATE MID  VDDH VDDH
+    MPBA  pmos 2  6 1  XA   VCPI VDDH VDDH
+    MPBB  pmos 5  1 1  VCPI VCPI XA   VDDH
 }
-# input pair: nf=1 fingers of w x l, pairs in the pattern, 4 fingers a side
+# input pair: nf=1 fingers of w x l, pairs in the pattern (A on INN, B on VIN), 4 a side
 set ota_pair {w 10 l 3 pattern ABBA}
-# compensation: 2 x 2 cap_cmim units of w x w, together the schematic's 50 x 50 um
+# compensation: 2 x 2 cap_cmim units of w x w, top plates on GATE, bottom plates on FR
 set ota_cap {w 25}
 
 proc devrow {table x y} {
@@ -365,7 +382,7 @@ set top [channel [expr {$y + 7.0}]]
 
 set y [expr {$top + 8.0}]
 set slot [ccarray MPAIR pmos [dict get $ota_pair w] [dict get $ota_pair l] 2.0 $y 12.4 \
-    [list [dict get $ota_pair pattern]] {TAIL FL FR VIN INN VDDH} {0}]
+    [list [dict get $ota_pair pattern]] {TAIL FL FR INN VIN VDDH} {0}]
 set xend [devrow $ota_p [expr {$slot + 3.0}] $y]
 set top [channel [expr {$y + 7.5}]]
 
@@ -375,7 +392,7 @@ set cx [expr {$xend + $cu + 3.0}]
 set cy [expr {$y - 4.5 + $cu + 3.0}]
 set ux [expr {($cu + 1.8) / 2.0}]
 place [magic::gencell_makecell sg13g2::cap_cmim w $cu l $cu nx 2 ny 2] XCC $cx $cy
-set capvss [expr {$cy - $cu - 2.9}]
+set capfr [expr {$cy - $cu - 2.9}]
 set capgate [expr {$cy + $cu + 3.4}]
 
 # plate tabs lengthened to the bars, which keep clear of the plates' spacing rules
@@ -410,10 +427,10 @@ foreach t $tracks {
 }
 
 # capacitor plates to their columns
-set xv [dict get $spine VSS]
-rect metal5 [expr {$cx - $ux - 0.8}] [expr {$capvss - 0.7}] [expr {$xv + 0.4}] [expr {$capvss + 0.7}]
-cut via4 $xv $capvss 0.2
-dict lappend ys VSS $capvss
+set xv [dict get $spine FR]
+rect metal5 [expr {$cx - $ux - 0.8}] [expr {$capfr - 0.7}] [expr {$xv + 0.4}] [expr {$capfr + 0.7}]
+cut via4 $xv $capfr 0.2
+dict lappend ys FR $capfr
 set xgt [dict get $spine GATE]
 rect metal6 [expr {$cx - $ux - 1.1}] [expr {$capgate - 0.9}] [expr {$xgt + 0.9}] [expr {$capgate + 0.9}]
 rect metal5 [expr {$xgt - 0.7}] [expr {$capgate - 0.7}] [expr {$xgt + 0.7}] [expr {$capgate + 0.7}]

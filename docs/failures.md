@@ -104,5 +104,5 @@ from the schematic unless said otherwise.
   simulate the core's extraction, which the patches did not touch.
 - Fix: each circuit fault makes the same slip in the layout script and rebuilds the layout
   (`build = "make layout"`). In faulted copies at tt the range ratio reads 1.9999 and the
-  phase margin 40.2 deg (100 uA range), both caught; each faulted copy still matches its own
-  schematic in LVS.
+  phase margin -62.7 deg (100 uA range, reworked OTA), both caught; each faulted copy still
+  matches its own schematic in LVS.
