@@ -18,10 +18,10 @@ The whole run took 2 min 27 s of wall time (18.5 CPU-min). Not in CI (no row use
 review_range (2.0 ms transient), review_slope and review_reset, blocks_seq (about 45 s),
 blocks_switches and blocks_vccs (a few s each).
 
-Since the core is simulated from its extraction (build/layout/stim_core.gds: 171 devices, each
-finger apart, and 311 wiring capacitors, in place of 43 devices), a pulse run takes about twice
-as long: pulse_hi at tt took 210 s alone (`signoff sim signoff/stim.toml pulse_hi --corner tt
+Since the core is simulated from its extraction (build/layout/stim_core.gds: 172 devices, each
+finger apart, and 330 wiring capacitors, in place of 48 devices), a pulse run takes about twice
+as long: pulse_hi at tt took 197 s alone (`signoff sim signoff/stim.toml pulse_hi --corner tt
 -j 1`, other jobs sharing the machine), against 110 s for the schematic in the same conditions,
 so the pulse benches' `minutes` went from 6 to 8 (budget 5 CPU-min a run on the extracted core).
 The whole run has not been repeated since; eight pulse runs of about 4 minutes on eight cores
-add about 2 minutes of wall time to it. dc took 7.5 s at tt.
+add about 2 minutes of wall time to it. dc took 8.4 s at tt.
