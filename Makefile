@@ -10,6 +10,8 @@
 #                 10 % of full scale, at the typical corner
 #   make crossings  each block's shortest bench at the crossings that the four corners miss
 #                 (benches/crossings.toml); docs/crossings.md records the table
+#   make layout   stim_core drawn by Magic from the kit's generators, EXTBlock added by KLayout:
+#                 build/layout/stim_core.gds, which signoff/stim_core.toml and signoff/stim.toml read
 #   make cosim    the sequencer compiled for ngspice's d_cosim (Icarus, through ivlng):
 #                 build/cosim/stim_seq.vvp, which benches/inc/seq_drive.inc loads
 #   make clean    remove build/
@@ -17,16 +19,19 @@
 SHELL    := /bin/bash
 IVERILOG ?= iverilog
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 
-.PHONY: all pulse cosim test unit signoff review blocks edges crossings clean
+.PHONY: all pulse cosim layout test unit signoff review blocks edges crossings clean
 
 all: pulse
 
-pulse: cosim
+pulse: cosim layout
 	signoff sim signoff/stim.toml pulse_hi --corner tt
 
 cosim: $(BUILD)/cosim/stim_seq.vvp
@@ -37,14 +42,24 @@ $(BUILD)/cosim/stim_seq.vvp: $(SEQ_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s stim_seq_cosim -o $@ $(SEQ_RTL)
 
-test: cosim unit signoff
+layout: $(BUILD)/layout/stim_core.gds
+
+# Magic writes stim_core_magic.gds; the KLayout step adds EXTBlock over the rppd bodies.
+$(BUILD)/layout/stim_core.gds: layout/stim_core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $(@D)/stim_core_magic.gds $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stim_core.tcl < /dev/null > magic.log 2>&1
+	@test -s $(@D)/stim_core_magic.gds || { echo "layout: Magic wrote no GDS; see $(@D)/magic.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(@D)/stim_core_magic.gds $@
+
+test: cosim unit layout signoff
 
 # the project's own measurements on synthetic records of known figures
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration, whole; SIGNOFF FAIL or ERROR stops here, and the open items are printed
-signoff: cosim
+signoff: cosim layout
 	@set -o pipefail; status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -55,17 +70,17 @@ signoff: cosim
 	cat signoff/pending; \
 	exit $$status
 
-review: cosim
+review: cosim layout
 	for bench in range_change reset_mid_pulse vin_drift; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
 
 blocks: cosim
 	for bench in blocks_switches blocks_vccs blocks_mirror_chain blocks_seq; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
 
-edges: cosim
+edges: cosim layout
 	signoff sim signoff/stim.toml edge_charge edge_charge_5pf edge_charge_10pct --corner tt -j 3 --out $(BUILD)/edges
 
 CROSSINGS := ss_hot_rbcs,ss_hot_rwcs,ff_hot_lowv,ff_cold_lowv,ss_rwcs_cbcs,ff_rbcs_cwcs
-crossings: cosim
+crossings: cosim layout
 	signoff sim benches/crossings.toml blocks_switches blocks_vccs blocks_mirror_chain dc loop pulse_hi \
 	  --corner $(CROSSINGS) -j 8 --out $(BUILD)/crossings
 

@@ -10,9 +10,4 @@ XMPREF REF PREFB VDDH VDDH sg13_hv_pmos w=9u l=0.4u ng=2 as=3.06p ad=1.71p ps=19
 * N switches, source on SNK, on when NCH or NREF is high
 XMNCH CH NCH SNK VSS sg13_hv_nmos w=9u l=0.45u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u   ; W for Ron under 900 Ohm with SNK at 1.5 V, ss 3.0 V 85 C
 XMNREF REF NREF SNK VSS sg13_hv_nmos w=9u l=0.45u ng=2 as=3.06p ad=1.71p ps=19.36u pd=9.76u   ; same as N_CH
-
-* wire loads
-Cw_ch CH VSS 10f   ; estimate: CH inside the bridge to the shorting switch and pin
-Cw_ref REF VSS 10f   ; estimate: same as CH
-Cw_snk SNK VSS 15f   ; estimate: between N_CH, N_REF and the sink output
 .ends stim_hbridge

@@ -9,8 +9,4 @@ XMN1C IN VCN N1 VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=4
 * output side
 XMN2 N2 IN VSS VSS sg13_hv_nmos w=160u l=10u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u   ; separate instance, own mismatch draw
 XMN2C SNK VCN N2 VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; same as the input cascode
-
-* wire loads
-Cw_in IN VSS 30f   ; estimate: the gate strap
-Cw_snk SNK VSS 40f   ; estimate: wire from the sink to the N switches
 .ends stim_sink

@@ -125,3 +125,41 @@ from the schematic unless said otherwise.
 - A half-unit output load raised MID 0.3 V above D1 and the offset to 5.7 nA at fast; dropped.
 - A control variable named gmin in vccs_loop set ngspice's gmin option and voided the run; it
   was renamed.
+
+## 12. Layout script painted over its previous run
+- Seen: a change to the capacitor bars of layout/stim_core.tcl seemed to have no effect: the
+  next GDS still held the old bars beside the new ones, and the same DRC errors came back.
+- Cause: Magic's `load stim_core` reads a stim_core.mag left in the build folder by the last
+  run, and the script then paints on top of it.
+- Fix: the script deletes every .mag file in its folder before `load`, and `make layout`
+  removes the old GDS first, so a failed run cannot leave a stale one behind.
+
+## 13. First DRC of the drawn core: pad areas, via ends and the capacitor's bars
+- Seen: `signoff run signoff/stim_core.toml --only drc`: M2.d (4), V3.c1 (14), and MIM.e,
+  TM1.a, TM1.b, M5.b, M5.f around the compensation capacitor.
+- Cause: the gate pads of the 0.5 um single-finger sense switches are below the Metal2 minimum
+  area; the resistor head stubs ended flush with their Via3; the bars joining the 2 x 2
+  cap_cmim array ran within 0.2 um of the plates and were 1.6 um wide.
+- Fix: single-finger gate pads are lengthened outward in Metal2; every stub runs 0.15 um past
+  its via; the plates' own tabs are lengthened so that the Metal5 and TopMetal1 bars keep 0.7 um
+  and 1.8 um from the plates, and the TopMetal1 bar is 1.8 um wide.
+
+## 14. CH and REF saw unequal wiring in the first floorplan
+- Seen: the first extraction of stim_core: CH coupled 23 fF to NREF and REF 11.5 fF to PCHB,
+  while REF to NCH and CH to PCHB were below 1 fF.
+- Cause: the bridge sat at the far left, so its tracks ran 130 um to the spine in the order the
+  devices were met, each output beside the other half's gate; the bridge's ports ran up the
+  whole spine to the top edge.
+- Fix: the bridge sits next to the spine, each output's track lies between its own switches'
+  gate tracks, and the bridge's ports leave at the bottom edge. CH and REF now see 4.2 and
+  3.5 fF to their N gates, 4.9 and 5.1 fF to their P gates, and 1.0 fF to each other.
+
+## 15. Circuit faults no longer reached the benches
+- Seen: with stim_core simulated from its extraction, the range_leg_parallel patch applied to a
+  copy left dc at tt unchanged (ratio 3.9994, `signoff sim` in the faulted copy).
+- Cause: both circuit faults patch schematics of blocks inside the drawn core; the benches
+  simulate the core's extraction, which the patches did not touch.
+- Fix: each circuit fault makes the same slip in the layout script and rebuilds the layout
+  (`build = "make layout"`). In faulted copies at tt the range ratio reads 1.9999 and the
+  phase margin -62.7 deg (100 uA range, reworked OTA), both caught; each faulted copy still
+  matches its own schematic in LVS.
