@@ -6,6 +6,7 @@
 #                 each configuration in signoff/, and the open items of signoff/pending
 #   make review   the design review's benches (R5, R8, R10) at the typical corner
 #   make blocks   the block benches of the first cut at the typical corner
+#   make power_up power-up in both supply orders and a VDDL sag mid-pulse, at the skew corner
 #   make cosim    the sequencer compiled for ngspice's d_cosim (Icarus, through ivlng):
 #                 build/cosim/stim_seq.vvp, which benches/inc/seq_drive.inc loads
 #   make clean    remove build/
@@ -18,7 +19,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 
-.PHONY: all pulse cosim test unit signoff review blocks clean
+.PHONY: all pulse cosim test unit signoff review blocks power_up clean
 
 all: pulse
 
@@ -55,7 +56,12 @@ review: cosim
 	for bench in review_range review_reset review_slope; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
 
 blocks: cosim
-	for bench in blocks_switches blocks_vccs blocks_seq; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
+	for bench in blocks_switches blocks_vccs blocks_seq blocks_vddl_det; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
+
+power_up: cosim
+	for bench in power_up_h10u power_up_l10u power_up_h1m power_up_l1m power_up_sag; do \
+	  signoff sim signoff/stim.toml $$bench --corner skew --out $(BUILD)/sim_$$bench || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

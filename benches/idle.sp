@@ -23,7 +23,7 @@ VNCH lnch 0 PWL(0 {vddl} 2u {vddl} 2.005u 0)
 VNREF lnref 0 PWL(0 {vddl} 2u {vddl} 2.005u 0)
 VSH lsh 0 PWL(0 0 2u 0 2.005u {vddl})
 xlog vddlg 0 lrng lpch lpref lnch lnref lsh range pch pref nch nref short logic_drive
-xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref stim_channel
+xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
 .save i(vddh) i(vddlc) v(ch) v(ref) v(vddh)
 .control
 tran 10n 50u

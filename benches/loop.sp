@@ -1,12 +1,14 @@
 * loop: stability of the current-setting loop, on the same stim_core as the channel
-* The loop is broken between SENSE and INN, which stim_core brings out apart (R3): a 1 GH choke
+* The loop is broken between SENSE and INN, which stim_core brings out apart: a 1 GH choke
 * closes it at DC and opens it at AC, and 1 F couples the AC test signal onto INN, a gate.
 * Loop gain T = -v(sense)/v(inn); phase margin = 180 + phase(T) where |T| = 1, printed for
-* VIN = 0.05, 0.5 and 1.0 V on each range (the sign-off row takes the worst printed value). The core's gates come from level shifters fed by kit
-* buffers, as in the channel; cathodic state with the dc bench's load.
+* VIN = 0.05, 0.5 and 1.0 V on each range (the sign-off row takes the worst printed value).
+* The core's gates come from level shifters fed by kit buffers and forced by a detector at VDDL
+* good, as in the channel; cathodic state with the dc bench's load.
 .include ../spice/stim_bias.spice
 .include ../spice/stim_core.spice
 .include ../spice/stim_lvlshift.spice
+.include ../spice/stim_vddl_det.spice
 .include inc/logic_drive.inc
 .param vdd=3.3 vddl=1.2
 VDDH vddh 0 {vdd}
@@ -25,11 +27,12 @@ VNREF lnref 0 0
 VSH lsh 0 0
 xlog vddlg 0 lrng lpch lpref lnch lnref lsh range pch pref nch nref short logic_drive
 xbias vddh 0 ibias vbp vcp vcn stim_bias
-xls_rng vddh vddl 0 range rng rngb stim_lvlshift
-xls_pch vddh vddl 0 pch pchh pchb stim_lvlshift
-xls_pref vddh vddl 0 pref prefh prefb stim_lvlshift
-xls_nch vddh vddl 0 nch nchh nchb stim_lvlshift
-xls_nref vddh vddl 0 nref nrefh nrefb stim_lvlshift
+xdet vddh vddl 0 frc frcb vgood stim_vddl_det
+xls_rng vddh vddl 0 range rng rngb frc frcb stim_lvlshift
+xls_pch vddh vddl 0 pch pchh pchb frc frcb stim_lvlshift
+xls_pref vddh vddl 0 pref prefh prefb frc frcb stim_lvlshift
+xls_nch vddh vddl 0 nch nchh nchb frc frcb stim_lvlshift
+xls_nref vddh vddl 0 nref nrefh nrefb frc frcb stim_lvlshift
 xcore vddh 0 vin inn sense vbp vcp vcn rng rngb pchb prefb nchh nrefh ch ref stim_core
 LBRK sense inn 1g
 CBRK inn inj 1

@@ -1,32 +1,19 @@
 `timescale 1ns/1ps
-// stim_seq: pulse sequencer of the biphasic stimulator channel.
-// VDDL domain, clocked at 1 MHz; every count below is in clock cycles.
+// A start seen in idle latches range_sel and runs settle, dead, cathodic, gap, anodic, dead and
+// short; busy falls after the short, and a start seen while busy is ignored. start is sampled
+// as a level, so a start held high repeats the pulse as soon as busy falls.
 //
-// One pulse, counted from the clock edge that sees start high in idle:
-//   settle   20   shrt=1, bridge off; range_q holds the range latched at start, so the
-//                 current loop settles on it before the cathodic phase (R5)
-//   dead      1   all off (shrt=0, bridge off)
-//   cathodic 100  pref=1, nch=1
-//   gap      10   all off
-//   anodic   100  pch=1, nref=1
-//   dead      1   all off (R9)
-//   short    500  shrt=1, busy still high; then idle (shrt=1, busy=0)
-// busy rises with the edge that accepts start and falls 500 shorting cycles after the
-// anodic phase; a start seen while busy is ignored. start is sampled as a level, so a start
-// held high repeats the pulse as soon as busy falls.
+// rst_n or vddl_ok low turns the bridge off and shorting on at once, without a clock, through
+// the clear of the reset synchroniser. Its release passes two flops, after which busy stays
+// high for the 500 shorting cycles, so a pulse cut short by a reset or a VDDL sag is never
+// resumed.
 //
-// Reset: rst_n low turns the bridge off and shorting on at once (asynchronous assert,
-// through the clear of the reset synchroniser's flops); its release is synchronised by two
-// flops, after which busy stays high for 500 shorting cycles (R8), 502 cycles from the first
-// clock edge that sees rst_n high.
-//
-// Every output is a flop, loaded from the next state, so no output is decoded after a flop
-// and none can glitch. All outputs change on one clock edge, and every change between a
-// bridge phase and shorting passes through an all-off cycle: no cycle has a P and an N
-// switch of one side on together, nor shorting with a bridge switch.
+// Every output is a flop loaded from the next state, so none can glitch, and every change
+// between a bridge phase and shorting passes through an all-off cycle.
 module stim_seq (
   input  logic clk,        // 1 MHz
   input  logic rst_n,      // asynchronous assert, synchronised release
+  input  logic vddl_ok,    // supplies good, from the channel (VGOOD); a reset like rst_n
   input  logic start,      // sampled in idle
   input  logic range_sel,  // 1: 100 uA range, sampled with start
   output logic pch,        // P switch, CH side (anodic)
@@ -38,7 +25,8 @@ module stim_seq (
   output logic busy        // from start to the end of the shorting interval
 );
 
-  localparam int unsigned NSettle = 20;
+  // phase lengths in clock cycles
+  localparam int unsigned NSettle = 20;    // shorting on while the loop settles on range_q
   localparam int unsigned NDead   = 1;
   localparam int unsigned NCath   = 100;
   localparam int unsigned NGap    = 10;
@@ -53,9 +41,12 @@ module stim_seq (
   logic [8:0] left, left_d;    // cycles left in the state, less one; 9 bits hold 499
   logic [1:0] rst_sync;        // reset release synchroniser
   logic       rst_s_n;
+  logic       rst_a_n;         // every asynchronous reset source
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) rst_sync <= 2'b00;
+  assign rst_a_n = rst_n & vddl_ok;
+
+  always_ff @(posedge clk or negedge rst_a_n) begin
+    if (!rst_a_n) rst_sync <= 2'b00;
     else        rst_sync <= {rst_sync[0], 1'b1};
   end
   assign rst_s_n = rst_sync[1];

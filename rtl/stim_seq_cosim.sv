@@ -1,13 +1,12 @@
 `timescale 1ns/1ps
-// stim_seq_cosim: stim_seq with one input vector and one output vector, the top module of
-// the ngspice d_cosim co-simulation (Icarus through ivlng; one vector each also keeps the
-// order fixed for Verilator, which reorders separate ports).
+// stim_seq with one input vector and one output vector, the top module of the ngspice d_cosim
+// co-simulation (Icarus through ivlng; Verilator would reorder separate ports).
 //
 // d_cosim maps each vector most significant bit first: the first node of the instance's
-// input list is din[3], the first of its output list is dout[6]. So the instance reads
-//   [range_sel start rst_n clk] [busy range_q shrt nref nch pref pch]
+// input list is din[4], the first of its output list is dout[6]. So the instance reads
+//   [vddl_ok range_sel start rst_n clk] [busy range_q shrt nref nch pref pch]
 module stim_seq_cosim (
-  input  logic [3:0] din,   // {range_sel, start, rst_n, clk}
+  input  logic [4:0] din,   // {vddl_ok, range_sel, start, rst_n, clk}
   output logic [6:0] dout   // {busy, range_q, shrt, nref, nch, pref, pch}
 );
 
@@ -16,6 +15,7 @@ module stim_seq_cosim (
     .rst_n     (din[1]),
     .start     (din[2]),
     .range_sel (din[3]),
+    .vddl_ok   (din[4]),
     .pch       (dout[0]),
     .pref      (dout[1]),
     .nch       (dout[2]),

@@ -1,23 +1,8 @@
-seq_drive: the sequencer through d_cosim, with kit receivers and drivers, phase timing
-* The RTL sequencer (rtl/stim_seq.sv) runs in Icarus inside ngspice (d_cosim), received and
-* driven by kit standard cells (benches/inc/seq_drive.inc). Checks the phase timing as the
-* level shifters would see it: each output loaded by about one level shifter's input.
-*
-* Stimulus: CLK 1 MHz, 5 ns edges, through 1 kOhm; RST_N low until 2 us; a START at 100 us,
-* inside the 500-cycle hold after reset, that must be ignored; a START at 505.6 us that
-* starts the pulse; RANGE_SEL high at that START. Rising clock edges at 0.25 us + k us.
-*
-* Prints (us, at 50% of VDDL):
-*   cath_us      PREF high time          cath_nch_us  NCH high time
-*   anod_us      PCH high time           anod_nref_us NREF high time
-*   gap_us       PREF fall to PCH rise   start_cath_us  accepted START rise to PREF rise
-*   dead_pre_us  SHORT fall to PREF rise dead_post_us   PCH fall to SHORT rise
-*   reset_hold_us  RST_N rise to BUSY fall
-*   early_start_ignored  1 if PREF stayed low through the START at 100 us
-*   range_ok     1 if RANGE is high during the cathodic phase
-*
-* Run (the sign-off tool supplies the kit's models, its standard cells and the corner):
-*   make cosim && signoff sim signoff/stim.toml blocks_seq --corner tt    (or slow, fast, skew)
+* seq_drive: the sequencer through d_cosim with kit receivers and drivers; phase timing
+* Each output is loaded by about one level shifter's input. RST_N is low until 2 us and VGOOD is
+* high. A START at 100 us falls inside the 500-cycle hold after reset and must be ignored; the
+* START at 505.6 us, with RANGE_SEL high, starts the pulse. Rising clock edges at 0.25 us + k us.
+* Times in us at 50 % of VDDL; early_start_ignored and range_ok are 1 when met.
 
 .include ../inc/seq_drive.inc
 
@@ -35,8 +20,10 @@ Vst   start_s 0 PWL(0 0 100u 0 100.005u {vddl} 101u {vddl} 101.005u 0 505.6u 0 5
 Rst   start_s START 1k
 Vrs   rsel_s  0 PWL(0 0 505u 0 505.005u {vddl} 508u {vddl} 508.005u 0)
 Rrs   rsel_s  RANGE_SEL 1k
+Vvg   vgood_s 0 {vddl}
+Rvg   vgood_s VGOOD 1k
 
-Xseq VDDL 0 CLK RST_N START RANGE_SEL PCH PREF NCH NREF SHORT RANGE BUSY stim_seq_drive
+Xseq VDDL 0 CLK RST_N START RANGE_SEL VGOOD PCH PREF NCH NREF SHORT RANGE BUSY stim_seq_drive
 
 * Loads: about one level shifter's input each
 Cl_pch  PCH   0 50f

@@ -1,27 +1,16 @@
 * switches: level shifters driving the H-bridge and the shorting switch; flip times and Ron
-*
-* What it shows, at one corner:
-*  - each of the five level shifters (PCH PREF NCH NREF SHORT) driven by a kit buffer
-*    (sg13g2_buf_2 at VDDL, its input from a PULSE through 1 kOhm), loaded by its real switch
-*    gate and the cell's own 20 fF wire estimate on each output (Cw_out, Cw_outb); flip times
-*    from 50% of the shifter's input to 50% of OUT and of OUTB, both input edges: ls_<name>_<out|outb>_<rise|fall>_ns, worst ls_flip_max_ns;
-*  - ls_start_ok = 1 when every switch gate starts in its idle level (shorting on, bridge off);
-*  - the shifters' static current per shifter (their own VDDH and VDDL sources), averaged in
-*    quiet windows of three logic states: ls_static_<idle|cath|gap>_pa;
-*  - Ron of each switch at its operating point, switched on through its shifter: 111 uA through
-*    each P and N switch (a bench current source standing in for the electrode, between CH and
-*    REF) with SNK held by a bench source at 0.7 V and then 1.2 V, standing in for the sink's
-*    output; shorting switches at 111 uA and at 550 uA (a drop of about 0.1 V, and up to 0.5 V):
-*    ron_<switch>[_snk07|_snk12|_hi]_ohm, and the worst of each kind.
+* Each of the five shifters is driven by a kit buffer and loaded by its own switch gate. Flip times
+* run from 50 % of the shifter's logic input to 50 % of OUT and OUTB on both edges; Ron is the
+* drop over a bench test current with SNK held where the sink's output sits (0.7 and 1.2 V), and
+* for the shorting switches at 111 and 550 uA. ls_start_ok is 1 when every gate starts idle.
+* Static current per shifter is averaged in three quiet logic states.
 * Timeline (us): 0-6 shorting on (Ron at 2.5 and 4.0); 7-15 cathodic (Ron at SNK 0.7 V at 10,
 * at 1.2 V at 12.5); 17-25 anodic (at 20 and 22.5); 27 shorting on again; end 29.
-*
-* Run (the sign-off tool supplies the kit's models, its standard cells and the corner):
-*   signoff sim signoff/stim.toml blocks_switches --corner tt    (or slow, fast, skew)
 
 .include ../../spice/stim_lvlshift.spice
 .include ../../spice/stim_hbridge.spice
 .include ../../spice/stim_short.spice
+.include ../../spice/stim_vddl_det.spice
 
 .param vdd=3.3
 .param vddl=1.2
@@ -34,6 +23,11 @@ Vddh vddh 0 {vdd}
 Vddhls vddhls 0 {vdd}
 Vddlls vddlls 0 {vddl}
 Vddlb vddlb 0 {vddl}
+Vddhd vddhd 0 {vdd}
+Vddld vddld 0 {vddl}
+
+* the VDDL-absent detector, on its own supplies, drives the shifters' output gates as in the channel
+Xdet vddhd vddld 0 frc frcb vgood stim_vddl_det
 
 * logic inputs, active high, at VDDL: PULSE -> 1 kOhm -> kit buffer -> shifter
 Vsh p_sh 0 PULSE({vddl} 0 6u 1n 1n 21u 100u)
@@ -52,18 +46,20 @@ Xbpref l_pref a_pref vddlb 0 sg13g2_buf_2
 Xbnch l_nch a_nch vddlb 0 sg13g2_buf_2
 Xbnref l_nref a_nref vddlb 0 sg13g2_buf_2
 
-* level shifters: PCHB, PREFB, SHB from OUTB (low = on); NCH, NREF from OUT (high = on)
-Xlsh vddhls vddlls 0 l_sh o_sh shb stim_lvlshift
-Xlpch vddhls vddlls 0 l_pch o_pch pchb stim_lvlshift
-Xlpref vddhls vddlls 0 l_pref o_pref prefb stim_lvlshift
-Xlnch vddhls vddlls 0 l_nch nch ob_nch stim_lvlshift
-Xlnref vddhls vddlls 0 l_nref nref ob_nref stim_lvlshift
+* level shifters: PCHB, PREFB from OUTB (low = on); NCH, NREF from OUT (high = on); the shorting
+* shifter takes SHORT inverted, as in the channel, and SHB is its OUT
+Xish shn l_sh vddlb 0 sg13g2_inv_1
+Xlsh vddhls vddlls 0 shn shb o_sh frc frcb stim_lvlshift
+Xlpch vddhls vddlls 0 l_pch o_pch pchb frc frcb stim_lvlshift
+Xlpref vddhls vddlls 0 l_pref o_pref prefb frc frcb stim_lvlshift
+Xlnch vddhls vddlls 0 l_nch nch ob_nch frc frcb stim_lvlshift
+Xlnref vddhls vddlls 0 l_nref nref ob_nref frc frcb stim_lvlshift
 
 * the switches
 Xhb vddh 0 snk ch ref pchb prefb nch nref stim_hbridge
 Xsh vddh ch ref shb stim_short
-Cw_ch ch 0 1p $ * estimate: CH wiring to the electrode, as in every bench
-Cw_ref ref 0 1p $ * estimate: REF wiring to the electrode, as in every bench
+Cw_ch ch 0 1p ; estimate: CH wiring to the electrode, as in every bench
+Cw_ref ref 0 1p ; estimate: REF wiring to the electrode, as in every bench
 
 * test currents (the electrode's stand-in), ramped only while their switches are on
 Ishch ch 0 PWL(0 0 1u 0 1.5u {itest} 3u {itest} 3.5u {ishhi} 4.5u {ishhi} 5u 0)

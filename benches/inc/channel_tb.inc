@@ -1,29 +1,32 @@
-* channel_tb: the whole channel with its sequencer (d_cosim), the electrode model, supplies,
-* IBIAS, clock and stimulus; the test bench of pulse.inc (pulse_hi, pulse_lo) and of the design
-* review's benches. The including deck sets every parameter of the stimulus:
-*   rsel     RANGE_SEL (1: 100 uA range) from the start
-*   slope    the pixel's drift from 500 us on, V/s (0 for the sign-off rows; R10)
-*   start2   time of a second START (beyond the run: none)
-*   trsel2, rsel2   RANGE_SEL changes to rsel2 at trsel2 (R5)
-*   treset2  time of a second reset, 2 us long (R8)
-* Timeline of the first pulse: reset low until 2.2 us; the sequencer holds busy for 500 cycles after reset; START at
-* 506 us (busy falls about 503.5 us); 20 cycles of settling with shorting on; cathodic ~528 us;
-* anodic ~638 us; shorting again ~739 us; residual read 500 us after shorting begins.
+* channel_tb: the whole channel with its sequencer (d_cosim), the electrode model, supplies, IBIAS and stimulus
+* Included by the pulse benches and the review benches, which set every parameter:
+*   rsel            RANGE_SEL from the start (1: 100 uA range)
+*   slope           the pixel's drift from 500 us on, V/s (0 for the sign-off rows)
+*   start2          time of a second START (beyond the run: none)
+*   trsel2, rsel2   RANGE_SEL changes to rsel2 at trsel2
+*   treset2         time of a second reset, 2 us long
+* Reset is low until 2.2 us and busy is held for 500 cycles after it, so START comes at 506 us:
+* cathodic from about 528 us, anodic from about 638 us, shorting again from about 739 us.
 .include ../../spice/stim_channel.spice
 .include seq_drive.inc
 .include electrode.inc
 .param vdd=3.3 vddl=1.2 vin=1.0
+
+* supplies
 VDDH vddh 0 {vdd}
 VDDLC vddl 0 {vddl}
 VDDLG vddlg 0 {vddl}
-* IBIAS: 5 uA bench current source with 10 MOhm in parallel
+
+* IBIAS: 5 uA with 10 MOhm in parallel
 IB vddh ibias 5u
 RIB vddh ibias 10meg
-* the pixel holds VIN, through 10 kOhm of source impedance
+
+* the pixel holds VIN, through 10 kOhm
 VPIX pix 0 PWL(0 {vin} 500u {vin} 3m {vin+slope*2.5m})
 RPIX pix vin 10k
 CWVIN vin 0 0.2p
-* 1 MHz clock, 5 ns edges, and reset, start and range select, each through 1 kOhm
+
+* 1 MHz clock with 5 ns edges, reset, start and range select, each through 1 kOhm
 VCLK clks 0 PULSE(0 {vddl} 0.5u 5n 5n 495n 1u)
 RCLK clks clk 1k
 VRST rsts 0 PWL(0 0 2.2u 0 2.205u {vddl} {treset2} {vddl} {treset2+5n} 0 {treset2+2u} 0 {treset2+2.005u} {vddl})
@@ -32,6 +35,8 @@ VSTART starts 0 PWL(0 0 506u 0 506.005u {vddl} 508u {vddl} 508.005u 0 {start2} 0
 RSTART starts start 1k
 VRSEL rsels 0 PWL(0 {rsel*vddl} {trsel2} {rsel*vddl} {trsel2+5n} {rsel2*vddl})
 RRSEL rsels rsel 1k
-xseq vddlg 0 clk rst_n start rsel pch pref nch nref short range busy stim_seq_drive
-xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref stim_channel
+
+* sequencer and channel
+xseq vddlg 0 clk rst_n start rsel vgood pch pref nch nref short range busy stim_seq_drive
+xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
 .save v(ch) v(ref) v(e) i(vit) v(short) v(nch) v(pch) v(pref) v(nref) v(vddl) v(vddh) v(rsels) v(busy) v(rst_n) i(vddh) i(vddlc)

@@ -21,7 +21,7 @@ VNCH lnch 0 {vddl}
 VNREF lnref 0 0
 VSH lsh 0 0
 xlog vddlg 0 lrng lpch lpref lnch lnref lsh range pch pref nch nref short logic_drive
-xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref stim_channel
+xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
 * load: CH -- 10 kOhm -- 0.25 V -- REF, 1 pF of wiring on each side
 VIT ch chx 0
 RT chx e 10k

@@ -68,3 +68,32 @@ from the schematic unless said otherwise.
   reported a netlist error on such a line, another's runs read it silently.
 - Cause: in ngspice only `$` and `;` start an inline comment.
 - Fix: every inline comment in spice/ and benches/ starts with `;` or `$`.
+
+## 9. VDDL-absent detector oscillated at its threshold
+- Seen: power_up_h10u at skew, first cut of stim_vddl_det: the run stalled when VDDL rose through
+  the rising threshold (39.4 us); X swung between -0.18 V and 2.6 V with a period of about 1 ns
+  and FRC sat near mid-rail.
+- Cause: the hysteresis pMOS (0.5/30 um) had its gate on FRCB and its drain on X. Its gate
+  capacitance, far above the rest of X's, coupled every FRCB edge back into X against the
+  feedback.
+- Fix: a small switch on the supply side carried FRCB and the long device kept its gate at VSS.
+
+## 10. Detector still chattered with a slow hysteresis path
+- Seen: blocks_vddl_det at skew with the switch of failure 9: FRC crossed its threshold at least
+  50 times during one ramp (20 ns period), and the printed hysteresis was 0 mV.
+- Cause: the positive feedback ran through the 30 um channel of the long pMOS (tens of ns of
+  transit), slower than the inverter's Miller coupling from XB back into X.
+- Fix: the hysteresis moved to the nMOS side: a second replica pull-down (0.18/0.45 um) on VDDL
+  with a short-L switch on FRCB, dropped while forcing. The bench now prints frc_edges, which is
+  2 for one switch each way.
+
+## 11. Detector current counted as the shifters' static current
+- Seen: blocks_switches at skew: ls_static_idle_pa rose from 26 pA to 23,700 pA per shifter.
+- Cause: the detector added to the bench drew its VDDL keeper current from the shifters' own
+  VDDL source.
+- Fix: the detector has its own VDDH and VDDL sources in the bench; 24 to 35 pA again.
+
+## 12. Comparisons in a control block read as redirections
+- Seen: blocks_vddl_det, first run: "0.1*vhh): No such file or directory", figures void.
+- Cause: in an ngspice .control block, `<` and `>` redirect input and output.
+- Fix: `lt` and `gt` in every comparison of the bench.
