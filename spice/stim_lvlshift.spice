@@ -8,7 +8,7 @@ XMI1 INB IN VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.2516p ad=0.2516p ps=2
 XMI2 INB IN VDDL VDDL sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.3808p ad=0.3808p ps=2.92u pd=2.92u ; 1.5x the nMOS for a balanced edge
 
 * pull-downs
-XMN1 A IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; minimum L; with 1.08 V on its gate (sf, 0 C) 7x the current of MP1, so it still flips at VDDL = 0.75 V there
+XMN1 A IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; minimum L, W to beat MP1 with only VDDL on its gate: at skew it still flips in 9 ns at the detector's falling threshold, 0.83 V
 XMN2 B INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; as MN1, both edges alike
 
 * cross-coupled pull-ups

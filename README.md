@@ -25,7 +25,8 @@ flow are not built yet. What is not met or not built stands in `signoff/pending`
  VIN -> stim_ota (+), (-) <- INN == SENSE (joined in stim_channel; apart in stim_core)
  IBIAS -> stim_bias -> VBP VCP VCN
  PCH PREF NCH NREF SHORT RANGE (1.2 V) -> stim_lvlshift x6 -> 3.3 V gates
- CLK RST_N START RANGE_SEL -> stim_seq (SystemVerilog, 1 MHz) -> PCH PREF NCH NREF SHORT RANGE BUSY
+ VDDL -> stim_vddl_det (VDDH domain) -> FRC FRCB (every shifter's output gates), VGOOD
+ CLK RST_N START RANGE_SEL VGOOD -> stim_seq (SystemVerilog, 1 MHz) -> PCH PREF NCH NREF SHORT RANGE BUSY
 ```
 
 Iref = VIN / R: the OTA holds the top of the selected range leg (10 kOhm or 40 kOhm, from four
@@ -34,6 +35,11 @@ drain current is copied 1:1 by the pMOS mirror into the nMOS sink. Cathodic: P_R
 anodic: P_CH and N_REF on. The sequencer counts 1 MHz cycles: 20 cycles of settling after START
 with shorting on, one all-off cycle, 100 cathodic, 10 off, 100 anodic, one off, then shorting;
 busy for 500 cycles of shorting.
+
+While VDDL is below what the level shifters need, the VDDL-absent detector forces every
+shifter's output gates to the safe state (bridge off, shorting on, 25 uA range) and holds VGOOD
+low, which resets the sequencer. Its falling threshold comes from a scaled replica of a shifter's
+latch, so it trips while every shifter can still flip; it releases 40 to 80 mV higher.
 
 ## Results
 
@@ -62,11 +68,14 @@ build/signoff/stim/spec/values.csv. Corners: tt (tt, 3.3 V, 27 C, VDDL 1.2 V); s
 | range ratio in 30 mismatch samples | 4.00 +- 1 % | mc | 3.9871 to 4.0152 | | | | met (schematic) |
 | full-scale sigma/mean, 100 uA range, 30 samples | <= 2 % | mc | 0.21 % | | | | met (schematic) |
 | full-scale sigma/mean, 25 uA range, 30 samples | <= 2 % | mc | 0.31 % | | | | met (schematic) |
-| supply current between pulses, VIN = 0 | <= 100 uA, tt | idle | 55.1 uA | | | | met (schematic) |
+| supply current between pulses, VIN = 0 | <= 100 uA, tt | idle | 57.7 uA (note 1) | | | | met (schematic) |
 | loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V) | >= 60 deg | loop | 81.4 | 82.4 | 80.4 | 81.0 | met (schematic) |
 | loop phase margin, 25 uA range | >= 60 deg | loop | 80.8 | 81.8 | 79.8 | 80.5 | met (schematic) |
 | model against transistors, both ranges | <= 2 % | model | - | - | - | - | not built (pending) |
 | sequencer bench, reset test, OpenROAD flow | 0 failures, 0 unknown, 0 violations, slack >= 0 | seq, flow | - | | | | not built (pending) |
+
+Note 1: with the VDDL-absent detector, from `signoff sim signoff/stim.toml idle --corner tt`
+(55.1 uA in the whole run before it).
 
 Full-scale currents (dc): 100.02 / 25.008 uA at tt, 111.57 / 27.895 at slow, 89.95 / 22.52 at
 fast, 100.45 / 25.115 at skew: the absolute amplitude follows the rppd sheet resistance (the
@@ -90,17 +99,19 @@ measurement tests), and the IHP SG13G2 kit under $PDK_ROOT.
   `signoff run` on each configuration in signoff/ (failing on SIGNOFF FAIL or ERROR), and prints
   signoff/pending. `.ci/run` installs what it uses and calls `make test`.
 - `make review` runs the design review's benches (R5, R8, R10) at the typical corner;
-  `make blocks` the block benches of the first cut. One bench at one corner:
+  `make blocks` the block benches of the first cut; `make power_up` the power-up and VDDL-sag
+  benches at the skew corner. One bench at one corner:
   `signoff sim signoff/stim.toml BENCH --corner tt`.
 
 ## Files
 
 - spice/: one hand-written subcircuit a file, with the reason for each size beside the device:
   stim_bias, stim_ota, stim_rset, stim_mirror, stim_sink, stim_hbridge, stim_short,
-  stim_lvlshift (leaves); stim_core and stim_channel (parents, no devices).
+  stim_lvlshift, stim_vddl_det (leaves); stim_core and stim_channel (parents; stim_channel
+  holds one kit inverter, on the shorting input).
 - rtl/stim_seq.sv (the sequencer), rtl/stim_seq_cosim.sv (its one-vector wrapper for d_cosim).
 - benches/: plain ngspice decks: pulse_hi, pulse_lo, dc, mc, idle, loop (sign-off rows);
-  review_* (design review); blocks/ (block benches); inc/ (the test bench of the channel, the
+  review_* (design review); power_up_* (supply orders, ramps and a VDDL sag); blocks/ (block benches); inc/ (the test bench of the channel, the
   electrode model, the logic drivers, and the measurements, which tests/ checks).
 - signoff/: stim.limits.toml (the locked limits, an exact copy), stim.toml (cells, benches,
   faults), pending (what is not met or not built, with reasons).
@@ -112,5 +123,8 @@ measurement tests), and the IHP SG13G2 kit under $PDK_ROOT.
 ## Interface requirements (so far)
 
 - IBIAS: 5 uA into the pin. Clock 1 MHz. Logic inputs at VDDL levels, active high.
+- VGOOD (a VDDL-level output) must reach the sequencer's vddl_ok, which is ANDed into its
+  asynchronous reset. VGOOD needs VDDH as well as VDDL: with VDDL up first it stays low until
+  VDDH reaches 1.28 V (power_up_l10u and power_up_l1m, skew).
 - VIN must hold still from START to the end of the anodic phase: a drift of 45 V/s moves the
   charge balance by 0.51 % (review_slope, tt, schematic), about 0.011 % per V/s.
