@@ -17,3 +17,6 @@ signoff/stim.toml (a run's time-out) is set from these, at most twice the archit
 The whole run took 2 min 27 s of wall time (18.5 CPU-min). Not in CI (no row uses them):
 review_range (2.0 ms transient), review_slope and review_reset, blocks_seq (about 45 s),
 blocks_switches and blocks_vccs (a few s each).
+The power-up benches are not in CI either: power_up_h10u and power_up_l10u take about 2 min a
+run, power_up_h1m and power_up_l1m about 6 min, power_up_sag about 2.5 min, and blocks_vddl_det
+about 6 s (skew, `signoff sim`, with other runs sharing the cores).
