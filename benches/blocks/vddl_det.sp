@@ -1,7 +1,8 @@
-* vddl_det: the VDDL-absent detector's thresholds, hysteresis and static current, and the forced shifters
-* VDDL ramps from its corner level to 0 V in 600 us, holds there for 20 us, and ramps back. Three level
-* shifters on that VDDL are held in their unsafe states (N gate high, P gate low, shorting off)
-* and must be forced safe. A fourth shifter, unforced, then flips at the falling threshold.
+* vddl_det: the VDDL-absent detector's thresholds, hysteresis and static current; forced shifters
+* VDDL ramps from its corner level to 0 V in 600 us, holds there for 20 us, and ramps back.
+* Three level shifters on that VDDL are held in their unsafe states (N gate high, P gate low,
+* shorting off) and must be forced safe. A fourth shifter, unforced, then flips at the falling
+* threshold. The VDDL current also carries the leakage of the bench's receivers.
 .include ../../spice/stim_vddl_det.spice
 .include ../../spice/stim_lvlshift.spice
 .param vdd=3.3 vddl=1.2
