@@ -25,3 +25,6 @@ as long: pulse_hi at tt took 197 s alone (`signoff sim signoff/stim.toml pulse_h
 so the pulse benches' `minutes` went from 6 to 8 (budget 5 CPU-min a run on the extracted core).
 The whole run has not been repeated since; eight pulse runs of about 4 minutes on eight cores
 add about 2 minutes of wall time to it. dc took 8.4 s at tt.
+The power-up benches are not in CI either: power_up_h10u and power_up_l10u take about 2 min a
+run, power_up_h1m and power_up_l1m about 6 min, power_up_sag about 2.5 min, and blocks_vddl_det
+about 6 s (skew, `signoff sim`, with other runs sharing the cores).
