@@ -1,11 +1,12 @@
 * switches: level shifters driving the H-bridge and the shorting switch; flip times and Ron
 * Each of the five shifters is driven by a kit buffer and loaded by its own switch gate. Flip times
 * run from 50 % of the shifter's logic input to 50 % of OUT and OUTB on both edges; Ron is the
-* drop over a bench test current with SNK held where the sink's output sits (0.7 and 1.2 V), and
+* drop over a bench test current with SNK held where the sink's output sits (0.7, 1.2, 1.5 V), and
 * for the shorting switches at 111 and 550 uA. ls_start_ok is 1 when every gate starts idle.
 * Static current per shifter is averaged in three quiet logic states.
-* Timeline (us): 0-6 shorting on (Ron at 2.5 and 4.0); 7-15 cathodic (Ron at SNK 0.7 V at 10,
-* at 1.2 V at 12.5); 17-25 anodic (at 20 and 22.5); 27 shorting on again; end 29.
+* Timeline (us): 0-6 shorting on (Ron at 2.5 and 4.0); 7-15 cathodic (N switch at SNK 0.7, 1.2
+* and 1.5 V at 10, 11.5 and 13, P switch at 12.5); 17-25 anodic (20, 21.5, 23; 22.5); 27 shorting
+* on again; end 29.
 
 .include ../../spice/stim_lvlshift.spice
 .include ../../spice/stim_hbridge.spice
@@ -66,8 +67,8 @@ Ishch ch 0 PWL(0 0 1u 0 1.5u {itest} 3u {itest} 3.5u {ishhi} 4.5u {ishhi} 5u 0)
 Ishref ref 0 PWL(0 0 1u 0 1.5u {itest} 3u {itest} 3.5u {ishhi} 4.5u {ishhi} 5u 0)
 Icath ref ch PWL(0 0 8u 0 8.5u {itest} 13.5u {itest} 14u 0)
 Ianod ch ref PWL(0 0 18u 0 18.5u {itest} 23.5u {itest} 24u 0)
-* SNK held where the sink's output sits: 0.7 V, then 1.2 V, in each phase
-Vsnk snk 0 PWL(0 0.7 10.5u 0.7 11u 1.2 14u 1.2 14.5u 0.7 20.5u 0.7 21u 1.2 24u 1.2 24.5u 0.7)
+* SNK held where the sink's output sits: 0.7, 1.2, then 1.5 V, in each phase
+Vsnk snk 0 PWL(0 0.7 10.5u 0.7 10.7u 1.2 11.8u 1.2 12u 1.5 14u 1.5 14.5u 0.7 20.5u 0.7 20.7u 1.2 21.8u 1.2 22u 1.5 24u 1.5 24.5u 0.7)
 
 .save v(l_sh) v(l_pch) v(l_pref) v(l_nch) v(l_nref) v(o_sh) v(shb) v(o_pch) v(pchb) v(o_pref) v(prefb)
 + v(nch) v(ob_nch) v(nref) v(ob_nref) v(vddh) v(ch) v(ref) v(snk) i(vddhls) i(vddlls)
@@ -144,10 +145,12 @@ Vsnk snk 0 PWL(0 0.7 10.5u 0.7 11u 1.2 14u 1.2 14.5u 0.7 20.5u 0.7 21u 1.2 24u 1
 .meas tran v_shref_hi find par('v(vddh)-v(ref)') at=4u
 .meas tran v_pref find par('v(vddh)-v(ref)') at=12.5u
 .meas tran v_nch07 find par('v(ch)-v(snk)') at=10u
-.meas tran v_nch12 find par('v(ch)-v(snk)') at=12.5u
+.meas tran v_nch12 find par('v(ch)-v(snk)') at=11.5u
+.meas tran v_nch15 find par('v(ch)-v(snk)') at=13u
 .meas tran v_pch find par('v(vddh)-v(ch)') at=22.5u
 .meas tran v_nref07 find par('v(ref)-v(snk)') at=20u
-.meas tran v_nref12 find par('v(ref)-v(snk)') at=22.5u
+.meas tran v_nref12 find par('v(ref)-v(snk)') at=21.5u
+.meas tran v_nref15 find par('v(ref)-v(snk)') at=23u
 .meas tran ron_sh_ch_ohm param='v_shch/itest'
 .meas tran ron_sh_ref_ohm param='v_shref/itest'
 .meas tran ron_sh_ch_hi_ohm param='v_shch_hi/ishhi'
@@ -156,8 +159,10 @@ Vsnk snk 0 PWL(0 0.7 10.5u 0.7 11u 1.2 14u 1.2 14.5u 0.7 20.5u 0.7 21u 1.2 24u 1
 .meas tran ron_pref_ohm param='v_pref/itest'
 .meas tran ron_nch_snk07_ohm param='v_nch07/itest'
 .meas tran ron_nch_snk12_ohm param='v_nch12/itest'
+.meas tran ron_nch_snk15_ohm param='v_nch15/itest'
 .meas tran ron_nref_snk07_ohm param='v_nref07/itest'
 .meas tran ron_nref_snk12_ohm param='v_nref12/itest'
-.meas tran ron_bridge_max_ohm param='max(max(v_pch,v_pref),max(max(v_nch07,v_nch12),max(v_nref07,v_nref12)))/itest'
+.meas tran ron_nref_snk15_ohm param='v_nref15/itest'
+.meas tran ron_bridge_max_ohm param='max(max(max(v_pch,v_pref),max(v_nch15,v_nref15)),max(max(v_nch07,v_nch12),max(v_nref07,v_nref12)))/itest'
 .meas tran ron_short_max_ohm param='max(max(v_shch,v_shref)/itest,max(v_shch_hi,v_shref_hi)/ishhi)'
 .end
