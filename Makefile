@@ -87,7 +87,7 @@ power_up: cosim layout
 CROSSINGS := ss_hot_rbcs,ss_hot_rwcs,ff_hot_lowv,ff_cold_lowv,ss_rwcs_cbcs,ff_rbcs_cwcs
 crossings: cosim layout
 	signoff sim benches/crossings.toml blocks_switches blocks_vccs blocks_mirror_chain blocks_vddl_det dc loop pulse_hi \
-	  --corner $(CROSSINGS) -j 8 --out $(BUILD)/crossings
+	  --corner $(CROSSINGS) --samples 0 -j 8 --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)

@@ -133,3 +133,87 @@ margin of 88 to 91 deg.
 The 30-sample mismatch run of the closed loop gives 1.02 mV sigma (blocks_ota_offset, tt,
 `--samples 30`; row ota_offset_sigma, budget 3 mV). The second stage's offset, divided by the
 first stage's gain, is negligible.
+
+## Level shifters and the VDDL-absent detector (stim_lvlshift, stim_vddl_det)
+
+Each level shifter is a cross-coupled latch: two hv nMOS pull-downs (3u/0.45u) with only VDDL on
+their gates against weak cross-coupled hv pMOS pull-ups (0.5u/4u), a W/L ratio of 53 to 1, so
+the pull-downs win at the skew corner (slow nMOS at 1.08 V against fast pMOS at 3.6 V). Each latch
+node drives its own VDDH output gate, so the switch gate and its wiring never load the latch.
+
+A driven input holds the latch, so the detector never forces the latch itself. It forces the
+output gates: OUT = NOR(A, FRC) and OUTB = NAND(B, FRCB), whose stacked devices are twice as wide
+so the edges stay close to those of a single device. When forced, the device from the opposite
+supply is off, so a floating latch cannot open a current path (1.6 pA per shifter with VDDL at
+0 V at skew, blocks_vddl_det). N gates go low and P gates high. The shorting shifter takes SHORT
+through a kit inverter on VDDL and drives SHB from OUT, so its forced state is shorting on. The
+range shifter is forced too, to the 25 uA range, which gives it a defined state and keeps the
+channel's VDDH current with VDDL absent at about 106 uA with VIN = 1.0 V.
+
+The detector copies the shifter's balance: two pull-downs with VDDL on their gates (0.26u and
+0.18u wide, L 0.45u) against one pull-up of 0.5u/20u, a ratio of 39 to 1, 0.73 of the shifter's
+strength, with the same device types and nMOS length so the corners track. It decides where node
+X crosses the first inverter's threshold, near VDDH/2, while a shifter only needs its latch node
+low enough to start the opposite pull-up, so the detector always trips first. While it forces,
+a short-L switch on FRCB drops the 0.18u pull-down, which leaves 0.43 of the shifter's strength:
+the hysteresis. The feedback must stay fast, or X oscillates at the threshold (docs/failures.md,
+entries 16 and 17).
+
+| corner (blocks_vddl_det) | falling threshold, V | rising, V | hysteresis, mV | static current, uA | unforced shifter flip at the falling threshold, ns |
+|---|---|---|---|---|---|
+| tt | 0.753 | 0.812 | 58 | 2.53 | 13.3 |
+| slow | 0.843 | 0.885 | 42 | 1.95 | 10.1 |
+| fast | 0.629 | 0.712 | 83 | 2.96 | 26.0 |
+| skew | 0.833 | 0.892 | 58 | 3.24 | 9.0 |
+
+The highest rising threshold, 0.892 V at skew, is 0.19 V below the lowest VDDL of 1.08 V. The
+pull-up runs in saturation with VDDH on its gate (2.30 uA at tt), and a 0.3u/20u keeper adds 0.1
+to 0.4 uA from VDDL.
+
+VGOOD, the detector's VDDL-level output into the sequencer's asynchronous reset, is pulled down
+by an open-drain hv nMOS on FRC and pulled up by an hv nMOS from VDDL whose gate is FRCB, with a
+long keeper to VSS. A plain pull-up to VDDL would release the sequencer while VDDH, and so the
+detector, is still absent in the VDDL-first order, and flops never reset would then drive the
+shifters as VDDH rises. With the switched pull-up, VGOOD stays low until VDDH reaches about
+1.3 V, and the sequencer then holds shorting on for 500 cycles. VDDL crossing the threshold
+reaches FRC in 9.9 ns and the safe state in 11.1 ns at skew (power_up_sag).
+
+## Pulse sequence and the phase edges
+
+The sequencer counts 1 MHz cycles: 20 cycles of settling with shorting on after START (the loop
+settles on the range latched at START), one all-off cycle, 100 cathodic (P_REF, N_CH), a gap of
+10 cycles, 100 anodic (P_CH, N_REF), one all-off cycle, then shorting; busy stays high for 500
+cycles of shorting. P_REF stays on through the gap. In an all-off gap both electrode nodes float
+and their wiring charge spreads across the tissue until CH and REF sit either side of the double
+layer's voltage (2.11 V and 2.61 V at tt), so the anodic phase started from levels the cathodic
+phase never sees, and its edge carried 1.22 pC more charge. With REF held at VDDH, CH settles to
+VDDH less the double layer's voltage within the cathodic window, and the edge difference falls
+to 0.45 to 0.54 pC at the four corners (docs/failures.md, entry 9). What remains is about the
+electrode node's capacitance times the double layer's voltage at the end of the cathodic phase.
+
+## Layout of stim_core
+
+The core is drawn by layout/stim_core.tcl from the kit's generators and nothing else, as a stack
+of device rows. Each row has a channel of Metal3 tracks above it, reached by Metal4 risers; nets
+that leave a channel run on Metal4 columns along the right edge, where the ports are labelled
+(the bridge's at the bottom, the rest at the top). From the bottom:
+
+| row | devices | matching |
+|---|---|---|
+| sink | four rows of single-finger 10u/10u devices, two fingers to each shared drain | ABBA / BAAB / ABBA / BAAB, a shorted dummy at every row end, substrate taps between rows |
+| H-bridge, beside the sink | N_CH, P_CH, P_REF, N_REF | the REF half a mirror image of the CH half |
+| mirror | two rows of 10u/6u fingers, cascodes beside | ABBAABBA / BAABBAAB, n-well tap between the rows |
+| range set | M_SET between the two force switches, sense switches outside | REF-side devices mirrored |
+| range legs | six horizontal rppd bars: dummy, U1, U3, U4, U2, dummy | the 10 kOhm and 40 kOhm legs share one centroid |
+| OTA | an nMOS row, then a pMOS row with the compensation capacitor (2 x 2 units) beside it | input pair ABBA with end dummies |
+
+Each leg's top head carries a force via and a separate sense via; the sense wire is its own
+track and column to its switch, so it carries no force current (the layout fault
+tests/faults/sense_tap_force_side.patch moves that tap to the force side, and LVS catches it).
+Every other device has its own guard ring, so a substrate tie lies within 20 um of every device.
+The CH and REF tracks sit symmetrically between their own gate tracks: CH and REF see 4.2 and
+3.5 fF to their N gates and 4.9 and 5.1 fF to their P gates in the extraction.
+
+The core measures 201.2 um x 252.2 um (50,755 um2, `signoff run signoff/stim_core.toml`:
+stim_core.area_um2) and its extraction carries 2,594 fF of wiring capacitance
+(stim_core.wiring_fF), in place of the estimates the schematics carried.
