@@ -12,7 +12,7 @@ XMN1 A IN VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6
 XMN2 B INB VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; as MN1, both edges alike
 
 * cross-coupled pull-ups
-XMP1 A B VDDH VDDH sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, long L: 15 uA at 3.6 V gate drive (sf, 0 C), yet lifts its node in about 3 ns
+XMP1 A B VDDH VDDH sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak, long L, so the pull-downs win at skew (fast pMOS at 3.6 V)
 XMP2 B A VDDH VDDH sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as MP1
 
 * OUT = NOR(A, FRC)

@@ -24,6 +24,7 @@ let t_a99 = t_a_end - 1u
 let t_res = t_sh_begin + 500u
 let t_sh2 = t_sh_begin + 2u
 * phase charges: the tissue current over the specification's windows
+* meas keeps about seven significant digits, so the imbalance resolves about 1e-5 %
 meas tran qc integ i(vit) from=$&t_sh_end to=$&t_gap_mid
 meas tran qa integ i(vit) from=$&t_gap_mid to=$&t_sh_begin
 let q_cath_nc = abs(qc)*1e9

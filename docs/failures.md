@@ -86,6 +86,8 @@ from the schematic unless said otherwise.
   tt, 0.54 at slow, 0.45 at fast, 0.47 at skew (edge_charge at tt, pulse_hi at the others);
   imbalance 0.0001 % (tt), 2.48 pC and 0.0017 % with 5 pF (edge_charge_5pf, tt), 0.03 pC at 10 %
   of full scale (edge_charge_10pct, tt).
+  On the extracted core the difference is 0.50, 0.48, 0.42 and 0.51 pC at tt, slow, fast and
+  skew, with imbalance at most 0.0014 % (pulse_hi, whole run).
 - Attempt 2, dropped: a clamp on SNK (hv nMOS from VDDH with its gate on VCN) so that the sink's
   output does not collapse to 0 V between phases. Edge difference 1.21 pC at tt, unchanged: the
   clamp moves both edges alike.
@@ -93,8 +95,9 @@ from the schematic unless said otherwise.
   and the double layer discharges through the tissue in the gap: imbalance 0.56 % at slow.
 - What remains: about the electrode node's capacitance times the double layer's voltage at the
   end of the cathodic phase (1.1 pF x 0.5 V), because the anodic phase's switched node starts
-  that much closer to its working level. At the slow corner, with the most current, it is
-  0.54 pC, 0.04 pC over the budget; the imbalance there is 0.0037 %.
+  that much closer to its working level: 0.54 pC at slow on the schematic, 0.50 and 0.51 pC at
+  tt and skew on the extracted core, against the 0.5 pC budget. It stays open in
+  signoff/pending with these figures.
 
 ## 10. Current-setting loop not regulating at VIN = 0
 - Seen: dc at fast (schematic): 130 nA and 61 nA flowed at VIN = 0 on the 100 uA and 25 uA
