@@ -6,10 +6,11 @@ into a charge-balanced biphasic current pulse into a Pt-black electrode, on 0 to
 85 C. One current sink under an H-bridge carries both phases, so the cathodic and anodic
 amplitudes match by construction; an electrode shorting switch to VDDH follows each pulse.
 
-Status: first whole circuit, on transistors, every analog block a first cut; the core
-(stim_ota, stim_rset, stim_mirror, stim_sink, stim_hbridge) is drawn by a Magic script and the
-benches simulate its extraction. The real-number model, the sequencer's own bench and its
-OpenROAD flow are not built yet. What is not met or not built stands in `signoff/pending`.
+Status: the whole channel on transistors, closed at the four corners, six crossings and under
+mismatch; the core (stim_ota, stim_rset, stim_mirror, stim_sink, stim_hbridge) is drawn by a
+Magic script, passes DRC and LVS, and every bench that uses it simulates its extraction. The
+real-number model, the sequencer's own bench and its OpenROAD flow, and the clock-loss watchdog
+are not built yet. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -34,7 +35,8 @@ Iref = VIN / R: the OTA holds the top of the selected range leg (10 kOhm or 40 k
 identical 20 kOhm rppd units) at VIN through a sense switch that carries no current; M_SET's
 drain current is copied 1:1 by the pMOS mirror into the nMOS sink. Cathodic: P_REF and N_CH on;
 anodic: P_CH and N_REF on. The sequencer counts 1 MHz cycles: 20 cycles of settling after START
-with shorting on, one all-off cycle, 100 cathodic, 10 off, 100 anodic, one off, then shorting;
+with shorting on, one all-off cycle, 100 cathodic, a gap of 10 with P_REF alone on (so the
+anodic edge starts from levels like the cathodic one's), 100 anodic, one off, then shorting;
 busy for 500 cycles of shorting.
 
 While VDDL is below what the level shifters need, the VDDL-absent detector forces every
@@ -44,46 +46,62 @@ latch, so it trips while every shifter can still flip; it releases 40 to 80 mV h
 
 ## Results
 
-Figures from the schematic (every block on transistors, with junction areas and estimated wire
-loads; no layout is extracted yet), from `signoff run signoff/stim.toml` (the whole sign-off,
-all four corners; 30 mismatch samples at typical where a row asks), read from its
-build/signoff/stim/spec/values.csv. Corners: tt (tt, 3.3 V, 27 C, VDDL 1.2 V); slow (ss, 3.0 V,
-0 C, rppd bcs, VDDL 1.08 V); fast (ff, 3.6 V, 85 C, rppd wcs, VDDL 1.32 V); skew (sf, 3.6 V,
-0 C, VDDL 1.08 V).
+Extracted figures are from `signoff run signoff/stim.toml` (the whole sign-off, all four
+corners, 30 mismatch samples at tt where a row asks), read from
+build/signoff/stim/spec/values.csv: the core is simulated from its extraction (capacitance
+only), the other blocks from their schematics with estimated wire loads. Schematic figures are
+from `signoff sim signoff/stim.toml pulse_hi pulse_lo dc loop idle --schematic --samples 0`, the
+same benches on the core's schematics, which carry junction areas but, once drawn, no wire
+estimates. The tool labels both 'schematic' (signoff/pending, tool row). Corners: tt (tt,
+3.3 V, 27 C, VDDL 1.2 V); slow (ss, 3.0 V, 0 C, rppd bcs, VDDL 1.08 V); fast (ff, 3.6 V, 85 C,
+rppd wcs, VDDL 1.32 V); skew (sf, 3.6 V, 0 C, VDDL 1.08 V). Each cell gives extracted /
+schematic.
 
 | row (specification) | limit | bench | tt | slow | fast | skew | status |
 |---|---|---|---|---|---|---|---|
-| charge imbalance, 100 uA range | <= 0.5 % | pulse_hi | 0.0140 | 0.0165 | 0.0130 | 0.0133 | met (schematic) |
-| charge imbalance, 25 uA range | <= 0.5 % | pulse_lo | 0.0121 | 0.0126 | 0.0118 | 0.0119 | met (schematic) |
-| imbalance, stretch, both ranges | <= 0.1 % | pulse_hi, pulse_lo | as above | | | | met (schematic) |
-| residual double-layer voltage, 100 uA range | <= 2 mV | pulse_hi | 0.036 | 0.044 | 0.031 | 0.034 | met (schematic) |
-| residual double-layer voltage, 25 uA range | <= 2 mV | pulse_lo | 0.0087 | 0.0105 | 0.0075 | 0.0083 | met (schematic) |
-| droop over a 100 uA phase | <= 1 % | pulse_hi | 0.0039 | 0.0069 | 0.0024 | 0.0034 | met (schematic) |
-| rise, stretch, 100 uA range | <= 2 us | pulse_hi | 0.040 | 0.041 | 0.042 | 0.041 | met (schematic) |
-| rise, stretch, 25 uA range | <= 2 us | pulse_lo | 0.063 | 0.053 | 0.072 | 0.063 | met (schematic) |
-| cathodic charge at full scale, 100 uA range (function_typ) | 10 nC +- 5 %, tt | pulse_hi | 10.002 nC | (11.16) | (8.996) | (10.05) | met (schematic) |
-| pulse function (function_ok) | = 1 | pulse_hi | 1 | 1 | 1 | 1 | met (schematic) |
-| INL, 100 uA range | <= 1 % FS | dc | 0.013 | 0.002 | 0.096 | 0.035 | met (schematic) |
-| INL, 25 uA range | <= 1 % FS | dc | 0.042 | 0.012 | 0.197 | 0.076 | met (schematic) |
-| range ratio | 4.00 +- 1 % | dc | 3.9994 | 3.9997 | 3.9941 | 3.9997 | met (schematic) |
-| range ratio in 30 mismatch samples | 4.00 +- 1 % | mc | 3.9871 to 4.0152 | | | | met (schematic) |
-| full-scale sigma/mean, 100 uA range, 30 samples | <= 2 % | mc | 0.21 % | | | | met (schematic) |
-| full-scale sigma/mean, 25 uA range, 30 samples | <= 2 % | mc | 0.31 % | | | | met (schematic) |
-| supply current between pulses, VIN = 0 | <= 100 uA, tt | idle | 57.7 uA (note 1) | | | | met (schematic) |
-| loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V) | >= 60 deg | loop | 81.4 | 82.4 | 80.4 | 81.0 | met (schematic) |
-| loop phase margin, 25 uA range | >= 60 deg | loop | 80.8 | 81.8 | 79.8 | 80.5 | met (schematic) |
+| charge imbalance, 100 uA range, % | <= 0.5 | pulse_hi | 0.0014 / 0.0017 | 0.0014 / 0.0020 | 0.0005 / 0.0011 | 0.0000 / 0.0013 | met (extracted) |
+| charge imbalance, 25 uA range, % | <= 0.5 | pulse_lo | 0.0040 / 0.0039 | 0.0029 / 0.0020 | 0.0019 / 0.0030 | 0.0037 / 0.0026 | met (extracted) |
+| imbalance, stretch, both ranges, % | <= 0.1 | pulse_hi, pulse_lo | as above | | | | met (extracted) |
+| imbalance in 4 mismatch samples, 100 / 25 uA, % (own rows) | <= 0.5 | pulse_hi, pulse_lo | 0.0007 to 0.0017 / 0.0026 to 0.0042 | | | | met (extracted) |
+| residual double-layer voltage, 100 uA range, mV | <= 2 | pulse_hi | 0.028 / 0.027 | 0.035 / 0.035 | 0.024 / 0.024 | 0.027 / 0.028 | met (extracted) |
+| residual double-layer voltage, 25 uA range, mV | <= 2 | pulse_lo | 0.0066 / 0.0066 | 0.0081 / 0.0082 | 0.0060 / 0.0058 | 0.0064 / 0.0065 | met (extracted) |
+| droop over a 100 uA phase, % | <= 1 | pulse_hi | 0.0043 / 0.0043 | 0.0073 / 0.0073 | 0.0031 / 0.0030 | 0.0042 / 0.0041 | met (extracted) |
+| rise, stretch, 100 uA range, us | <= 2 | pulse_hi | 0.040 / 0.034 | 0.036 / 0.034 | 0.044 / 0.038 | 0.038 / 0.034 | met (extracted) |
+| rise, stretch, 25 uA range, us | <= 2 | pulse_lo | 0.068 / 0.058 | 0.059 / 0.052 | 0.074 / 0.068 | 0.059 / 0.059 | met (extracted) |
+| cathodic charge at full scale, 100 uA range (function_typ), nC | 10 +- 5 %, tt | pulse_hi | 10.003 / 10.003 | (11.16) | (9.00) | (10.05) | met (extracted) |
+| pulse function (function_ok) | = 1 | pulse_hi | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | met (extracted) |
+| INL, 100 uA range, % FS | <= 1 | dc | 0.021 / 0.021 | 0.005 / 0.005 | 0.093 / 0.093 | 0.039 / 0.039 | met (extracted) |
+| INL, 25 uA range, % FS | <= 1 | dc | 0.059 / 0.059 | 0.016 / 0.016 | 0.168 / 0.168 | 0.081 / 0.081 | met (extracted) |
+| range ratio | 4.00 +- 1 % | dc | 3.9995 / 3.9995 | 3.9997 / 3.9997 | 3.9941 / 3.9941 | 3.9997 / 3.9997 | met (extracted) |
+| range ratio in 30 mismatch samples | 4.00 +- 1 % | mc | 3.9854 to 4.0119 | | | | met (extracted) |
+| full-scale sigma/mean, 100 uA range, 30 samples, % | <= 2 | mc | 0.20 | | | | met (extracted) |
+| full-scale sigma/mean, 25 uA range, 30 samples, % | <= 2 | mc | 0.31 | | | | met (extracted) |
+| supply current between pulses, VIN = 0, uA | <= 100, tt | idle | 55.6 / 55.6 | | | | met (extracted) |
+| loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V), deg | >= 60 | loop | 88.7 / 89.9 | 89.4 / 90.5 | 87.8 / 89.1 | 88.6 / 89.8 | met (extracted) |
+| loop phase margin, 25 uA range, deg | >= 60 | loop | 88.0 / 89.6 | 88.9 / 90.3 | 87.1 / 88.8 | 87.9 / 89.5 | met (extracted) |
 | model against transistors, both ranges | <= 2 % | model | - | - | - | - | not built (pending) |
 | sequencer bench, reset test, OpenROAD flow | 0 failures, 0 unknown, 0 violations, slack >= 0 | seq, flow | - | | | | not built (pending) |
 
-Note 1: with the VDDL-absent detector, from `signoff sim signoff/stim.toml idle --corner tt`
-(55.1 uA in the whole run before it).
+Full-scale currents (dc, extracted): 100.02 / 25.008 uA at tt, 111.57 / 27.895 at slow, 89.95 /
+22.52 at fast, 100.45 / 25.115 at skew. The absolute amplitude follows rppd's sheet resistance;
+the specification sets no absolute accuracy, and the charges in brackets are not held to the
+typical row. At VIN = 0 the channel carries 0.70 nA (tt) to 3.0 nA (fast) on the 100 uA range.
+Rows of the project's own in the same run: rppd unit sigma/mean 0.087 % (budget 0.1 %) and OTA
+offset sigma 1.02 mV (budget 3 mV), 30 samples each, on the blocks' schematics.
 
-Full-scale currents (dc): 100.02 / 25.008 uA at tt, 111.57 / 27.895 at slow, 89.95 / 22.52 at
-fast, 100.45 / 25.115 at skew: the absolute amplitude follows the rppd sheet resistance (the
-specification sets no absolute accuracy; charges in brackets are not held to the typical row).
-Extra figures printed by the pulse benches (R4, R9, R12) are in docs/review.md. Two planted
-circuit faults (tests/faults/) are caught by the same run: a range-bank wiring slip (range ratio
-2.0) and a compensation capacitor 1/100 of its size (phase margin 30 deg).
+`signoff run signoff/stim_core.toml` passes DRC, LVS and the loop's phase margin (87.8 deg worst)
+on the drawn core. The core measures 201.2 x 252.2 um (50,755 um2), and its extraction carries
+2,594 fF of wiring capacitance in place of the schematics' estimates.
+
+![stim_core](docs/layout.png)
+
+Every row also holds at six crossings of supply, temperature, process and passives
+(docs/crossings.md). The design review's findings and the figures that show each handled,
+power-up and VDDL loss among them, are in docs/review.md; the design's arithmetic is in
+docs/design.md. Three planted faults are caught: a range-bank wiring slip (range ratio 2.0) and
+a compensation capacitor 1/100 of its size (phase margin below zero) by the whole run, each made
+in the schematic and the layout script alike, and the sense tap moved to the force side of its
+switch by LVS of stim_core.
 
 ## Use
 
@@ -103,9 +121,10 @@ the IHP SG13G2 kit under $PDK_ROOT.
 - `make layout` draws stim_core (layout/stim_core.tcl in Magic, from the kit's generators) and
   adds EXTBlock over its rppd bodies (layout/extblock.py in KLayout): build/layout/stim_core.gds.
   `$PYTHON_EXE layout/plot.py build/layout/stim_core.gds docs/layout.png` redraws the picture.
-- `make review` runs the design review's benches (R5, R8, R10) at the typical corner;
-  `make blocks` the block benches of the first cut; `make power_up` the power-up and VDDL-sag
-  benches at the skew corner. One bench at one corner:
+- `make review` runs the design review's benches (range change, reset mid-pulse, VIN drift) at
+  tt; `make edges` the phase-edge decks (1 pF and 5 pF on CH and REF, 10 % of full scale) at tt;
+  `make power_up` the power-up and VDDL-sag benches at skew; `make crossings` the crossings of
+  docs/crossings.md; `make blocks` the block benches at tt. One bench at one corner:
   `signoff sim signoff/stim.toml BENCH --corner tt`.
 
 ## Files
@@ -116,16 +135,19 @@ the IHP SG13G2 kit under $PDK_ROOT.
   holds one kit inverter, on the shorting input).
 - rtl/stim_seq.sv (the sequencer), rtl/stim_seq_cosim.sv (its one-vector wrapper for d_cosim).
 - benches/: plain ngspice decks: pulse_hi, pulse_lo, dc, mc, idle, loop (sign-off rows);
-  review_* (design review); power_up_* (supply orders, ramps and a VDDL sag); blocks/ (block benches); inc/ (the test bench of the channel, the
-  electrode model, the logic drivers, and the measurements, which tests/ checks).
+  range_change, reset_mid_pulse, vin_drift (design review); edge_charge* (phase edges);
+  power_up_* (supply orders, ramps and a VDDL sag); blocks/ (block benches); inc/ (the test
+  bench of the channel, the electrode model, the logic drivers, and the measurements, which
+  tests/ checks); crossings.toml (the crossings' corners, outside signoff/ so CI does not run it).
 - layout/: stim_core.tcl (the Magic script of the core), extblock.py, plot.py.
 - signoff/: stim.limits.toml (the locked limits, an exact copy), stim.toml (cells, benches,
   faults), stim_core.toml (DRC, LVS and the loop's phase margin on the drawn core, and its
   layout fault), pending (what is not met or not built, with reasons).
 - tests/: test_measure.py, cases/ (synthetic records the project wrote), faults/ (planted
   faults, each a patch that says it is a deliberate test bug).
-- docs/: layout.png (the drawn core), review.md (the design review's findings and what shows each handled), failures.md
-  (design failures met, cause and fix), ci-times.md (bench run times).
+- docs/: design.md (the design's arithmetic), review.md (the design review's findings and what
+  shows each handled), crossings.md, failures.md (design failures met, cause and fix),
+  ci-times.md (bench run times), layout.png (the drawn core, made by layout/plot.py).
 
 ## Interface requirements (so far)
 
@@ -134,4 +156,4 @@ the IHP SG13G2 kit under $PDK_ROOT.
   asynchronous reset. VGOOD needs VDDH as well as VDDL: with VDDL up first it stays low until
   VDDH reaches 1.28 V (power_up_l10u and power_up_l1m, skew).
 - VIN must hold still from START to the end of the anodic phase: a drift of 45 V/s moves the
-  charge balance by 0.51 % (review_slope, tt, schematic), about 0.011 % per V/s.
+  charge balance by 0.49 % (vin_drift, tt, extracted core), about 0.011 % per V/s.
