@@ -163,3 +163,28 @@ def test_copy_garbled_input_fails():
     assert "failed" in log
     for key in ("copy2", "copy10", "copy100", "izero"):
         assert key not in figures
+
+
+@pytest.mark.parametrize("name, ivddh", [("power_up_a.sp", 100.0), ("power_up_b.sp", None)])
+def test_power_up_known_answers_worst_in_both_orders(name, ivddh):
+    figures, _ = run(name)
+    # A has the worst tissue current cathodic, the worst N gate on nchh and P drive on pref;
+    # B has each on the other side: the figure is the same magnitude in both orders
+    assert figures["i_tissue_max_ua"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["n_gate_max_v"] == pytest.approx(0.3, rel=1e-3)  # the 1 V spike after the window is left out
+    assert figures["p_drive_max_v"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["dl_1ms_mv"] == pytest.approx(5.0, rel=1e-3)
+    assert figures["shorting_on"] == 1
+    assert figures["busy_hold_us"] == pytest.approx(501.0, abs=0.5)
+    assert figures["vddl_release_v"] == pytest.approx(1.08, rel=1e-3)
+    assert figures["vddh_release_v"] == pytest.approx(3.3, rel=1e-3)
+    if ivddh is None:
+        assert "ivddh_vddl_absent_ua" not in figures
+    else:
+        assert figures["ivddh_vddl_absent_ua"] == pytest.approx(ivddh, rel=1e-3)
+
+
+def test_power_up_garbled_record_fails():
+    figures, log = run("power_up_c.sp")
+    assert "failed" in log
+    assert "busy_hold_us" not in figures

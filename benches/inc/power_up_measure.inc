@@ -1,5 +1,6 @@
 * power_up_measure: figures of a power-up run, inside .control after the tran
-* Expects the scalars hfirst and tramp, as the deck's parameters.
+* Expects the scalars hfirst and tramp, as the deck's parameters. Tested by tests/test_measure.py
+* (tests/cases/power_up_*.sp).
 let vhh = v(vddh)[length(v(vddh))-1]
 let t_second = 1u + tramp + 20u
 let t_settle = t_second + tramp
