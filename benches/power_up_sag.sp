@@ -39,16 +39,9 @@ let detect_ns = 1e9*(t_frc - t_cross)
 let safe_ns = 1e9*(t_safe - t_cross)
 
 * after the sag: bridge held off and shorting on to the end, through VDDL's return
-let t_after = t_safe + 10n
-meas tran gn1 max v(xdut.nchh) from=$&t_after
-meas tran gn2 max v(xdut.nrefh) from=$&t_after
-let vsg_pch = v(vddh) - v(xdut.pchb)
-let vsg_pref = v(vddh) - v(xdut.prefb)
-meas tran gp1 max vsg_pch from=$&t_after
-meas tran gp2 max vsg_pref from=$&t_after
-meas tran shb_max max v(xdut.shb) from=$&t_after
-let n_gate_max_v = max(gn1, gn2)
-let p_drive_max_v = max(gp1, gp2)
+let t_g0 = t_safe + 10n
+let t_g1 = time[length(time)-1]
+.include inc/gate_measure.inc
 let shb_max_v = shb_max
 
 * double layer at the sag and 500 us later

@@ -13,14 +13,9 @@ let i_tissue_max_ua = 1e6*max(abs(it_max), abs(it_min))
 
 * bridge and shorting gates from the start to 1 ms after the supplies settle: the largest N gate
 * voltage and P gate drive, and the shorting gate's level at the end
-meas tran gn1 max v(xdut.nchh) to=$&t_dl
-meas tran gn2 max v(xdut.nrefh) to=$&t_dl
-let vsg_pch = v(vddh) - v(xdut.pchb)
-let vsg_pref = v(vddh) - v(xdut.prefb)
-meas tran gp1 max vsg_pch to=$&t_dl
-meas tran gp2 max vsg_pref to=$&t_dl
-let n_gate_max_v = max(gn1, gn2)
-let p_drive_max_v = max(gp1, gp2)
+let t_g0 = 0
+let t_g1 = t_dl
+.include gate_measure.inc
 meas tran shb_end find v(xdut.shb) at=$&t_dl
 let shorting_on = shb_end lt 0.1*vhh
 
