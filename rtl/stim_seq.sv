@@ -3,10 +3,10 @@
 // short; busy falls after the short, and a start seen while busy is ignored. start is sampled
 // as a level, so a start held high repeats the pulse as soon as busy falls.
 //
-// rst_n or vddl_ok low turns the bridge off and shorting on at once, without a clock, through
+// rst_n, vddl_ok or clk_ok low turns the bridge off and shorting on at once, without a clock, through
 // the clear of the reset synchroniser. Its release passes two flops, after which busy stays
-// high for the 500 shorting cycles, so a pulse cut short by a reset or a VDDL sag is never
-// resumed.
+// high for the 500 shorting cycles, so a pulse cut short by a reset, a VDDL sag or a stopped
+// clock is never resumed.
 //
 // Every output is a flop loaded from the next state, so none can glitch, and every change
 // between a bridge phase and shorting passes through an all-off cycle.
@@ -14,6 +14,7 @@ module stim_seq (
   input  logic clk,        // 1 MHz
   input  logic rst_n,      // asynchronous assert, synchronised release
   input  logic vddl_ok,    // supplies good, from the channel (VGOOD); a reset like rst_n
+  input  logic clk_ok,     // clock present, from the watchdog; a reset like rst_n
   input  logic start,      // sampled in idle
   input  logic range_sel,  // 1: 100 uA range, sampled with start
   output logic pch,        // P switch, CH side (anodic)
@@ -43,7 +44,7 @@ module stim_seq (
   logic       rst_s_n;
   logic       rst_a_n;         // every asynchronous reset source
 
-  assign rst_a_n = rst_n & vddl_ok;
+  assign rst_a_n = rst_n & vddl_ok & clk_ok;
 
   always_ff @(posedge clk or negedge rst_a_n) begin
     if (!rst_a_n) rst_sync <= 2'b00;

@@ -3,10 +3,10 @@
 // co-simulation (Icarus through ivlng; Verilator would reorder separate ports).
 //
 // d_cosim maps each vector most significant bit first: the first node of the instance's
-// input list is din[4], the first of its output list is dout[6]. So the instance reads
-//   [vddl_ok range_sel start rst_n clk] [busy range_q shrt nref nch pref pch]
+// input list is din[5], the first of its output list is dout[6]. So the instance reads
+//   [clk_ok vddl_ok range_sel start rst_n clk] [busy range_q shrt nref nch pref pch]
 module stim_seq_cosim (
-  input  logic [4:0] din,   // {vddl_ok, range_sel, start, rst_n, clk}
+  input  logic [5:0] din,   // {clk_ok, vddl_ok, range_sel, start, rst_n, clk}
   output logic [6:0] dout   // {busy, range_q, shrt, nref, nch, pref, pch}
 );
 
@@ -16,6 +16,7 @@ module stim_seq_cosim (
     .start     (din[2]),
     .range_sel (din[3]),
     .vddl_ok   (din[4]),
+    .clk_ok    (din[5]),
     .pch       (dout[0]),
     .pref      (dout[1]),
     .nch       (dout[2]),

@@ -3,7 +3,7 @@
 * for $ROOT and supplies the kit's standard cells; a hand run replaces $ROOT with the absolute
 * path and includes sg13g2_stdcell.spice. Needs .param vddl.
 * Vectors, most significant bit first (rtl/stim_seq_cosim.sv):
-*   din  [vddl_ok range_sel start rst_n clk]
+*   din  [clk_ok vddl_ok range_sel start rst_n clk]
 *   dout [busy range_q shrt nref nch pref pch]
 
 * Bridge timing is set, because XSPICE falls back on 1 ns otherwise: adc_bridge 10 ps (the
@@ -30,7 +30,8 @@ Aadc [vgood_b rsel_b start_b rst_b CLK] [vgood_d rsel_d start_d rst_d clk_d] seq
 .model seq_adc adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p)
 
 * the sequencer
-Aseq [vgood_d rsel_d start_d rst_d clk_d] [busy_d rng_d shrt_d nref_d nch_d pref_d pch_d] seqsim
+* clk_ok follows VGOOD until the clock watchdog is in place
+Aseq [vgood_d vgood_d rsel_d start_d rst_d clk_d] [busy_d rng_d shrt_d nref_d nch_d pref_d pch_d] seqsim
 
 * logic to analog, 0 to VDDL
 Adac [busy_d rng_d shrt_d nref_d nch_d pref_d pch_d] [busy_a rng_a shrt_a nref_a nch_a pref_a pch_a] seq_dac
