@@ -15,6 +15,8 @@
 #                 build/layout/stim_core.gds, which signoff/stim_core.toml and signoff/stim.toml read
 #   make cosim    the sequencer compiled for ngspice's d_cosim (Icarus, through ivlng):
 #                 build/cosim/stim_seq.vvp, which benches/inc/seq_drive.inc loads
+#   make flow     stim_seq through the kit's stock OpenROAD flow (flow/run.sh): build/flow
+#   make gate_pulse  one full-scale pulse at tt with the flow's routed netlist in the RTL's place
 #   make clean    remove build/
 
 SHELL    := /bin/bash
@@ -28,7 +30,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 
-.PHONY: all pulse cosim layout test unit signoff review blocks edges power_up crossings clean
+FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/stim_seq/base
+CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+.PHONY: all pulse cosim flow gate_pulse layout test unit signoff review blocks edges power_up crossings clean
 
 all: pulse
 
@@ -42,6 +47,24 @@ cosim: $(BUILD)/cosim/stim_seq.vvp
 $(BUILD)/cosim/stim_seq.vvp: $(SEQ_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s stim_seq_cosim -o $@ $(SEQ_RTL)
+
+flow: $(FLOW_RESULTS)/6_final.v
+
+$(FLOW_RESULTS)/6_final.v: rtl/stim_seq.sv flow/config.mk flow/stim_seq.sdc flow/pdn.tcl flow/make_tracks.tcl flow/fastroute.tcl
+	rm -rf $(BUILD)/flow
+	flow/run.sh $(BUILD)/flow
+
+# The kit's cell models carry specify blocks that Icarus cannot read, so a run-time copy without
+# them goes to a scratch folder outside the project. The pulse bench loads build/cosim/stim_seq.vvp,
+# so the gate-level build takes its place for the one run and the RTL build is restored after.
+gate_pulse: cosim layout flow
+	@set -e; scratch=$$(mktemp -d); trap 'rm -rf $$scratch' EXIT; \
+	sed '/^\s*specify\b/,/^\s*endspecify\b/d' $(CELL_VERILOG)/sg13g2_stdcell.v > $$scratch/cells.v; \
+	$(IVERILOG) -g2012 -s stim_seq_cosim -o $$scratch/gate.vvp rtl/stim_seq_cosim.sv \
+	  $(FLOW_RESULTS)/6_final.v $$scratch/cells.v $(CELL_VERILOG)/sg13g2_udp.v; \
+	cp $(BUILD)/cosim/stim_seq.vvp $$scratch/rtl.vvp; cp $$scratch/gate.vvp $(BUILD)/cosim/stim_seq.vvp; \
+	status=0; signoff sim signoff/stim.toml pulse_hi --corner tt --out $(BUILD)/gate_pulse || status=$$?; \
+	cp -p $$scratch/rtl.vvp $(BUILD)/cosim/stim_seq.vvp; exit $$status
 
 layout: $(BUILD)/layout/stim_core.gds
 
