@@ -13,6 +13,8 @@
 #                 (benches/crossings.toml); docs/crossings.md records the table
 #   make layout   stim_core drawn by Magic from the kit's generators, EXTBlock added by KLayout:
 #                 build/layout/stim_core.gds, which signoff/stim_core.toml and signoff/stim.toml read
+#   make seq      the sequencer's testbench around the channel model and its reset test, in
+#                 Icarus (tb/run_seq.sh), the same run as the seq bench of signoff/stim.toml
 #   make cosim    the sequencer compiled for ngspice's d_cosim (Icarus, through ivlng):
 #                 build/cosim/stim_seq.vvp, which benches/inc/seq_drive.inc loads
 #   make clean    remove build/
@@ -28,7 +30,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 
-.PHONY: all pulse cosim layout test unit signoff review blocks edges power_up crossings clean
+.PHONY: all pulse cosim seq layout test unit signoff review blocks edges power_up crossings clean
 
 all: pulse
 
@@ -42,6 +44,9 @@ cosim: $(BUILD)/cosim/stim_seq.vvp
 $(BUILD)/cosim/stim_seq.vvp: $(SEQ_RTL)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s stim_seq_cosim -o $@ $(SEQ_RTL)
+
+seq:
+	SIGNOFF_DIR=$(BUILD)/seq tb/run_seq.sh
 
 layout: $(BUILD)/layout/stim_core.gds
 

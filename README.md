@@ -121,6 +121,8 @@ the IHP SG13G2 kit under $PDK_ROOT.
 - `make layout` draws stim_core (layout/stim_core.tcl in Magic, from the kit's generators) and
   adds EXTBlock over its rppd bodies (layout/extblock.py in KLayout): build/layout/stim_core.gds.
   `$PYTHON_EXE layout/plot.py build/layout/stim_core.gds docs/layout.png` redraws the picture.
+- `make seq` runs the sequencer's self-checking testbench around the channel model and its
+  Icarus reset test (tb/run_seq.sh, the seq bench), printing failures and reset_unknown.
 - `make review` runs the design review's benches (range change, reset mid-pulse, VIN drift) at
   tt; `make edges` the phase-edge decks (1 pF and 5 pF on CH and REF, 10 % of full scale) at tt;
   `make power_up` the power-up and VDDL-sag benches at skew; `make crossings` the crossings of
@@ -134,6 +136,8 @@ the IHP SG13G2 kit under $PDK_ROOT.
   stim_lvlshift, stim_vddl_det (leaves); stim_core and stim_channel (parents; stim_channel
   holds one kit inverter, on the shorting input).
 - rtl/stim_seq.sv (the sequencer), rtl/stim_seq_cosim.sv (its one-vector wrapper for d_cosim).
+- tb/: stim_seq_tb.sv (the sequencer's self-checking testbench), stim_seq_reset_tb.sv (its reset
+  test) and run_seq.sh, which builds and runs both (docs/seq.md).
 - benches/: plain ngspice decks: pulse_hi, pulse_lo, dc, mc, idle, loop (sign-off rows);
   range_change, reset_mid_pulse, vin_drift (design review); edge_charge* (phase edges);
   power_up_* (supply orders, ramps and a VDDL sag); blocks/ (block benches); inc/ (the test
@@ -143,11 +147,13 @@ the IHP SG13G2 kit under $PDK_ROOT.
 - signoff/: stim.limits.toml (the locked limits, an exact copy), stim.toml (cells, benches,
   faults), stim_core.toml (DRC, LVS and the loop's phase margin on the drawn core, and its
   layout fault), pending (what is not met or not built, with reasons).
-- tests/: test_measure.py, cases/ (synthetic records the project wrote), faults/ (planted
-  faults, each a patch that says it is a deliberate test bug).
+- tests/: test_measure.py, test_seq.py (the sequencer testbench's charge measurement and its
+  failures on missing or broken inputs), cases/ (synthetic records and test inputs the project
+  wrote), faults/ (planted faults, each a patch that says it is a deliberate test bug).
 - docs/: design.md (the design's arithmetic), review.md (the design review's findings and what
-  shows each handled), crossings.md, failures.md (design failures met, cause and fix),
-  ci-times.md (bench run times), layout.png (the drawn core, made by layout/plot.py).
+  shows each handled), crossings.md, seq.md (the sequencer's testbench and reset test),
+  failures.md (design failures met, cause and fix), ci-times.md (bench run times), layout.png
+  (the drawn core, made by layout/plot.py).
 
 ## Interface requirements (so far)
 

@@ -191,6 +191,9 @@ VDDH less the double layer's voltage within the cathodic window, and the edge di
 to 0.45 to 0.54 pC at the four corners (docs/failures.md, entry 9). What remains is about the
 electrode node's capacitance times the double layer's voltage at the end of the cathodic phase.
 
+The sequencer is verified in Icarus by a self-checking testbench around the channel model and a
+reset test (tb/, the seq bench). docs/seq.md lists what they check and their results.
+
 ## Layout of stim_core
 
 The core is drawn by layout/stim_core.tcl from the kit's generators and nothing else, as a stack

@@ -195,3 +195,12 @@ from the schematic unless said otherwise.
 - Seen: blocks_vddl_det, first run: "0.1*vhh): No such file or directory", figures void.
 - Cause: in an ngspice .control block, `<` and `>` redirect input and output.
 - Fix: `lt` and `gt` in every comparison of the bench.
+
+## 20. Sequencer testbench read the gap's charge after overwriting it
+- Seen: tb/stim_seq_tb.sv, first run with the stand-in charge source
+  (tests/cases/seq_charge_source.sv): every pulse read 0 nC in both phases and failed the sign
+  check.
+- Cause: the charge at the middle of the gap was looked up at the end of the pulse in a ring of
+  the last 64 rising edges, which the 500 shorting cycles had written over by then.
+- Fix: the charge at the middle of the gap is taken from the ring when pch rises, ten edges
+  after the gap began, while those edges are still in it.
