@@ -13,6 +13,8 @@
 #                 (benches/crossings.toml); docs/crossings.md records the table
 #   make layout   stim_core drawn by Magic from the kit's generators, EXTBlock added by KLayout:
 #                 build/layout/stim_core.gds, which signoff/stim_core.toml and signoff/stim.toml read
+#   make seq      the sequencer's testbench around the channel model and its reset test, in
+#                 Icarus (tb/run_seq.sh), the same run as the seq bench of signoff/stim.toml
 #   make cosim    the sequencer compiled for ngspice's d_cosim (Icarus, through ivlng):
 #                 build/cosim/stim_seq.vvp, which benches/inc/seq_drive.inc loads
 #   make flow     stim_seq through the kit's stock OpenROAD flow (flow/run.sh): build/flow
@@ -33,7 +35,7 @@ SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/stim_seq/base
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all pulse cosim flow gate_pulse layout test unit signoff review blocks edges power_up crossings clean
+.PHONY: all pulse cosim seq flow gate_pulse layout test unit signoff review blocks edges power_up crossings clean
 
 all: pulse
 
@@ -65,6 +67,9 @@ gate_pulse: cosim layout flow
 	cp $(BUILD)/cosim/stim_seq.vvp $$scratch/rtl.vvp; cp $$scratch/gate.vvp $(BUILD)/cosim/stim_seq.vvp; \
 	status=0; signoff sim signoff/stim.toml pulse_hi --corner tt --out $(BUILD)/gate_pulse || status=$$?; \
 	cp -p $$scratch/rtl.vvp $(BUILD)/cosim/stim_seq.vvp; exit $$status
+
+seq:
+	SIGNOFF_DIR=$(BUILD)/seq tb/run_seq.sh
 
 layout: $(BUILD)/layout/stim_core.gds
 
