@@ -19,6 +19,8 @@
 #                 build/cosim/stim_seq.vvp, which benches/inc/seq_drive.inc loads
 #   make flow     stim_seq through the kit's stock OpenROAD flow (flow/run.sh): build/flow
 #   make gate_pulse  one full-scale pulse at tt with the flow's routed netlist in the RTL's place
+#   make plots    the datasheet's plots (docs/transfer.png, pulse.png, imbalance.png, layout.png)
+#                 from dc and pulse_hi at tt and the last whole run's values.csv
 #   make clean    remove build/
 
 SHELL    := /bin/bash
@@ -35,7 +37,7 @@ SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/stim_seq/base
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all pulse cosim seq flow gate_pulse layout test unit signoff review blocks edges power_up crossings clean
+.PHONY: all pulse cosim seq flow gate_pulse plots layout test unit signoff review blocks edges power_up crossings clean
 
 all: pulse
 
@@ -56,20 +58,17 @@ $(FLOW_RESULTS)/6_final.v: rtl/stim_seq.sv flow/config.mk flow/stim_seq.sdc flow
 	rm -rf $(BUILD)/flow
 	flow/run.sh $(BUILD)/flow
 
-# The kit's cell models carry specify blocks that Icarus cannot read, so a run-time copy without
-# them goes to a scratch folder outside the project. The pulse bench loads build/cosim/stim_seq.vvp,
-# so the gate-level build takes its place for the one run and the RTL build is restored after.
+# The kit's cell models go to a scratch folder outside the project in a form Icarus reads
+# (flow/cell_models.py). The pulse bench loads build/cosim/stim_seq.vvp, so the gate-level build
+# takes its place for the one run and the RTL build is restored after.
 gate_pulse: cosim layout flow
 	@set -e; scratch=$$(mktemp -d); trap 'rm -rf $$scratch' EXIT; \
-	sed '/^\s*specify\b/,/^\s*endspecify\b/d' $(CELL_VERILOG)/sg13g2_stdcell.v > $$scratch/cells.v; \
+	$(PYTHON) flow/cell_models.py $(CELL_VERILOG)/sg13g2_stdcell.v $$scratch/cells.v; \
 	$(IVERILOG) -g2012 -s stim_seq_cosim -o $$scratch/gate.vvp rtl/stim_seq_cosim.sv \
 	  $(FLOW_RESULTS)/6_final.v $$scratch/cells.v $(CELL_VERILOG)/sg13g2_udp.v; \
-	cp $(BUILD)/cosim/stim_seq.vvp $$scratch/rtl.vvp; cp $$scratch/gate.vvp $(BUILD)/cosim/stim_seq.vvp; \
-	status=0; signoff sim signoff/stim.toml pulse_hi --corner tt --out $(BUILD)/gate_pulse || status=$$?; \
+	cp -p $(BUILD)/cosim/stim_seq.vvp $$scratch/rtl.vvp; cp $$scratch/gate.vvp $(BUILD)/cosim/stim_seq.vvp; \
+	status=0; signoff sim signoff/stim.toml pulse_hi --corner tt --samples 0 --out $(BUILD)/gate_pulse || status=$$?; \
 	cp -p $$scratch/rtl.vvp $(BUILD)/cosim/stim_seq.vvp; exit $$status
-
-seq:
-	SIGNOFF_DIR=$(BUILD)/seq tb/run_seq.sh
 
 layout: $(BUILD)/layout/stim_core.gds
 
@@ -122,6 +121,17 @@ CROSSINGS := ss_hot_rbcs,ss_hot_rwcs,ff_hot_lowv,ff_cold_lowv,ss_rwcs_cbcs,ff_rb
 crossings: cosim layout
 	-signoff sim benches/crossings.toml blocks_switches blocks_vccs blocks_mirror_chain blocks_vddl_det dc loop pulse_hi \
 	  --corner $(CROSSINGS) --samples 0 -j 8 --out $(BUILD)/crossings
+
+# matplotlib in a venv of its own, for the plots alone
+$(BUILD)/plotenv/bin/python:
+	python3 -m venv $(BUILD)/plotenv
+	$(BUILD)/plotenv/bin/pip install --quiet matplotlib
+
+plots: cosim layout $(BUILD)/plotenv/bin/python
+	@test -s $(BUILD)/signoff/stim/spec/values.csv || { echo "plots: run signoff run signoff/stim.toml first" >&2; exit 1; }
+	signoff sim signoff/stim.toml dc pulse_hi --corner tt -j 2 --out $(BUILD)/plots
+	$(BUILD)/plotenv/bin/python docs/plot_datasheet.py $(BUILD)/plots $(BUILD)/signoff/stim/spec/values.csv docs
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/stim_core.gds docs/layout.png
 
 clean:
 	rm -rf $(BUILD)

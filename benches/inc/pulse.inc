@@ -5,4 +5,6 @@
 tran 0.2u 1.26m
 let t_from = 300u
 .include pulse_measure.inc
+* waveforms for the datasheet's plot
+wrdata pulse.txt i(vit) vdl
 .endc
