@@ -13,6 +13,12 @@
 #                 (benches/crossings.toml); docs/crossings.md records the table
 #   make layout   stim_core drawn by Magic from the kit's generators, EXTBlock added by KLayout:
 #                 build/layout/stim_core.gds, which signoff/stim_core.toml and signoff/stim.toml read
+#   make model    the model bench at the four corners: block runs, parameter fit, the model's pulse
+#                 in Icarus and a whole-channel pulse on transistors (build/sim_model)
+#   make model_sweep  the 256-step linearity sweep of the model on each range at each corner, from
+#                 the parameter files of `make model`
+#   make model_frame  a 32-row frame of 32 x 32 channel models from model/image.py's test image,
+#                 with the typical corner's parameters; per-channel table in build/model
 #   make cosim    the sequencer compiled for ngspice's d_cosim (Icarus, through ivlng):
 #                 build/cosim/stim_seq.vvp, which benches/inc/seq_drive.inc loads
 #   make clean    remove build/
@@ -28,7 +34,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 
-.PHONY: all pulse cosim layout test unit signoff review blocks edges power_up crossings clean
+.PHONY: all pulse cosim layout test unit signoff review blocks edges power_up crossings model model_sweep model_frame clean
 
 all: pulse
 
@@ -94,6 +100,42 @@ CROSSINGS := ss_hot_rbcs,ss_hot_rwcs,ff_hot_lowv,ff_cold_lowv,ss_rwcs_cbcs,ff_rb
 crossings: cosim layout
 	-signoff sim benches/crossings.toml blocks_switches blocks_vccs blocks_mirror_chain blocks_vddl_det dc loop pulse_hi \
 	  --corner $(CROSSINGS) --samples 0 -j 8 --out $(BUILD)/crossings
+
+MODEL_RUNS   := $(BUILD)/sim_model/spec/model
+MODEL_SV     := model/stim_channel.sv model/phase_charge.sv rtl/stim_seq.sv
+MODEL_CORNERS := tt slow fast skew
+
+model: cosim layout
+	signoff sim signoff/stim.toml model --corner tt,slow,fast,skew -j 3 --out $(BUILD)/sim_model
+
+$(BUILD)/model/sweep_tb.vvp: model/sweep_tb.sv $(MODEL_SV)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s sweep_tb -o $@ $^
+
+$(BUILD)/model/frame_tb.vvp: model/frame_tb.sv $(MODEL_SV)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s frame_tb -o $@ $^
+
+model_sweep: $(BUILD)/model/sweep_tb.vvp
+	@set -e; for corner in $(MODEL_CORNERS); do \
+	  params=$(MODEL_RUNS)/$$corner/stim_params.txt; \
+	  test -s $$params || { echo "model_sweep: no $$params; run make model first" >&2; exit 1; }; \
+	  vvp -n $< +stim_params=$$params +sweep_out=$(BUILD)/model/sweep_$$corner.txt > $(BUILD)/model/sweep_$$corner.log; \
+	  echo "== linearity sweep, model, $$corner"; \
+	  $(PYTHON) model/summary.py linearity $(BUILD)/model/sweep_$$corner.txt; \
+	done
+
+model_frame: $(BUILD)/model/frame_tb.vvp
+	@set -e; params=$(MODEL_RUNS)/tt/stim_params.txt; \
+	test -s $$params || { echo "model_frame: no $$params; run make model first" >&2; exit 1; }; \
+	$(PYTHON) model/image.py $(BUILD)/model/image.txt; \
+	start=$$(date +%s.%N); \
+	vvp -n $< +stim_params=$$params +image=$(BUILD)/model/image.txt +frame_out=$(BUILD)/model/frame.txt > $(BUILD)/model/frame.log; \
+	end=$$(date +%s.%N); \
+	echo "== 32-row frame, model, tt, 100 uA range; per channel in $(BUILD)/model/frame_table.txt"; \
+	$(PYTHON) model/summary.py frame $(BUILD)/model/frame.txt --table $(BUILD)/model/frame_table.txt; \
+	grep frame_end_us $(BUILD)/model/frame.log; \
+	$(PYTHON) -c "print('frame_wall_s = %.1f' % ($$end - $$start))"
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,47 @@
+* model pulse: one full-scale pulse of the whole channel into the electrode model, to the start of shorting
+* Logic comes through 1 kOhm and kit buffers on the sequencer's cycle timing, without its reset
+* hold. Each input toggles once at 1 us, so every level shifter is driven through a real edge;
+* the range toggle leaves the loop 19 us to settle, as the sequencer's 20 settling cycles do.
+* The run deck sets rsel (1: 100 uA range), tph (phase length), cdl and rf (double layer).
+
+.param tsh0=20u tcs=21u tce={tcs+tph} tas={tce+10u} tae={tas+tph} tsh1={tae+1u}
+.csparam tstop={tsh1+2u}
+
+* supplies and bias
+VDDH vddh 0 {vdd}
+VDDLC vddl 0 {vddl}
+VDDLG vddlg 0 {vddl}
+IB vddh ibias 5u
+RIB vddh ibias 10meg
+
+* full scale from the pixel
+VPIX pix 0 1.0
+RPIX pix vin 10k
+CWVIN vin 0 0.2p
+
+* logic on cycle boundaries, 5 ns edges
+VRNG lrng 0 PWL(0 {(1-rsel)*vddl} 1u {(1-rsel)*vddl} 1.005u {rsel*vddl})
+VSH lsh 0 PWL(0 0 1u 0 1.005u {vddl} {tsh0} {vddl} {tsh0+5n} 0 {tsh1} 0 {tsh1+5n} {vddl})
+VPREF lpref 0 PWL(0 {vddl} 1u {vddl} 1.005u 0 {tcs} 0 {tcs+5n} {vddl} {tas} {vddl} {tas+5n} 0)
+VNCH lnch 0 PWL(0 {vddl} 1u {vddl} 1.005u 0 {tcs} 0 {tcs+5n} {vddl} {tce} {vddl} {tce+5n} 0)
+VPCH lpch 0 PWL(0 {vddl} 1u {vddl} 1.005u 0 {tas} 0 {tas+5n} {vddl} {tae} {vddl} {tae+5n} 0)
+VNREF lnref 0 PWL(0 {vddl} 1u {vddl} 1.005u 0 {tas} 0 {tas+5n} {vddl} {tae} {vddl} {tae+5n} 0)
+xlog vddlg 0 lrng lpch lpref lnch lnref lsh range pch pref nch nref short logic_drive
+
+* channel and electrode, 1 pF of estimated wiring on CH and REF
+xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
+VIT ch chx 0
+RT chx e 10k
+CDL e ref {cdl}
+RF e ref {rf}
+CWCH ch 0 1p
+CWREF ref 0 1p
+
+.save i(vit) v(short) v(nch) v(pch) v(e) v(ref)
+.control
+tran 0.2u $&tstop
+let vdl = v(e) - v(ref)
+set wr_singlescale
+set wr_vecnames
+wrdata pulse.txt i(vit) v(short) v(nch) v(pch) vdl
+.endc
