@@ -6,6 +6,7 @@ Each record carries a first line saying that it was written here. Logic and curr
 vertical steps (two rows at one time), so every charge has an exact answer by hand.
 """
 
+import shutil
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -107,8 +108,6 @@ write(HERE / "model_c" / "pulse_lo" / "pulse.txt", PULSE, pulse_rows(1.2, [
     (0, 0), (21e-6, 25e-6), (41e-6, 0), (51e-6, -25e-6), (71e-6, 0)]))
 
 # fit, cases d to g: case a with one fault each, which must fail
-import shutil  # noqa: E402
-
 for case in "defg":
     shutil.rmtree(HERE / f"model_{case}", ignore_errors=True)
     shutil.copytree(HERE / "model_a", HERE / f"model_{case}")

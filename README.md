@@ -9,8 +9,9 @@ amplitudes match by construction; an electrode shorting switch to VDDH follows e
 Status: the whole channel on transistors, closed at the four corners, six crossings and under
 mismatch; the core (stim_ota, stim_rset, stim_mirror, stim_sink, stim_hbridge) is drawn by a
 Magic script, passes DRC and LVS, and every bench that uses it simulates its extraction. The
-real-number model, the sequencer's own bench and its OpenROAD flow, and the clock-loss watchdog
-are not built yet. What is not met or not built stands in `signoff/pending`.
+real-number model (model/, docs/model.md) agrees with the transistors within 0.006 % at every
+corner. The sequencer's own bench and its OpenROAD flow, and the clock-loss watchdog are not
+built yet. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -79,7 +80,8 @@ schematic.
 | supply current between pulses, VIN = 0, uA | <= 100, tt | idle | 55.6 / 55.6 | | | | met (extracted) |
 | loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V), deg | >= 60 | loop | 88.7 / 89.9 | 89.4 / 90.5 | 87.8 / 89.1 | 88.6 / 89.8 | met (extracted) |
 | loop phase margin, 25 uA range, deg | >= 60 | loop | 88.0 / 89.6 | 88.9 / 90.3 | 87.1 / 88.8 | 87.9 / 89.5 | met (extracted) |
-| model against transistors, both ranges | <= 2 % | model | - | - | - | - | not built (pending) |
+| model phase charge against transistors, 100 uA range, % (`make model`, extracted core only) | <= 2 | model | 0.0049 | 0.0055 | 0.0051 | 0.0052 | met (extracted) |
+| model phase charge against transistors, 25 uA range, % (`make model`, extracted core only) | <= 2 | model | 0.0052 | 0.0052 | 0.0052 | 0.0055 | met (extracted) |
 | sequencer bench, reset test, OpenROAD flow | 0 failures, 0 unknown, 0 violations, slack >= 0 | seq, flow | - | | | | not built (pending) |
 
 Full-scale currents (dc, extracted): 100.02 / 25.008 uA at tt, 111.57 / 27.895 at slow, 89.95 /
@@ -124,7 +126,9 @@ the IHP SG13G2 kit under $PDK_ROOT.
 - `make review` runs the design review's benches (range change, reset mid-pulse, VIN drift) at
   tt; `make edges` the phase-edge decks (1 pF and 5 pF on CH and REF, 10 % of full scale) at tt;
   `make power_up` the power-up and VDDL-sag benches at skew; `make crossings` the crossings of
-  docs/crossings.md; `make blocks` the block benches at tt. One bench at one corner:
+  docs/crossings.md; `make blocks` the block benches at tt. `make model` runs the model bench at
+  the four corners; `make model_sweep` and `make model_frame` then run the model's 256-step
+  linearity sweep and a 32-row frame of 32 x 32 channels (docs/model.md). One bench at one corner:
   `signoff sim signoff/stim.toml BENCH --corner tt`.
 
 ## Files
@@ -134,7 +138,12 @@ the IHP SG13G2 kit under $PDK_ROOT.
   stim_lvlshift, stim_vddl_det (leaves); stim_core and stim_channel (parents; stim_channel
   holds one kit inverter, on the shorting input).
 - rtl/stim_seq.sv (the sequencer), rtl/stim_seq_cosim.sv (its one-vector wrapper for d_cosim).
-- benches/: plain ngspice decks: pulse_hi, pulse_lo, dc, mc, idle, loop (sign-off rows);
+- model/: stim_channel.sv (the real-number model of a channel and its electrode), fit.py (its
+  parameters from the model bench's block runs), agree.py (model against transistors),
+  phase_charge.sv, pulse_tb.sv, sweep_tb.sv, frame_tb.sv (the model's benches in Icarus),
+  summary.py (linearity and frame figures), image.py (the frame's test image), records.py.
+- benches/: plain ngspice decks: pulse_hi, pulse_lo, dc, mc, idle, loop (sign-off rows); model.sh
+  and model/ (the model bench: block runs, fit, the model and a transistor pulse);
   range_change, reset_mid_pulse, vin_drift (design review); edge_charge* (phase edges);
   power_up_* (supply orders, ramps and a VDDL sag); blocks/ (block benches); inc/ (the test
   bench of the channel, the electrode model, the logic drivers, and the measurements, which
@@ -143,9 +152,11 @@ the IHP SG13G2 kit under $PDK_ROOT.
 - signoff/: stim.limits.toml (the locked limits, an exact copy), stim.toml (cells, benches,
   faults), stim_core.toml (DRC, LVS and the loop's phase margin on the drawn core, and its
   layout fault), pending (what is not met or not built, with reasons).
-- tests/: test_measure.py, cases/ (synthetic records the project wrote), faults/ (planted
-  faults, each a patch that says it is a deliberate test bug).
-- docs/: design.md (the design's arithmetic), review.md (the design review's findings and what
+- tests/: test_measure.py, test_model.py, cases/ (synthetic records the project wrote;
+  make_model_cases.py writes the model's), faults/ (planted faults, each a patch that says it is
+  a deliberate test bug).
+- docs/: design.md (the design's arithmetic), model.md (the channel model, its parameters and
+  its agreement), review.md (the design review's findings and what
   shows each handled), crossings.md, failures.md (design failures met, cause and fix),
   ci-times.md (bench run times), layout.png (the drawn core, made by layout/plot.py).
 

@@ -15,6 +15,7 @@ architecture's budget.
 | mc | tt, 30 samples | 3.5 to 6.2 | 30 | (as dc) | 2 |
 | loop | tt slow fast skew | 10.3 to 11.8 | 4 | (as dc) | 2 |
 | idle | tt | 15.6 | 1 | (as dc) | 2 |
+| model | tt slow fast skew | 62 to 74 (`make model`, three corners at once) | 4 | 4 CPU-min a corner | 4 |
 | blocks_rppd_unit | tt, 30 samples | 0.2 | 30 | - | 1 |
 | blocks_ota_offset | tt, 30 samples | 0.3 to 0.7 | 30 | - | 1 |
 | faults (range ratio and loop rerun on a rebuilt layout) | as their rows | 29 in all | 2 | 15 CPU-min with seq and flow | - |

@@ -195,3 +195,31 @@ from the schematic unless said otherwise.
 - Seen: blocks_vddl_det, first run: "0.1*vhh): No such file or directory", figures void.
 - Cause: in an ngspice .control block, `<` and `>` redirect input and output.
 - Fix: `lt` and `gt` in every comparison of the bench.
+
+## 20. Model read at clock edges between its steps
+- Seen: tests/test_model.py, the model's pulse against a step-by-step integration: the double
+  layer's voltage 500 us into shorting was 0.23 % off, while the phase charges agreed.
+- Cause: the model's steps ran every microsecond from time 0, and the bench's clock rises on the
+  half microsecond, so a read at a clock edge without an input change saw the value of half a
+  microsecond before. The phase windows hid it, because no current flows at their bounds.
+- Fix: the steps restart at every change of a switch input, so with a sequencer they fall on
+  its clock edges whatever the clock's phase.
+
+## 21. Frame of the model too slow
+- Seen: model/sweep_tb.sv, 512 channels for 1.24 ms, in 15.4 s of Icarus, of which 7 s went to
+  the phase-charge probes; a 32-row frame would have taken about 10 minutes.
+- Cause: each probe woke at every clock edge of the whole run, and each step of the model
+  computed an exponential.
+- Fix: the probe waits for the sequencer's edges and reads every clock edge only through the
+  gap; a step of the usual length reuses its exponential. The sweep takes 4.6 s, the frame 198
+  to 291 s.
+
+## 22. Model tests that passed a wrong model
+- Seen: tests/test_model.py with the sign of the sink's conductance flipped in the model, a
+  deliberate check of the test: the known-pulse test still passed.
+- Cause: pytest.approx adds an absolute tolerance of 1e-12 by default, larger than the effect on
+  a 10 nC charge (0.25 pC).
+- Fix: every comparison of charges, currents and voltages sets abs=0. The flipped conductance,
+  the edge charge's sign on the double layer, the shorting resistance, the conductance's sign in
+  the amplitude and the dropped conductance term each fail the test now.
+
