@@ -17,6 +17,7 @@
 #                 Icarus (tb/run_seq.sh), the same run as the seq bench of signoff/stim.toml
 #   make model    the model bench at the four corners: block runs, parameter fit, the model's pulse
 #                 in Icarus and a whole-channel pulse on transistors (build/sim_model)
+#   make model_params  copies the model bench's fit at tt to model/stim_params_tt.txt (seq bench)
 #   make model_sweep  the 256-step linearity sweep of the model on each range at each corner, from
 #                 the parameter files of `make model`
 #   make model_frame  a 32-row frame of 32 x 32 channel models from model/image.py's test image,
@@ -43,7 +44,7 @@ SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/stim_seq/base
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all pulse cosim seq flow gate_pulse plots layout test unit signoff review blocks edges power_up crossings model model_sweep model_frame clean
+.PHONY: all pulse cosim seq flow gate_pulse plots layout test unit signoff review blocks edges power_up crossings model model_params model_sweep model_frame clean
 
 all: pulse
 
@@ -75,6 +76,9 @@ gate_pulse: cosim layout flow
 	cp -p $(BUILD)/cosim/stim_seq.vvp $$scratch/rtl.vvp; cp $$scratch/gate.vvp $(BUILD)/cosim/stim_seq.vvp; \
 	status=0; signoff sim signoff/stim.toml pulse_hi --corner tt --samples 0 --out $(BUILD)/gate_pulse || status=$$?; \
 	cp -p $$scratch/rtl.vvp $(BUILD)/cosim/stim_seq.vvp; exit $$status
+
+seq:
+	SIGNOFF_DIR=$(BUILD)/seq tb/run_seq.sh
 
 layout: $(BUILD)/layout/stim_core.gds
 
@@ -144,6 +148,11 @@ MODEL_CORNERS := tt slow fast skew
 
 model: cosim layout
 	signoff sim signoff/stim.toml model --corner tt,slow,fast,skew -j 3 --out $(BUILD)/sim_model
+
+model_params:
+	@test -s $(MODEL_RUNS)/tt/stim_params.txt || { echo "model_params: run make model first" >&2; exit 1; }
+	{ echo "# generated: make model_params copies the model bench's fit at tt (extracted core) here, for the seq bench"; \
+	  cat $(MODEL_RUNS)/tt/stim_params.txt; } > model/stim_params_tt.txt
 
 $(BUILD)/model/sweep_tb.vvp: model/sweep_tb.sv $(MODEL_SV)
 	@mkdir -p $(@D)
