@@ -62,19 +62,26 @@ the circuit the clear acts on its level.
 
 ## Results
 
-The channel model is not in the project yet (signoff/pending), so the seq bench has not run
-with it. These runs replace it with tests/cases/seq_charge_source.sv, an ideal current source
-whose charges are known, at balanced scales (tests/cases/seq_params_balanced.txt):
+`signoff sim signoff/stim.toml seq --corner tt --out build/sim_seq` runs the bench with the
+channel model (model/stim_channel.sv) and the model bench's fit at tt on the extracted core
+(model/stim_params_tt.txt, written by `make model_params`):
 
-| run | failures | reset_unknown |
-|---|---|---|
-| `SEQ_MODEL=tests/cases/seq_charge_source.sv SEQ_PARAMS=tests/cases/seq_params_balanced.txt signoff sim signoff/stim.toml seq --corner tt` | 0 | 0 |
-| the same in a copy of the project with tests/faults/seq_dead_cycle_dropped.patch applied (`patch -p1`) | 25 | 0 |
+| figure | value |
+|---|---|
+| failures | 0 |
+| reset_unknown | 0 |
+| pulses complete / cut by a reset | 22 / 28 |
+| charge, 100 uA range, cathodic / anodic | -10.0035 / 10.0035 nC, imbalance 0.0004 to 0.0005 % |
+| charge, 25 uA range, cathodic / anodic | -2.5018 / 2.5017 nC, imbalance 0.0030 % |
+| run time | about 1 s |
 
-With the stand-in, 22 pulses complete and 28 are cut by a reset. Each complete pulse gives
--10.0000 nC and 10.0000 nC on the 100 uA range, -2.5000 nC and 2.5000 nC on the 25 uA range.
-Under the planted fault every complete pulse fails for its missing all-off cycle (22), and no
-source reaches that cycle (3). tests/test_seq.py checks the charge measurement on the stand-in:
-0.4 % of imbalance either way is read as 0.4000 % and passes, 0.8 % fails every pulse, half the
-charge fails every pulse, and swapped signs fail every pulse. The seq bench takes about 1 s
-with the stand-in.
+The planted fault tests/faults/seq_dead_cycle_dropped.patch (the all-off cycle after the anodic
+phase dropped) gives failures = 25 in a copy of the project with the model: every complete
+pulse fails for its missing all-off cycle (22), and no reset source reaches that cycle (3).
+
+tests/test_seq.py checks the charge measurement on tests/cases/seq_charge_source.sv, an ideal
+current source whose charges are known (-10.0000 and 10.0000 nC, -2.5000 and 2.5000 nC at
+balanced scales): 0.4 % of imbalance either way is read as 0.4000 % and passes, 0.8 % fails
+every pulse, half the charge fails every pulse, and swapped signs fail every pulse.
+
+The routed netlist of the standard-cell flow also passes the testbench (docs/flow.md).
