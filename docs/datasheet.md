@@ -1,0 +1,228 @@
+# Alpen-Stim stimulator channel, IHP SG13G2: datasheet
+
+Alpen-Stim is one channel of a charge-balanced biphasic current stimulator, hard IP for a
+subretinal imaging chip. A pixel voltage VIN of 0 to 1.0 V sets a current of 0 to 25 uA or 0 to
+100 uA. One current sink under an H-bridge drives it into a Pt-black electrode, first cathodic,
+then anodic, and a shorting switch ties both electrodes to VDDH between pulses. Because both
+phases draw the same sink, their amplitudes match by construction, and mirror or resistor errors
+move both phases together. A SystemVerilog sequencer times each pulse from a 1 MHz clock.
+
+The IP is delivered as hand-written SPICE subcircuits (spice/), the drawn core (layout/, a Magic
+script from the kit's device generators), the sequencer's RTL with its flow scripts (rtl/,
+flow/), and a real-number SystemVerilog model for array simulation (model/).
+
+## Block diagram
+
+```
+ VDDH ----+------------------------+------------+--------------+-------------+
+          |                        |            |              |             |
+     stim_mirror (pMOS 1:1         |          P_CH           P_REF      stim_short
+     wide-swing cascode)           |            |              |        CH, REF -> VDDH
+          | IN <- DRAIN       OUT  |       CH o-+--[electrode]--+-o REF
+  stim_rset:                       v          N_CH           N_REF      (stim_hbridge)
+   M_SET -> force sw -> rppd    stim_sink      +----- SNK ----+
+   GATE     SENSE (Kelvin sw)   (nMOS 1:1 wide-swing cascode: the one current source)
+     ^        |
+ VIN -> stim_ota (+), (-) <- SENSE
+ IBIAS -> stim_bias -> VBP VCP VCN
+ PCH PREF NCH NREF SHORT RANGE (VDDL) -> stim_lvlshift x6 -> VDDH gates
+ VDDL -> stim_vddl_det (VDDH domain) -> forces every shifter's output, VGOOD
+ CLK -> stim_wdog (VDDL domain) -> CLKOK
+ CLK RST_N START RANGE_SEL VGOOD CLKOK -> stim_seq -> PCH PREF NCH NREF SHORT RANGE BUSY
+```
+
+The OTA holds the top of the selected rppd range leg (10 kOhm or 40 kOhm) at VIN through a
+sense switch that carries no current, so M_SET carries Iref = VIN / R. The pMOS mirror copies
+Iref into the nMOS sink, the only current source the electrode sees. The stim_core cell (OTA,
+range set, mirror, sink and H-bridge) is drawn; the bias, level shifters, shorting switch,
+VDDL-absent detector and clock watchdog are schematic cells.
+
+## Pins
+
+stim_channel (analog top):
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VDDH | supply | 3.3 V | switches, mirrors, OTA, bias, shifters' output side, detector |
+| VDDL | supply | 1.2 V | shifters' input side |
+| VSS | ground | | |
+| VIN | input | 0 to 1.0 V | pixel voltage; sets the amplitude |
+| IBIAS | input | VDDH | 5 uA into the pin |
+| RANGE | input | VDDL | 1: 100 uA full scale, 0: 25 uA |
+| PCH, PREF, NCH, NREF | input | VDDL | bridge switches, active high (cathodic: PREF and NCH; anodic: PCH and NREF) |
+| SHORT | input | VDDL | electrode shorting, active high |
+| CH, REF | analog | VDDH | electrode and return electrode |
+| VGOOD | output | VDDL | VDDL present; into the sequencer's reset |
+
+stim_seq (RTL, VDDL domain) and stim_wdog (schematic, VDDL domain):
+
+| pin | direction | function |
+|---|---|---|
+| clk | input | 1 MHz |
+| rst_n | input | reset, active low, asynchronous assertion, release through a two-flop synchroniser |
+| vddl_ok | input | from VGOOD; a reset like rst_n |
+| clk_ok | input | from stim_wdog's CLKOK; a reset like rst_n |
+| start | input | starts a pulse when seen in idle; a start while busy is ignored |
+| range_sel | input | range for the next pulse, latched with start |
+| pch, pref, nch, nref, shrt, range_q | output | to the channel's PCH, PREF, NCH, NREF, SHORT, RANGE |
+| busy | output | from start to the end of the shorting interval |
+| stim_wdog CLK, CLKOK | input, output | clock in; clock good, low when no clock edge came for a few cycles |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDH | 3.0 | 3.3 | 3.6 | V |
+| VDDL | 1.08 | 1.2 | 1.32 | V |
+| temperature | 0 | 27 | 85 | C |
+| VIN | 0 | | 1.0 | V |
+| IBIAS | | 5 | | uA |
+| clock | | 1 | | MHz |
+| electrode (specification's model) | | 10 kOhm in series with 20 nF parallel to 10 MOhm | | |
+| wiring on CH and REF | | 1 | | pF each |
+
+The four corners of the characterisation are tt (tt devices, 3.3 V, 27 C, VDDL 1.2 V), slow (ss,
+3.0 V, 0 C, low rppd sheet resistance, VDDL 1.08 V), fast (ff, 3.6 V, 85 C, high rppd, VDDL
+1.32 V) and skew (sf, 3.6 V, 0 C, VDDL 1.08 V).
+
+## Electrical characteristics
+
+Minimum, typical (tt) and maximum over the four corners. Unless a row says otherwise, each
+figure is from the whole sign-off run, `signoff run signoff/stim.toml`, with stim_core simulated
+from its extracted layout (capacitance only) and the other cells from their schematics with
+estimated wire loads. Full scale is VIN = 1.000 V.
+
+| parameter | condition | min | typ | max | unit | run |
+|---|---|---|---|---|---|---|
+| full-scale current | 100 uA range | 89.95 | 100.02 | 111.57 | uA | dc |
+| full-scale current | 25 uA range | 22.52 | 25.008 | 27.895 | uA | dc |
+| range ratio | | 3.9941 | 3.9995 | 3.9997 | | dc |
+| INL | 100 uA range | 0.005 | 0.021 | 0.093 | % FS | dc |
+| INL | 25 uA range | 0.016 | 0.059 | 0.168 | % FS | dc |
+| current at VIN = 0 | 100 uA range | 0.48 | 0.70 | 2.96 | nA | model (fit of the dc grid) |
+| charge imbalance | 100 uA range, full scale | 0.0000 | 0.0014 | 0.0014 | % | pulse_hi |
+| charge imbalance | 25 uA range, full scale | 0.0019 | 0.0040 | 0.0040 | % | pulse_lo |
+| cathodic phase charge | 100 uA range, full scale | 9.00 | 10.003 | 11.16 | nC | pulse_hi |
+| residual double-layer voltage | 500 us after shorting begins, 100 / 25 uA | 0.024 / 0.0060 | 0.028 / 0.0066 | 0.035 / 0.0081 | mV | pulse_hi, pulse_lo |
+| droop over a phase | 100 uA range | 0.0031 | 0.0043 | 0.0073 | % | pulse_hi |
+| rise to 90 % and settled | 100 / 25 uA range | 0.036 / 0.059 | 0.040 / 0.068 | 0.044 / 0.074 | us | pulse_hi, pulse_lo |
+| loop phase margin | 100 / 25 uA, VIN 0.05 to 1.0 V | 87.8 / 87.1 | 88.7 / 88.0 | 89.4 / 88.9 | deg | loop |
+| shorting switch resistance | each | 404 | 511 | 688 | Ohm | model (fit of the dc grid) |
+| supply current between pulses | VIN = 0, VDDH and VDDL | | IDLE_UA | | uA | idle (tt only) |
+| full-scale sigma / mean | 30 mismatch samples, 100 / 25 uA | | 0.20 / 0.31 | | % | mc (tt) |
+| range ratio under mismatch | 30 samples | 3.9854 | | 4.0119 | | mc (tt) |
+| imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0007 / 0.0026 | | 0.0017 / 0.0042 | % | pulse_hi, pulse_lo (tt) |
+| VDDL-absent threshold | VDDL falling | 0.629 | 0.753 | 0.843 | V | blocks_vddl_det |
+| VDDL-absent threshold | VDDL rising | 0.712 | 0.812 | 0.892 | V | blocks_vddl_det |
+| clock-loss trip | after the last clock edge | WDOG_TRIP | | | us | blocks_wdog |
+| model against transistors | phase charge at full scale, both ranges | 0.0049 | 0.0049 | 0.0055 | % | model |
+
+The amplitude follows the rppd sheet resistance, which the kit moves by about 10 % at its
+corners; the IP makes no claim on absolute accuracy. Typical is the tt corner, not a mean over
+samples. The rppd unit's sigma / mean is 0.087 % and the OTA's input offset sigma 1.02 mV (30
+mismatch samples at tt, blocks_rppd_unit and blocks_ota_offset, schematic).
+
+![DC transfer](transfer.png)
+
+## Pulse timing
+
+The sequencer counts clock cycles from the first rising edge that sees START in idle:
+
+| state | cycles | switches on | notes |
+|---|---|---|---|
+| idle | - | shorting | busy low |
+| settle | 20 | shorting | range latched from range_sel; the loop settles on it |
+| dead | 1 | none | |
+| cathodic | 100 | P_REF, N_CH | current from REF through the tissue into CH |
+| gap | 10 | P_REF | REF held at VDDH, so the anodic edge starts like the cathodic one |
+| anodic | 100 | P_CH, N_REF | |
+| dead | 1 | none | |
+| shorting | 500 | shorting | busy stays high; then idle |
+
+```
+ clk    _|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_ ... _|‾|_ ... _|‾|_|‾|_ ... _|‾|_
+ start  _|‾‾‾|______________________________________________________________
+ busy   ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_
+ shrt   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+ pref   ___________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________
+ nch    ___________________|‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________________________
+ pch    _________________________________________|‾‾‾‾‾‾‾‾‾‾‾|_________________
+ nref   _________________________________________|‾‾‾‾‾‾‾‾‾‾‾|_________________
+               settle 20  dead  cathodic 100  gap 10  anodic 100  dead  shorting 500
+```
+
+A whole pulse lasts 732 cycles from START to the fall of busy. One full-scale pulse on the
+100 uA range at tt (pulse_hi, extracted core): tissue current and double-layer voltage.
+
+![Full-scale pulse](pulse.png)
+
+## Interface requirements
+
+- VIN must be held from START to the end of the anodic phase. A slope of 45 V/s during the
+  pulse moves the balance by 0.49 % (vin_drift bench, tt, extracted core).
+- IBIAS: 5 uA into the pin. Every bias of the channel is derived from it; there is no
+  self-biased loop and no start-up circuit.
+- The clock: 1 MHz, any duty cycle from 40 to 60 %. start and range_sel are sampled on the rising
+  edge and must meet the flow's constraint (valid 200 ns after the edge, flow/stim_seq.sdc).
+- Each logic input of stim_channel is driven from VDDL-domain logic (the benches use kit
+  buffers, sg13g2_buf_2); each presents one level shifter's input.
+- CH and REF: up to 1.5 V of electrode voltage at full scale leaves the switches and the sink
+  their headroom at VDDH = 3.0 V. With 5 pF on each of CH and REF the phase edges differ by
+  2.46 pC and the imbalance is 0.0026 % (edge_charge_5pf, tt, extracted core).
+
+## Power-up, VDDL loss and clock loss
+
+While VDDL is below what the level shifters need, stim_vddl_det forces every shifter's output
+stage to the safe state (bridge off, shorting on, 25 uA range) and holds VGOOD low, which resets
+the sequencer. Its falling threshold comes from a replica of a shifter's latch, so it trips
+while every shifter can still flip. At the skew corner, on the extracted core, in both supply
+orders with 10 us and 1 ms ramps (power_up_h10u, _l10u, _h1m, _l1m), the largest tissue current
+was 7.3 pA and the double layer stayed within 0.2 nV; the sequencer held busy for 501 to 515 us
+after the supplies settled. A VDDL sag to 0.7 V in the middle of a cathodic phase (power_up_sag,
+skew) forced the safe state 11.1 ns after VDDL crossed 0.833 V. With VDDH up and VDDL absent the
+channel draws 104.4 uA from VDDH.
+
+A reset (rst_n, VGOOD or CLKOK low) turns the bridge off and shorting on at once, without a
+clock, and holds busy for 500 cycles after its release, so a pulse cut short is never resumed.
+reset_mid_pulse (tt, extracted core): off and shorting 0.6 ns after the reset, busy 501.5 us.
+
+CLOCK_LOSS_TEXT
+
+## Model and logic views
+
+| view | what it is | figures |
+|---|---|---|
+| model/stim_channel.sv | real-number model of a channel and its electrode; parameters fitted at each corner from block runs of the channel (docs/model.md) | phase charge within 0.0055 % of the transistors at full scale on both ranges at every corner (model bench); 256-step sweep INL at most 0.43 LSB (0.167 % FS), DNL at most 0.017 LSB; a 32 x 32 frame runs in 200 to 290 s of Icarus |
+| rtl/stim_seq.sv | the sequencer | self-checking testbench around the model: 0 failures; Icarus reset test: 0 unknown outputs (seq bench, docs/seq.md) |
+| flow/ | the sequencer through the kit's stock OpenROAD flow | 0 route violations; worst slack 0.399 ns (slow) and 0.139 ns (fast), both hold, 5 % derate; 145 cells, die 13,250 um2 (flow bench, docs/flow.md) |
+
+## Layout
+
+stim_core measures 201.2 x 252.2 um (50,755 um2). Its sink and mirror are drawn as common-
+centroid arrays with dummies, its range legs as interdigitated rppd units between dummies, its
+OTA input pair in common centroid, and its sense taps on their own tracks. `signoff run
+signoff/stim_core.toml` passes DRC and LVS on it, and its extraction carries 2,594 fF of wiring
+capacitance. The other cells are not drawn.
+
+![stim_core](layout.png)
+
+## Imbalance over the corners
+
+![Imbalance](imbalance.png)
+
+## Not characterised
+
+- Noise. ngspice has no periodic noise analysis, and no .noise estimate was made.
+- Mismatch at corners other than tt, and at the crossings of docs/crossings.md.
+- Layout of the bias, shifters, shorting switch, detector and watchdog, and of the whole
+  channel; their figures are schematic with estimated wire loads.
+- Electrodes other than the specification's three-element model, and pulse widths other than
+  100 us.
+- Temperatures outside 0 to 85 C, ESD, latch-up and ageing.
+- The mirrors' copy error at low amplitude: 0.65 % at 2 % of full scale at tt and 1.68 % at fast
+  on the 100 uA range (dc), against an aim of 0.2 % from 5 % of full scale (signoff/pending).
+- The phase edges' charge difference is 0.50 pC at tt and 0.51 pC at skew on the 100 uA range,
+  against a design budget of 0.5 pC; the imbalance it causes is at most 0.0014 %.
+
+The plots of this datasheet are made by docs/plot_datasheet.py (`make plots`) and
+layout/plot.py.
