@@ -9,6 +9,8 @@
 #   make edges    one pulse with the phase edges' charges: 1 pF and 5 pF on CH and REF, and at
 #                 10 % of full scale, at the typical corner
 #   make power_up power-up in both supply orders and a VDDL sag mid-pulse, at the skew corner
+#   make clock_stop  the clock stopped mid-cathodic and mid-anodic and restarted 1 ms later, at
+#                 the typical and skew corners
 #   make crossings  each block's shortest bench at the crossings that the four corners miss
 #                 (benches/crossings.toml); docs/crossings.md records the table
 #   make layout   stim_core drawn by Magic from the kit's generators, EXTBlock added by KLayout:
@@ -28,7 +30,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 
-.PHONY: all pulse cosim layout test unit signoff review blocks edges power_up crossings clean
+.PHONY: all pulse cosim layout test unit signoff review blocks edges power_up clock_stop crossings clean
 
 all: pulse
 
@@ -79,7 +81,7 @@ review: cosim layout
 	for bench in range_change reset_mid_pulse vin_drift; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
 
 blocks: cosim
-	for bench in blocks_switches blocks_vccs blocks_mirror_chain blocks_vddl_det blocks_seq; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
+	for bench in blocks_switches blocks_vccs blocks_mirror_chain blocks_vddl_det blocks_seq blocks_wdog; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
 
 edges: cosim layout
 	signoff sim signoff/stim.toml edge_charge edge_charge_5pf edge_charge_10pct --corner tt -j 3 --out $(BUILD)/edges
@@ -87,6 +89,9 @@ edges: cosim layout
 power_up: cosim layout
 	signoff sim signoff/stim.toml power_up_h10u power_up_l10u power_up_h1m power_up_l1m power_up_sag \
 	  --corner skew -j 5 --out $(BUILD)/power_up
+
+clock_stop: cosim layout
+	signoff sim signoff/stim.toml clock_stop_cath clock_stop_anod --corner tt,skew -j 3 --out $(BUILD)/clock_stop
 
 CROSSINGS := ss_hot_rbcs,ss_hot_rwcs,ff_hot_lowv,ff_cold_lowv,ss_rwcs_cbcs,ff_rbcs_cwcs
 # function_typ is held at tt alone, so it reads as missed at every crossing and the command

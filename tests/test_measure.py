@@ -188,3 +188,48 @@ def test_power_up_garbled_record_fails():
     figures, log = run("power_up_c.sp")
     assert "failed" in log
     assert "busy_hold_us" not in figures
+
+
+@pytest.mark.parametrize("name, want", [
+    # A stops high first, B low first; the peak while running is timer B's in A and timer A's in B
+    ("wdog_a.sp", {"trip_high_us": 5.0, "trip_low_us": 4.0, "release_high_ns": 20.0, "release_low_ns": 12.0,
+                   "trip_level_high_pct": 50.0, "trip_level_low_pct": 45.0, "timer_peak_pct": 7.5,
+                   "clkok_falls": 2, "running_ua": 0.5, "stopped_high_ua": 0.2, "stopped_low_ua": 0.1}),
+    ("wdog_b.sp", {"trip_high_us": 3.0, "trip_low_us": 6.0, "release_high_ns": 15.0, "release_low_ns": 30.0,
+                   "trip_level_high_pct": 40.0, "trip_level_low_pct": 55.0, "timer_peak_pct": 7.5,
+                   "clkok_falls": 2, "running_ua": 0.4, "stopped_high_ua": 0.3, "stopped_low_ua": 0.6}),
+])
+def test_wdog_known_answers_in_both_orders(name, want):
+    figures, _ = run(name)
+    for key, value in want.items():
+        assert figures[key] == pytest.approx(value, rel=1e-3, abs=1e-3), key
+
+
+def test_wdog_two_stops_at_one_level_fail():
+    figures, log = run("wdog_c.sp")
+    assert "failed" in log
+    for key in ("trip_high_us", "trip_low_us", "release_high_ns", "stopped_high_ua", "clkok_falls"):
+        assert key not in figures
+
+
+@pytest.mark.parametrize("name, want", [
+    # A: stopped high mid-cathodic, the shorting gate settles last, no phase after the return;
+    # B: stopped low mid-anodic, an N gate settles last, and a phase runs after the return
+    ("clock_stop_a.sp", {"i_at_stop_ua": -100.0, "safe_us": 5.0, "dl_stop_mv": -300.0, "dl_500us_mv": -40.0,
+                         "dl_restart_mv": -5.0, "q_after_restart_nc": 0.02, "q_dl_restart_nc": 0.1,
+                         "no_phase_after_restart": 1, "safe_held": 1, "busy_held": 1, "bridge_idle": 1}),
+    ("clock_stop_b.sp", {"i_at_stop_ua": 100.0, "safe_us": 8.0, "dl_stop_mv": -250.0, "dl_500us_mv": -30.0,
+                         "dl_restart_mv": -4.0, "q_after_restart_nc": -5.0, "q_dl_restart_nc": 0.08,
+                         "no_phase_after_restart": 0, "safe_held": 0, "busy_held": 1, "bridge_idle": 0}),
+])
+def test_clock_stop_known_answers_in_both_orders(name, want):
+    figures, _ = run(name)
+    for key, value in want.items():
+        assert figures[key] == pytest.approx(value, rel=1e-3, abs=2e-3), key
+
+
+def test_clock_stop_without_shorting_fails():
+    figures, log = run("clock_stop_c.sp")
+    assert "failed" in log
+    for key in ("safe_us", "dl_500us_mv", "q_after_restart_nc", "i_at_stop_ua"):
+        assert key not in figures

@@ -2,7 +2,8 @@
 * `make cosim` builds build/cosim/stim_seq.vvp. The sign-off tool puts the project's root in
 * for $ROOT and supplies the kit's standard cells; a hand run replaces $ROOT with the absolute
 * path and includes sg13g2_stdcell.spice. Needs .param vddl.
-* Vectors, most significant bit first (rtl/stim_seq_cosim.sv):
+* Vectors, most significant bit first (rtl/stim_seq_cosim.sv); clk_ok comes from the clock
+* watchdog stim_wdog on the clock pin:
 *   din  [clk_ok vddl_ok range_sel start rst_n clk]
 *   dout [busy range_q shrt nref nch pref pch]
 
@@ -10,6 +11,7 @@
 * buffers in front carry the real delay), d_cosim 200 ps (a kit flop's clock-to-output,
 * estimate), dac_bridge 100 ps edges (a flop output into one buffer input, estimate).
 .model seqsim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/stim_seq.vvp"] delay=200p)
+.include ../../spice/stim_wdog.spice
 
 .subckt stim_seq_drive VDDL VSS CLK RST_N START RANGE_SEL VGOOD PCH PREF NCH NREF SHORT RANGE BUSY
 
@@ -23,15 +25,20 @@ Xi_start start_b START VDDL VSS sg13g2_buf_1 ; start receiver
 Xi_rsel rsel_b RANGE_SEL VDDL VSS sg13g2_buf_1 ; range select receiver
 Xi_vgood vgood_b VGOOD VDDL VSS sg13g2_buf_1 ; supply-good receiver
 
+* clock watchdog on the clock pin
+* Its timers are cleared at every clock edge, which more than doubles the time points of each
+* bench that includes this file (docs/failures.md, entry 21).
+Xwdog VDDL VSS CLK clkok stim_wdog
+Xi_clkok clkok_b clkok VDDL VSS sg13g2_buf_1 ; clock-good receiver
+
 * analog to logic
 * One threshold at VDDL/2 (in_low = in_high): the clock never passes through x, which Verilog
 * would count as an extra edge.
-Aadc [vgood_b rsel_b start_b rst_b CLK] [vgood_d rsel_d start_d rst_d clk_d] seq_adc
+Aadc [clkok_b vgood_b rsel_b start_b rst_b CLK] [clkok_d vgood_d rsel_d start_d rst_d clk_d] seq_adc
 .model seq_adc adc_bridge(in_low={vddl/2} in_high={vddl/2} rise_delay=10p fall_delay=10p)
 
 * the sequencer
-* clk_ok follows VGOOD until the clock watchdog is in place
-Aseq [vgood_d vgood_d rsel_d start_d rst_d clk_d] [busy_d rng_d shrt_d nref_d nch_d pref_d pch_d] seqsim
+Aseq [clkok_d vgood_d rsel_d start_d rst_d clk_d] [busy_d rng_d shrt_d nref_d nch_d pref_d pch_d] seqsim
 
 * logic to analog, 0 to VDDL
 Adac [busy_d rng_d shrt_d nref_d nch_d pref_d pch_d] [busy_a rng_a shrt_a nref_a nch_a pref_a pch_a] seq_dac

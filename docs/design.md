@@ -178,6 +178,73 @@ shifters as VDDH rises. With the switched pull-up, VGOOD stays low until VDDH re
 1.3 V, and the sequencer then holds shorting on for 500 cycles. VDDL crossing the threshold
 reaches FRC in 9.9 ns and the safe state in 11.1 ns at skew (power_up_sag).
 
+## Clock-loss watchdog (stim_wdog)
+
+The watchdog sits beside the sequencer in the VDDL domain and holds CLKOK high while the clock
+runs. CLKOK enters the sequencer's asynchronous reset with RST_N and VGOOD, so a stopped clock
+turns the bridge off and shorting on without a clock edge. The clock's return releases the reset
+through the sequencer's two-flop synchroniser, after which busy stays high for 500 shorting
+cycles, so a pulse begun before the stop is never finished. stim_channel holds no watchdog, and
+its DC analyses see none.
+
+Two RC timers watch the two clock levels. Timer A (TA) charges from VDDL through RA while CLK is
+low and is cleared by MRA while CLK is high; timer B (TB) discharges through RB to VSS while CLK
+is high and is set to VDDL by MRB while CLK is low. A clock stopped low lets TA rise through the
+threshold of the inverter MIA, and one stopped high lets TB fall through the threshold of the
+NAND that combines the two. A Schmitt inverter turns the slow edge of that NAND's output into one
+clean edge on CLKOK. Both timers are switched by CLK itself, with no inverter and no switch in a
+charging path, because every node that switches at each clock edge adds time points to every
+transient that includes the sequencer (docs/failures.md, entry 21).
+
+| quantity (hand calculation) | value |
+|---|---|
+| RA, RB: rppd 0.5 um wide, 108 segments of 50 um (5478 um), 260 Ohm/sq | 2.81 MOhm each |
+| timer capacitor: two 30 x 30 um cap_cmim units, 1.5 fF/um2 | 2.71 pF each |
+| tau = R C at tt; slow (rppd bcs, cmim wcs); fast (rppd wcs, cmim bcs) | 7.63; 7.54; 7.55 us |
+| tau if rppd and cmim both moved 10 % the same way (no locked corner does) | 6.2 to 9.2 us |
+| trip with a threshold at VDDL/2: tau ln 2 | 5.3 us |
+| the furthest a timer runs in 0.6 us (60 % duty), 1 - exp(-0.6/7.63) | 7.6 % of VDDL |
+| current through RA while CLK is high, or through RB while CLK is low, VDDL/R | 0.43 uA |
+
+The locked corners pair low rppd with high cmim and the reverse, so tau stays within 1 % of its
+typical value there. A rppd and cmim shift in the same direction would move the trip times by up
+to 21 %, to about 4.2 and 7.2 us, still inside the 3 to 10 us aimed at. The timers' thresholds
+sit near VDDL/2 at every corner (trip levels below), so the trip time scales with tau alone.
+
+| corner (blocks_wdog) | trip, stopped high, us | trip, stopped low, us | release after a stop high / low, ns | trip level high / low, % of VDDL | furthest run while clocked, % | current clocked, uA | current stopped high / low, uA |
+|---|---|---|---|---|---|---|---|
+| tt | 5.87 | 5.48 | 7.6 / 8.4 | 50.5 / 48.1 | 7.0 | 0.83 | 0.76 / 0.59 |
+| slow | 5.91 | 5.33 | 11.8 / 13.2 | 51.6 / 48.0 | 7.1 | 0.82 | 0.48 / 0.50 |
+| fast | 5.64 | 5.76 | 5.4 / 6.2 | 48.3 / 49.3 | 6.9 | 0.85 | 1.74 / 0.92 |
+| skew | 5.59 | 5.78 | 8.3 / 10.6 | 49.0 / 50.2 | 7.0 | 0.75 | 0.51 / 0.48 |
+
+The trip time runs from the last clock edge at the watchdog's pin to its receiver's output
+falling through VDDL/2, the release from the first edge after the stop to that output rising.
+The clock runs at 40 % duty, then 60 %, then 50 % before each stop, and CLKOK falls exactly twice
+(clkok_falls = 2 at every corner), once for each stop. Each figure is from the schematic,
+`signoff sim signoff/stim.toml blocks_wdog --corner C` for each corner C in turn (the deck has no
+VDDH, so the tool refuses several corners in one command). The idle row counts the watchdog's
+clocked current: 56.40 uA at tt (idle), against 55.6 uA without it.
+
+In the whole channel (`signoff sim signoff/stim.toml clock_stop_cath clock_stop_anod --corner C`,
+or `make clock_stop`: the blocks' schematics with the extracted core, VIN = 1.0 V on the 100 uA
+range) the clock stops mid-phase and returns 1 ms later:
+
+| bench, corner | current at the stop, uA | safe state after the last edge, us | double layer at the stop, mV | 500 us after shorting begins, mV | at the clock's return, mV | tissue charge after the return, nC | most the double layer can return, nC | no phase after the return |
+|---|---|---|---|---|---|---|---|---|
+| clock_stop_cath, tt (stopped high) | -100.0 | 5.89 | -250.0 | -28.8 | -3.05 | 0.046 | 0.061 | 1 |
+| clock_stop_cath, skew | -100.4 | 5.60 | -251.1 | -27.6 | -2.78 | 0.042 | 0.056 | 1 |
+| clock_stop_anod, tt (stopped low) | 100.0 | 5.48 | -247.3 | -22.7 | -2.40 | 0.036 | 0.048 | 1 |
+| clock_stop_anod, skew | 100.4 | 5.79 | -248.4 | -21.6 | -2.19 | 0.033 | 0.044 | 1 |
+
+The safe state is the last moment that an N gate is above 10 % of VDDH, a P gate below 90 % or
+the shorting gate above 10 %; it is the watchdog's trip plus a few ns. After the return the bridge
+inputs stay low, busy stays high, and the tissue carries only the double layer's own discharge
+through shorting (20 nF times its voltage at the return bounds it); a START 20 us after the return
+is ignored. The double layer is 22 to 29 mV 500 us after shorting begins: a phase cut in half
+leaves about 250 mV, and shorting takes it down with tau = 20 nF x 12 kOhm, as after a reset
+(reset_mid_pulse).
+
 ## Pulse sequence and the phase edges
 
 The sequencer counts 1 MHz cycles: 20 cycles of settling with shorting on after START (the loop

@@ -195,3 +195,47 @@ from the schematic unless said otherwise.
 - Seen: blocks_vddl_det, first run: "0.1*vhh): No such file or directory", figures void.
 - Cause: in an ngspice .control block, `<` and `>` redirect input and output.
 - Fix: `lt` and `gt` in every comparison of the bench.
+
+## 20. Watchdog timers charged through a pMOS from a node near VSS
+- Seen: the first cut of stim_wdog (one resistor shared by both timers through a pMOS switch
+  each, a clock inverter for timer B), in scratch runs of the cell alone at the four corners that
+  were not kept: the timers ran out 6.7 to 8.9 us after the last edge, and a timer reached only
+  3.9 % of VDDL in a 0.6 us half cycle against 6.5 % by hand.
+- Cause: while a timer charges, the shared node sits just above that timer's voltage, near VSS,
+  where the pMOS switch is off. The node had to rise by the pMOS's Vgs before current flowed,
+  so each timer charged towards VDDL less that Vgs, which moves with the corner.
+- Fix: transmission gates in place of the pMOS switches (trips 5.1 to 5.9 us in the same
+  scratch runs). That cut was then dropped for its simulation time (entry 21).
+
+## 21. Watchdog doubled the run time of every bench with the sequencer
+- Seen: with the first cut (entry 20) in benches/inc/seq_drive.inc, pulse_hi at tt (`--samples
+  0`) did not finish within its 10 minutes, against 277 s without the watchdog in a run beside
+  it. In a scratch deck of the cell alone on a 1 MHz clock (100 us, not kept), the clock alone
+  took 37 time points a cycle and the first cut 117.
+- Cause: every node that switches at each clock edge, and each timer cleared at each edge, makes
+  ngspice take small steps for some ns after the edge. The first cut had a clock inverter, two
+  transmission gates and a shared resistor end that jumped between the two timers. The sequencer
+  benches reduce trtol to 1 for the XSPICE devices (ngspice says so in every log), which
+  tightens those steps further.
+- Fix, partial: both timers switched by CLK directly, each resistor fixed to a supply at one end,
+  no inverter and no switch in a charging path: 60 time points a cycle in the same scratch deck
+  (104 with trtol 1, against 44 for the clock alone). In the whole channel the first 60 us of
+  pulse_hi at tt take 6489 time points and 52 s with the watchdog, 2911 and 16.7 s without, and
+  the whole of pulse_hi at tt took 848 s against 344 s without it (both by hand, from the decks
+  that `signoff sim` wrote, on a shared machine). With `.option xtrtol=7` the same 60 us take 29 s
+  with the watchdog and 16.9 s without. Tried and dropped: slower clearing devices (12 % fewer
+  time points, no shorter run), minimum-size clearing devices (8 % fewer, no shorter run), and
+  an RC filter of the clock for a window detector, not built further because the rppd on the
+  clock pin alone took 105 time points a cycle in the scratch deck. The run time of the
+  sequencer benches stays open (signoff/pending).
+
+## 22. Watchdog's Schmitt trigger stopped the transient at the fast corner
+- Seen: blocks_wdog at fast, first run of the cell as built: "Timestep too small ... trouble
+  with node clk" at the moment the stopped-low timer ran out; a scratch deck with 50 ns steps
+  failed the same way, and passed with 10 ns steps.
+- Cause: the Schmitt trigger's inner nodes SN and SP carried junction capacitance only, so its
+  regenerative flip was far faster than anything else in the cell and the solver, coming from
+  long steps, could not follow it. The node named is not the one at fault.
+- Fix: their wire estimates (Cw_sn, Cw_sp, 1 fF each), as every other node carries. In scratch
+  runs at the four corners with maximum steps of 20, 50, 100 and 200 ns, every trip and release
+  then came through, within 0.1 us of each other.
