@@ -222,7 +222,8 @@ from the schematic unless said otherwise.
   (104 with trtol 1, against 44 for the clock alone). In the whole channel the first 60 us of
   pulse_hi at tt take 6489 time points and 52 s with the watchdog, 2911 and 16.7 s without, and
   the whole of pulse_hi at tt took 848 s against 344 s without it (both by hand, from the decks
-  that `signoff sim` wrote, on a shared machine). With `.option xtrtol=7` the same 60 us take 29 s
+  that `signoff sim` wrote, on a shared machine), with imbalance 0.0007 %, residual 0.028 mV and
+  function 1. With `.option xtrtol=7` the same 60 us take 29 s
   with the watchdog and 16.9 s without. Tried and dropped: slower clearing devices (12 % fewer
   time points, no shorter run), minimum-size clearing devices (8 % fewer, no shorter run), and
   an RC filter of the clock for a window detector, not built further because the rppd on the
