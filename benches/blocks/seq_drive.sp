@@ -4,6 +4,7 @@
 * START at 505.6 us, with RANGE_SEL high, starts the pulse. Rising clock edges at 0.25 us + k us.
 * Times in us at 50 % of VDDL; early_start_ignored and range_ok are 1 when met.
 
+.include ../../spice/stim_wdog.spice
 .include ../inc/seq_drive.inc
 
 .param vdd=3.3
@@ -23,7 +24,8 @@ Rrs   rsel_s  RANGE_SEL 1k
 Vvg   vgood_s 0 {vddl}
 Rvg   vgood_s VGOOD 1k
 
-Xseq VDDL 0 CLK RST_N START RANGE_SEL VGOOD PCH PREF NCH NREF SHORT RANGE BUSY stim_seq_drive
+Xwdog VDDL 0 CLK CLKOK stim_wdog
+Xseq VDDL 0 CLK RST_N START RANGE_SEL VGOOD CLKOK PCH PREF NCH NREF SHORT RANGE BUSY stim_seq_drive
 
 * Loads: about one level shifter's input each
 Cl_pch  PCH   0 50f

@@ -5,6 +5,7 @@
 * and the first edge after the stop 1000.5 us later. A second START, 20 us after the clock's
 * return, comes while busy is held and must be ignored.
 .include ../../spice/stim_channel.spice
+.include ../../spice/stim_wdog.spice
 .include seq_drive.inc
 .include electrode.inc
 .param vdd=3.3 vddl=1.2 vin=1.0
@@ -40,7 +41,8 @@ RSTART starts start 1k
 RRSEL vddl rsel 1k
 
 * sequencer and channel
-xseq vddlg 0 clk rst_n start rsel vgood pch pref nch nref short range busy stim_seq_drive
+xwdog vddlg 0 clk clkok stim_wdog
+xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy stim_seq_drive
 xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
 .save v(clk) v(ch) v(ref) v(e) i(vit) v(short) v(nch) v(pch) v(pref) v(nref) v(busy) v(vddl) v(vddh)
 + v(xdut.nchh) v(xdut.nrefh) v(xdut.pchb) v(xdut.prefb) v(xdut.shb)

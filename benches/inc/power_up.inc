@@ -4,6 +4,7 @@
 * the run for none). The first supply ramps from 1 us, the second 20 us after the first is up.
 * RST_N is tied to VDDL, so the only reset the sequencer sees at power-up is VGOOD.
 .include ../../spice/stim_channel.spice
+.include ../../spice/stim_wdog.spice
 .include seq_drive.inc
 .include electrode.inc
 .param vdd=3.3 vddl=1.2 vin=1.0
@@ -37,7 +38,8 @@ RSTART starts start 1k
 RRSEL vddl rsel 1k
 
 * sequencer and channel, both on the ramping VDDL
-xseq vddl 0 clk rst_n start rsel vgood pch pref nch nref short range busy stim_seq_drive
+xwdog vddl 0 clk clkok stim_wdog
+xseq vddl 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy stim_seq_drive
 xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
 .save v(ch) v(ref) v(e) i(vit) v(vddh) v(vddl) v(vgood) v(busy) v(short) v(nch) v(pref)
-+ v(xdut.nchh) v(xdut.nrefh) v(xdut.pchb) v(xdut.prefb) v(xdut.shb) v(xdut.frc) i(vhsrc) i(vlsrc)
++ v(clkok) v(xdut.nchh) v(xdut.nrefh) v(xdut.pchb) v(xdut.prefb) v(xdut.shb) v(xdut.frc) i(vhsrc) i(vlsrc)

@@ -2,18 +2,18 @@
 * `make cosim` builds build/cosim/stim_seq.vvp. The sign-off tool puts the project's root in
 * for $ROOT and supplies the kit's standard cells; a hand run replaces $ROOT with the absolute
 * path and includes sg13g2_stdcell.spice. Needs .param vddl.
-* Vectors, most significant bit first (rtl/stim_seq_cosim.sv); clk_ok comes from the clock
-* watchdog stim_wdog on the clock pin:
+* Vectors, most significant bit first (rtl/stim_seq_cosim.sv):
 *   din  [clk_ok vddl_ok range_sel start rst_n clk]
 *   dout [busy range_q shrt nref nch pref pch]
+* CLKOK comes from the clock watchdog (stim_wdog on the same clock pin), which the including
+* bench instances, or from a kit tie cell where the bench leaves the watchdog out.
 
 * Bridge timing is set, because XSPICE falls back on 1 ns otherwise: adc_bridge 10 ps (the
 * buffers in front carry the real delay), d_cosim 200 ps (a kit flop's clock-to-output,
 * estimate), dac_bridge 100 ps edges (a flop output into one buffer input, estimate).
 .model seqsim d_cosim(simulation="ivlng" sim_args=["$ROOT/build/cosim/stim_seq.vvp"] delay=200p)
-.include ../../spice/stim_wdog.spice
 
-.subckt stim_seq_drive VDDL VSS CLK RST_N START RANGE_SEL VGOOD PCH PREF NCH NREF SHORT RANGE BUSY
+.subckt stim_seq_drive VDDL VSS CLK RST_N START RANGE_SEL VGOOD CLKOK PCH PREF NCH NREF SHORT RANGE BUSY
 
 * input receivers
 * The clock enters the adc_bridge from its 1 kOhm source with its 5 ns edges, and a kit buffer's
@@ -25,11 +25,7 @@ Xi_start start_b START VDDL VSS sg13g2_buf_1 ; start receiver
 Xi_rsel rsel_b RANGE_SEL VDDL VSS sg13g2_buf_1 ; range select receiver
 Xi_vgood vgood_b VGOOD VDDL VSS sg13g2_buf_1 ; supply-good receiver
 
-* clock watchdog on the clock pin
-* Its timers are cleared at every clock edge, which more than doubles the time points of each
-* bench that includes this file (docs/failures.md, entry 25).
-Xwdog VDDL VSS CLK clkok stim_wdog
-Xi_clkok clkok_b clkok VDDL VSS sg13g2_buf_1 ; clock-good receiver
+Xi_clkok clkok_b CLKOK VDDL VSS sg13g2_buf_1 ; clock-good receiver, from stim_wdog
 
 * analog to logic
 * One threshold at VDDL/2 (in_low = in_high): the clock never passes through x, which Verilog

@@ -10,8 +10,10 @@ Status: the whole channel on transistors, closed at the four corners, six crossi
 mismatch; the core (stim_ota, stim_rset, stim_mirror, stim_sink, stim_hbridge) is drawn by a
 Magic script, passes DRC and LVS, and every bench that uses it simulates its extraction. The
 real-number model (model/, docs/model.md) agrees with the transistors within 0.006 % at every
-corner. The sequencer's own bench and its OpenROAD flow, and the clock-loss watchdog are not
-built yet. What is not met or not built stands in `signoff/pending`.
+corner. The sequencer passes its self-checking testbench and reset test (docs/seq.md) and the
+kit's stock OpenROAD flow with positive slack (docs/flow.md). A clock-loss watchdog and a
+VDDL-absent detector make power-up, supply sag and a stopped clock safe. The datasheet is
+docs/datasheet.md. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -29,7 +31,8 @@ built yet. What is not met or not built stands in `signoff/pending`.
  IBIAS -> stim_bias -> VBP VCP VCN
  PCH PREF NCH NREF SHORT RANGE (1.2 V) -> stim_lvlshift x6 -> 3.3 V gates
  VDDL -> stim_vddl_det (VDDH domain) -> FRC FRCB (every shifter's output gates), VGOOD
- CLK RST_N START RANGE_SEL VGOOD -> stim_seq (SystemVerilog, 1 MHz) -> PCH PREF NCH NREF SHORT RANGE BUSY
+ CLK -> stim_wdog (VDDL domain, beside the sequencer) -> CLKOK
+ CLK RST_N START RANGE_SEL VGOOD CLKOK -> stim_seq (SystemVerilog, 1 MHz) -> PCH PREF NCH NREF SHORT RANGE BUSY
 ```
 
 Iref = VIN / R: the OTA holds the top of the selected range leg (10 kOhm or 40 kOhm, from four
@@ -77,12 +80,15 @@ schematic.
 | range ratio in 30 mismatch samples | 4.00 +- 1 % | mc | 3.9854 to 4.0119 | | | | met (extracted) |
 | full-scale sigma/mean, 100 uA range, 30 samples, % | <= 2 | mc | 0.20 | | | | met (extracted) |
 | full-scale sigma/mean, 25 uA range, 30 samples, % | <= 2 | mc | 0.31 | | | | met (extracted) |
-| supply current between pulses, VIN = 0, uA | <= 100, tt | idle | 55.6 / 55.6 | | | | met (extracted) |
+| supply current between pulses, VIN = 0, clock watchdog included, uA | <= 100, tt | idle | 56.4 | | | | met (extracted) |
 | loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V), deg | >= 60 | loop | 88.7 / 89.9 | 89.4 / 90.5 | 87.8 / 89.1 | 88.6 / 89.8 | met (extracted) |
 | loop phase margin, 25 uA range, deg | >= 60 | loop | 88.0 / 89.6 | 88.9 / 90.3 | 87.1 / 88.8 | 87.9 / 89.5 | met (extracted) |
 | model phase charge against transistors, 100 uA range, % (`make model`, extracted core only) | <= 2 | model | 0.0049 | 0.0055 | 0.0051 | 0.0052 | met (extracted) |
 | model phase charge against transistors, 25 uA range, % (`make model`, extracted core only) | <= 2 | model | 0.0052 | 0.0052 | 0.0052 | 0.0055 | met (extracted) |
-| sequencer bench, reset test, OpenROAD flow | 0 failures, 0 unknown, 0 violations, slack >= 0 | seq, flow | - | | | | not built (pending) |
+| sequencer testbench failures; reset test unknown outputs | 0; 0 | seq | 0; 0 | | | | met (logic) |
+| route violations; worst slack at slow and fast, 5 % derate, ns | 0; >= 0 | flow | 0; 0.399 (slow), 0.139 (fast) | | | | met (flow) |
+| clock watchdog trip after the last edge, stopped high / low, us (own rows) | <= 10 | blocks_wdog | 5.87 / 5.48 | 5.91 / 5.33 | 5.64 / 5.76 | 5.59 / 5.78 | met (schematic) |
+| clock watchdog never tripped by a running clock (own rows: 2 falls, timer peak % VDDL) | 2; <= 25 | blocks_wdog | 2; 7.0 | 2; 7.1 | 2; 6.9 | 2; 7.0 | met (schematic) |
 
 Full-scale currents (dc, extracted): 100.02 / 25.008 uA at tt, 111.57 / 27.895 at slow, 89.95 /
 22.52 at fast, 100.45 / 25.115 at skew. The absolute amplitude follows rppd's sheet resistance;
@@ -100,18 +106,20 @@ on the drawn core. The core measures 201.2 x 252.2 um (50,755 um2), and its extr
 Every row also holds at six crossings of supply, temperature, process and passives
 (docs/crossings.md). The design review's findings and the figures that show each handled,
 power-up and VDDL loss among them, are in docs/review.md; the design's arithmetic is in
-docs/design.md. Three planted faults are caught: a range-bank wiring slip (range ratio 2.0) and
-a compensation capacitor 1/100 of its size (phase margin below zero) by the whole run, each made
-in the schematic and the layout script alike, and the sense tap moved to the force side of its
-switch by LVS of stim_core.
+docs/design.md. Four planted faults are caught: a range-bank wiring slip (range ratio 2.0, and
+the model's fitted 25 uA gain doubled, docs/model.md) and a compensation capacitor 1/100 of its
+size (phase margin below zero) by the whole run, each made in the schematic and the layout script
+alike; the sense tap moved to the force side of its switch by LVS of stim_core; and the
+sequencer's all-off cycle after the anodic phase dropped, by the seq bench (25 failures).
 
 ## Use
 
 Tools the project needs: `signoff` (the sign-off command of this machine; only a last line of
 SIGNOFF PASS is signed off, SIGNOFF OPEN means that all that failed is on signoff/pending),
-ngspice 45 with XSPICE d_cosim and ivlng, Icarus Verilog, Magic, a Python with KLayout's
-module in $PYTHON_EXE (for the layout), Python 3 with pytest (for the measurement tests), and
-the IHP SG13G2 kit under $PDK_ROOT.
+ngspice 45 with XSPICE d_cosim and ivlng, Icarus Verilog, Magic, OpenROAD-flow-scripts under
+$FLOW_HOME with OpenROAD and Yosys (the sequencer's flow), a Python with KLayout's module in
+$PYTHON_EXE (for the layout), Python 3 with pytest (for the tests) and matplotlib (`make plots`
+only, in a venv of its own), and the IHP SG13G2 kit under $PDK_ROOT.
 
 - `make` runs the main job: builds the sequencer for the co-simulation and simulates one
   full-scale pulse on the 100 uA range at the typical corner (whole channel with its sequencer),
@@ -123,6 +131,12 @@ the IHP SG13G2 kit under $PDK_ROOT.
 - `make layout` draws stim_core (layout/stim_core.tcl in Magic, from the kit's generators) and
   adds EXTBlock over its rppd bodies (layout/extblock.py in KLayout): build/layout/stim_core.gds.
   `$PYTHON_EXE layout/plot.py build/layout/stim_core.gds docs/layout.png` redraws the picture.
+- `make model` runs the model bench at the four corners; `make model_sweep` and `make
+  model_frame` run the model's 256-step linearity sweep and a 32-row frame (docs/model.md).
+- `make flow` runs the sequencer through the stock OpenROAD flow into build/flow; `make
+  gate_pulse` simulates its routed netlist in the pulse bench's place of the RTL (docs/flow.md).
+- `make clock_stop` runs the clock-stop benches at tt and skew; `make plots` redraws the
+  datasheet's plots from dc and pulse_hi at tt and the last whole run.
 - `make seq` runs the sequencer's self-checking testbench around the channel model and its
   Icarus reset test (tb/run_seq.sh, the seq bench), printing failures and reset_unknown.
 - `make review` runs the design review's benches (range change, reset mid-pulse, VIN drift) at
@@ -137,7 +151,7 @@ the IHP SG13G2 kit under $PDK_ROOT.
 
 - spice/: one hand-written subcircuit a file, with the reason for each size beside the device:
   stim_bias, stim_ota, stim_rset, stim_mirror, stim_sink, stim_hbridge, stim_short,
-  stim_lvlshift, stim_vddl_det (leaves); stim_core and stim_channel (parents; stim_channel
+  stim_lvlshift, stim_vddl_det, stim_wdog (leaves); stim_core and stim_channel (parents; stim_channel
   holds one kit inverter, on the shorting input).
 - rtl/stim_seq.sv (the sequencer), rtl/stim_seq_cosim.sv (its one-vector wrapper for d_cosim).
 - tb/: stim_seq_tb.sv (the sequencer's self-checking testbench), stim_seq_reset_tb.sv (its reset
@@ -152,6 +166,9 @@ the IHP SG13G2 kit under $PDK_ROOT.
   power_up_* (supply orders, ramps and a VDDL sag); blocks/ (block benches); inc/ (the test
   bench of the channel, the electrode model, the logic drivers, and the measurements, which
   tests/ checks); crossings.toml (the crossings' corners, outside signoff/ so CI does not run it).
+- flow/: config.mk, stim_seq.sdc, pdn.tcl, make_tracks.tcl, fastroute.tcl (the sequencer's
+  settings for the stock flow), run.sh (the flow bench), slack.tcl and figures.py (its figures),
+  cell_models.py (the kit's cell models in a form Icarus reads, for the gate-level pulse).
 - layout/: stim_core.tcl (the Magic script of the core), extblock.py, plot.py.
 - signoff/: stim.limits.toml (the locked limits, an exact copy), stim.toml (cells, benches,
   faults), stim_core.toml (DRC, LVS and the loop's phase margin on the drawn core, and its
@@ -168,11 +185,13 @@ the IHP SG13G2 kit under $PDK_ROOT.
   ci-times.md (bench run times), plot_datasheet.py and the PNGs it made, layout.png (made by
   layout/plot.py).
 
-## Interface requirements (so far)
+## Interface requirements
+
+The datasheet (docs/datasheet.md) states them in full.
 
 - IBIAS: 5 uA into the pin. Clock 1 MHz. Logic inputs at VDDL levels, active high.
-- VGOOD (a VDDL-level output) must reach the sequencer's vddl_ok, which is ANDed into its
-  asynchronous reset. VGOOD needs VDDH as well as VDDL: with VDDL up first it stays low until
+- VGOOD (a VDDL-level output) must reach the sequencer's vddl_ok, and stim_wdog's CLKOK its
+  clk_ok; both are ANDed with RST_N into its asynchronous reset. VGOOD needs VDDH as well as VDDL: with VDDL up first it stays low until
   VDDH reaches 1.28 V (power_up_l10u and power_up_l1m, skew).
 - VIN must hold still from START to the end of the anodic phase: a drift of 45 V/s moves the
   charge balance by 0.49 % (vin_drift, tt, extracted core), about 0.011 % per V/s.

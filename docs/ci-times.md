@@ -30,10 +30,11 @@ runs them at tt); edge_charge, edge_charge_5pf and edge_charge_10pct 310 to 317 
 edges`); power_up_h10u and power_up_l10u 275 to 281 s, power_up_h1m and power_up_l1m 633 s,
 power_up_sag 311 s at skew (`make power_up`); `make crossings` 4 min 24 s for 42 runs.
 
-With the clock watchdog in the sequencer's bench model (benches/inc/seq_drive.inc), timed one
-bench at a time with two or three runs sharing the machine and not yet by a whole run: pulse_hi
-at tt 848 s (ngspice by hand on the deck that `signoff sim` wrote, which stopped it at its 10
-minutes) against 344 s without the watchdog (docs/failures.md, entry 25; signoff/pending);
+With the clock watchdog on the sequencer's clock pin, timed one bench at a time with two or
+three runs sharing the machine: pulse_hi at tt 848 s (ngspice by hand on the deck that
+`signoff sim` wrote, which stopped it at its 10 minutes) against 344 s without the watchdog
+(docs/failures.md, entry 25), so the pulse benches tie CLKOK high and leave the watchdog out
+(signoff/pending);
 idle at tt 37 s; clock_stop_cath 631 s (tt) and 555 s (skew), clock_stop_anod 661 s (tt) and
 590 s (skew) (`make clock_stop`, minutes = 20); blocks_wdog under a minute a corner;
 blocks_seq 85 s.

@@ -108,13 +108,14 @@ estimated wire loads. Full scale is VIN = 1.000 V.
 | rise to 90 % and settled | 100 / 25 uA range | 0.036 / 0.059 | 0.040 / 0.068 | 0.044 / 0.074 | us | pulse_hi, pulse_lo |
 | loop phase margin | 100 / 25 uA, VIN 0.05 to 1.0 V | 87.8 / 87.1 | 88.7 / 88.0 | 89.4 / 88.9 | deg | loop |
 | shorting switch resistance | each | 404 | 511 | 688 | Ohm | model (fit of the dc grid) |
-| supply current between pulses | VIN = 0, VDDH and VDDL | | IDLE_UA | | uA | idle (tt only) |
+| supply current between pulses | VIN = 0, VDDH and VDDL, clock watchdog included | | 56.4 | | uA | idle (tt only) |
 | full-scale sigma / mean | 30 mismatch samples, 100 / 25 uA | | 0.20 / 0.31 | | % | mc (tt) |
 | range ratio under mismatch | 30 samples | 3.9854 | | 4.0119 | | mc (tt) |
 | imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0007 / 0.0026 | | 0.0017 / 0.0042 | % | pulse_hi, pulse_lo (tt) |
 | VDDL-absent threshold | VDDL falling | 0.629 | 0.753 | 0.843 | V | blocks_vddl_det |
 | VDDL-absent threshold | VDDL rising | 0.712 | 0.812 | 0.892 | V | blocks_vddl_det |
-| clock-loss trip | after the last clock edge | WDOG_TRIP | | | us | blocks_wdog |
+| clock-loss trip | after the last clock edge, clock stopped high or low | 5.33 | 5.48 / 5.87 | 5.91 | us | blocks_wdog (schematic) |
+| clock watchdog current | clock running | 0.75 | 0.83 | 0.85 | uA | blocks_wdog (schematic) |
 | model against transistors | phase charge at full scale, both ranges | 0.0049 | 0.0049 | 0.0055 | % | model |
 
 The amplitude follows the rppd sheet resistance, which the kit moves by about 10 % at its
@@ -186,7 +187,17 @@ A reset (rst_n, VGOOD or CLKOK low) turns the bridge off and shorting on at once
 clock, and holds busy for 500 cycles after its release, so a pulse cut short is never resumed.
 reset_mid_pulse (tt, extracted core): off and shorting 0.6 ns after the reset, busy 501.5 us.
 
-CLOCK_LOSS_TEXT
+stim_wdog watches the clock with two RC timers (rppd and cap_cmim, tau about 7.6 us), one for
+each clock level, so a clock stopped high or low pulls CLKOK low 5.3 to 5.9 us after its last
+edge at every corner (blocks_wdog, schematic). A running clock at 40 to 60 % duty drives neither
+timer past 7.1 % of VDDL, against trip levels of 48 to 52 %. When the clock stops in the middle
+of a full-scale phase (clock_stop_cath and clock_stop_anod, tt and skew, extracted core), the
+bridge is off and shorting on 5.5 to 5.9 us after the last edge; the double layer, which a half
+phase leaves at about -250 mV, is at -21.6 to -28.8 mV 500 us after shorting begins. When the
+clock returns 1 ms later, the sequencer resumes in shorting with busy held, no phase runs (the
+tissue carries 0.033 to 0.046 nC, the double layer's own discharge), and a START 20 us after the
+return is ignored. The watchdog must sit on the same clock pin as the sequencer, with CLKOK into
+its clk_ok.
 
 ## Model and logic views
 

@@ -222,9 +222,16 @@ The trip time runs from the last clock edge at the watchdog's pin to its receive
 falling through VDDL/2, the release from the first edge after the stop to that output rising.
 The clock runs at 40 % duty, then 60 %, then 50 % before each stop, and CLKOK falls exactly twice
 (clkok_falls = 2 at every corner), once for each stop. Each figure is from the schematic,
-`signoff sim signoff/stim.toml blocks_wdog --corner C` for each corner C in turn (the deck has no
-VDDH, so the tool refuses several corners in one command). The idle row counts the watchdog's
-clocked current: 56.40 uA at tt (idle), against 55.6 uA without it.
+`signoff sim signoff/stim.toml blocks_wdog --corner tt,slow,fast,skew`. The rows wdog_trip_high,
+wdog_trip_low (at most 10 us), wdog_running (CLKOK falls exactly twice) and wdog_margin (a timer
+runs at most 25 % of VDDL while clocked) hold these at every corner in CI; their reason says that
+the deck has no VDDH. The idle row counts the watchdog's clocked current: 56.40 uA at tt (idle),
+against 55.6 uA without it.
+
+The watchdog sits on the sequencer's clock pin in the clock_stop, power_up and blocks_seq
+benches. The pulse benches and the review and edge decks (benches/inc/channel_tb.inc) leave it
+out and tie the sequencer's CLKOK input high through a kit sg13g2_tiehi, because its timers make
+each of those transients 2.5 times longer (docs/failures.md, entry 25; signoff/pending).
 
 In the whole channel (`signoff sim signoff/stim.toml clock_stop_cath clock_stop_anod --corner C`,
 or `make clock_stop`: the blocks' schematics with the extracted core, VIN = 1.0 V on the 100 uA

@@ -19,7 +19,7 @@ benches). The crossings are in docs/crossings.md.
 | R8 | Reset mid-phase leaves charge on the double layer and allowed an immediate restart; a stopped clock holds a phase. | Reset turns the bridge off and shorting on and holds busy for 500 cycles; the clock watchdog stim_wdog asserts that reset when the clock stops at either level. | reset_mid_pulse, tt: bridge off and shorting on 0.6 ns after reset's edge, double layer -247.5 mV then -25.6 mV 500 us later, busy held 501.5 us after release, a START 100 us after reset ignored (restart_ignored = 1). clock_stop_cath and clock_stop_anod, tt and skew: the clock stopped high mid-cathodic or low mid-anodic reaches the safe state 5.5 to 5.9 us after its last edge; see R20. blocks_wdog, four corners: trips 5.3 to 5.9 us after the last edge at either level, never while a 40 to 60 % duty clock runs. | handled (reset at tt; clock loss at tt and skew) |
 | R9 | Without dead time a late P switch could overlap shorting. | One all-off cycle before the cathodic and after the anodic phase; shorting to VDDH, so every path to VSS runs through the sink. | pulse benches, every corner (whole run): shorting begins 0.99 us after the anodic current ends; peak VDDH current 1.6 to 1.9 mA (100 uA range) and 0.87 to 1.7 mA (25 uA), edge currents that the sink limits to its own current in DC; their width is not measured. | handled; peak width not measured |
 | R10 | The amplitudes match only if VIN holds still through the pulse. | An interface requirement on the pixel. | vin_drift, tt: 45 V/s of drift gives 0.49 % imbalance (function 1). Stated in README.md. | handled at tt |
-| R11 | CI time had no budget. | A time per bench in docs/ci-times.md; minutes set from it; faults aimed at dc and loop. | docs/ci-times.md. | handled |
+| R11 | CI time had no budget. | A time per bench in docs/ci-times.md; minutes set from it; faults aimed at dc and loop. | docs/ci-times.md. | handled; the watchdog is kept out of the pulse benches for their time (signoff/pending) |
 | R12 | A first-crossing rise would measure the wiring spike. | rise_us is the settling time into +-10 % of the value 50 us into the phase; the sink's own rise is printed beside it. | pulse benches, every corner (whole run): rise 0.036 to 0.044 us (100 uA) and 0.059 to 0.074 us (25 uA); sink_rise_us 0.041 to 0.088 us. | handled |
 | R13 | The mirrors' cascode gates are set for 111 uA, so at small currents the input cascodes leave saturation and the copy gain moves with amplitude. | Printed; no bias change made (see R22). | dc, every corner (whole run): copy error at 2, 10 and 100 % of full scale, 100 uA range: 0.65, 0.22, 0.018 % (tt), 0.23, 0.042, 0.011 % (slow), 1.68, 0.91, 0.026 % (fast), 0.98, 0.41, 0.021 % (skew); 25 uA range: 0.80, 0.53, 0.031 % (tt), 0.37, 0.18, 0.018 % (slow), 1.92, 1.40, 0.17 % (fast), 1.25, 0.76, 0.029 % (skew). INL at most 0.17 % FS. | printed; the aim (0.2 % from 5 % of full scale) is open (signoff/pending) |
 | R14 | At the hot corners the OTA's output could not go low enough, so the loop stopped regulating at VIN = 0 and M_SET leaked up to 130 nA. | A class-A output stage on the OTA that reaches VSS (docs/failures.md, entry 10). | dc, every corner (whole run): current at VIN = 0 of 0.70, 0.48, 2.99, 2.28 nA (100 uA range) and 0.18, 0.12, 0.89, 0.57 nA (25 uA) at tt, slow, fast, skew; at most 3.6 nA at the crossings. | handled |
@@ -27,7 +27,7 @@ benches). The crossings are in docs/crossings.md.
 | R16 | After the all-off gap CH floats near 2.1 V, so P_CH steps it about 1.1 V and the anodic edge carries 1.0 to 1.4 pC more charge than the cathodic one, more with more capacitance on CH and REF. | P_REF held on through the gap (docs/failures.md, entry 9, with three attempts). | pulse_hi, every corner (whole run): edge difference 0.50, 0.48, 0.42, 0.51 pC at tt, slow, fast, skew (was 1.06 to 1.42). edge_charge_5pf, tt: 2.46 pC and imbalance 0.0026 % with 5 pF on each of CH and REF (5.36 pC and 0.056 % before, schematic). edge_charge_10pct, tt: edge difference 0.014 pC and imbalance 0.0057 % at 10 % of full scale. | improved; 0.50 and 0.51 pC at tt and skew against 0.5 pC (signoff/pending) |
 | R17 | The N switch dropped 0.124 V at ss, 3.0 V, 85 C with rppd wcs, against 0.10 V, and its comment claimed a resistance measured at a lower SNK. | N switches widened from 5 um to 9 um (two fingers); the comment now names SNK at 1.5 V. | blocks_switches at the crossings: N switch at most 797 Ohm with SNK at 1.5 V at ss, 3.0 V, 85 C (limit 900). | handled |
 | R18 | A pull-down on a latch node cannot override a driven input, so forcing the latch leaves an N switch on while VDDL is present. | FRC gates each shifter's output stage, never its latch. | power_up_sag, skew: with every input driven, VDDL falling to 0.7 V mid-cathodic reaches the safe state 11.1 ns after VDDL crosses the 0.833 V threshold (FRC 9.9 ns); the double layer -246.9 mV at the sag, -24.4 mV 500 us later. | handled |
-| R19 | A clock-loss watchdog inside stim_channel would sit timed out in every DC analysis and force the bridge off. | The watchdog stim_wdog is a leaf beside the sequencer in the VDDL domain, acting through its reset; stim_channel holds none. | dc and mc include stim_channel only, so they read as before; the benches with the sequencer (benches/inc/seq_drive.inc) include the watchdog on the clock pin, and the idle row counts its current (56.40 uA at tt). | handled |
+| R19 | A clock-loss watchdog inside stim_channel would sit timed out in every DC analysis and force the bridge off. | The watchdog stim_wdog is a leaf beside the sequencer in the VDDL domain, acting through its reset; stim_channel holds none. | dc and mc include stim_channel only, so they read as before. The clock_stop, power_up and blocks_seq benches put the watchdog on the sequencer's clock pin, and the idle row counts its current. The pulse, review and edge benches leave it out and tie CLKOK high through a kit cell, because it makes them 2.5 times longer (docs/failures.md, entry 25); the blocks_wdog rows hold it untripped by a running clock at every corner. | handled; the pulse benches run without the watchdog (signoff/pending) |
 | R20 | A watchdog or supply monitor that releases when the cause goes lets the sequencer finish a pulse it began before. | VDDL-good and clock-good enter the sequencer's asynchronous reset, so it resumes in shorting with busy held. | power_up_sag, skew: after the sag the bridge stays off and shorting on through VDDL's return. clock_stop_cath and clock_stop_anod, tt and skew: after the clock's return 1 ms later the bridge inputs stay low, busy stays high and a START 20 us after the return is ignored; the tissue carries 0.033 to 0.046 nC, the double layer's own discharge through shorting (at most 0.044 to 0.061 nC), where the rest of a phase would carry about 5 nC (docs/design.md, clock-loss watchdog). | handled |
 | R21 | A fixed 0.7 V threshold lies below the shifters' working range, so a sag to 0.72 V freezes P_REF and N_CH on. | The detector's threshold comes from a replica of the shifter's latch, with hysteresis. | blocks_vddl_det, skew: falling threshold 0.833 V, rising 0.892 V; an unforced shifter still flips in 9.0 ns at the falling threshold. Falling thresholds 0.63 to 0.84 V over the four corners. | handled |
 | R22 | A cascode bias switched with RANGE, or one that follows the current on the input sides only, brings its own errors and a self-biased loop. | No bias change made. | - | not taken up |
