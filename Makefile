@@ -144,7 +144,7 @@ $(BUILD)/plotenv/bin/python:
 
 plots: cosim layout $(BUILD)/plotenv/bin/python
 	@test -s $(BUILD)/signoff/stim/spec/values.csv || { echo "plots: run signoff run signoff/stim.toml first" >&2; exit 1; }
-	signoff sim signoff/stim.toml dc pulse_hi --corner tt -j 2 --out $(BUILD)/plots
+	signoff sim signoff/stim.toml dc pulse_hi --corner tt --samples 0 -j 2 --out $(BUILD)/plots
 	$(BUILD)/plotenv/bin/python docs/plot_datasheet.py $(BUILD)/plots $(BUILD)/signoff/stim/spec/values.csv docs
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/stim_core.gds docs/layout.png
 MODEL_RUNS   := $(BUILD)/sim_model/spec/model

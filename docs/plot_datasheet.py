@@ -61,8 +61,8 @@ def pulse(runs, target):
     window = [k for k, t in enumerate(time) if start <= t <= 1.26e-3]
     t_us = [1e6 * (time[k] - start) for k in window]
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(4.5, 4.0))
-    top.plot(t_us, [-1e6 * current[k] for k in window])
-    top.set_ylabel("tissue current (uA)")
+    top.plot(t_us, [1e6 * current[k] for k in window])
+    top.set_ylabel("tissue current (uA)\ncathodic negative", fontsize=9)
     top.set_title("full-scale pulse, 100 uA range, tt, extracted core", fontsize=9)
     top.grid(alpha=0.3)
     bottom.plot(t_us, [1e3 * vdl[k] for k in window], color="tab:red")

@@ -116,7 +116,7 @@ estimated wire loads. Full scale is VIN = 1.000 V.
 | VDDL-absent threshold | VDDL rising | 0.712 | 0.812 | 0.892 | V | blocks_vddl_det |
 | clock-loss trip | after the last clock edge, clock stopped high or low | 5.33 | 5.48 / 5.87 | 5.91 | us | blocks_wdog (schematic) |
 | clock watchdog current | clock running | 0.75 | 0.83 | 0.85 | uA | blocks_wdog (schematic) |
-| model against transistors | phase charge at full scale, both ranges | 0.0049 | 0.0049 | 0.0055 | % | model |
+| model against transistors | phase charge at full scale, 100 / 25 uA | 0.0049 / 0.0052 | 0.0049 / 0.0052 | 0.0055 / 0.0055 | % | model |
 
 The amplitude follows the rppd sheet resistance, which the kit moves by about 10 % at its
 corners; the IP makes no claim on absolute accuracy. Typical is the tt corner, not a mean over
