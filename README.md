@@ -56,18 +56,19 @@ build/signoff/stim/spec/values.csv: the core is simulated from its extraction (c
 only), the other blocks from their schematics with estimated wire loads. Schematic figures are
 from `signoff sim signoff/stim.toml pulse_hi pulse_lo dc loop idle --schematic --samples 0`, the
 same benches on the core's schematics, which carry junction areas but, once drawn, no wire
-estimates. The tool labels both 'schematic' (signoff/pending, tool row). Corners: tt (tt,
+estimates, and were run before the sequencer's CLKOK input was tied high through a kit cell in
+the pulse benches (not rerun since). The tool labels both 'schematic' (signoff/pending, tool row). Corners: tt (tt,
 3.3 V, 27 C, VDDL 1.2 V); slow (ss, 3.0 V, 0 C, rppd bcs, VDDL 1.08 V); fast (ff, 3.6 V, 85 C,
 rppd wcs, VDDL 1.32 V); skew (sf, 3.6 V, 0 C, VDDL 1.08 V). Each cell gives extracted /
 schematic.
 
 | row (specification) | limit | bench | tt | slow | fast | skew | status |
 |---|---|---|---|---|---|---|---|
-| charge imbalance, 100 uA range, % | <= 0.5 | pulse_hi | 0.0014 / 0.0017 | 0.0014 / 0.0020 | 0.0005 / 0.0011 | 0.0000 / 0.0013 | met (extracted) |
+| charge imbalance, 100 uA range, % | <= 0.5 | pulse_hi | 0.0014 / 0.0017 | 0.0014 / 0.0020 | 0.0000 / 0.0011 | 0.0000 / 0.0013 | met (extracted) |
 | charge imbalance, 25 uA range, % | <= 0.5 | pulse_lo | 0.0040 / 0.0039 | 0.0029 / 0.0020 | 0.0019 / 0.0030 | 0.0037 / 0.0026 | met (extracted) |
 | imbalance, stretch, both ranges, % | <= 0.1 | pulse_hi, pulse_lo | as above | | | | met (extracted) |
-| imbalance in 4 mismatch samples, 100 / 25 uA, % (own rows) | <= 0.5 | pulse_hi, pulse_lo | 0.0007 to 0.0017 / 0.0026 to 0.0042 | | | | met (extracted) |
-| residual double-layer voltage, 100 uA range, mV | <= 2 | pulse_hi | 0.028 / 0.027 | 0.035 / 0.035 | 0.024 / 0.024 | 0.027 / 0.028 | met (extracted) |
+| imbalance in 4 mismatch samples, 100 / 25 uA, % (own rows) | <= 0.5 | pulse_hi, pulse_lo | 0.0002 to 0.0015 / 0.0033 to 0.0038 | | | | met (extracted) |
+| residual double-layer voltage, 100 uA range, mV | <= 2 | pulse_hi | 0.028 / 0.027 | 0.035 / 0.035 | 0.025 / 0.024 | 0.027 / 0.028 | met (extracted) |
 | residual double-layer voltage, 25 uA range, mV | <= 2 | pulse_lo | 0.0066 / 0.0066 | 0.0081 / 0.0082 | 0.0060 / 0.0058 | 0.0064 / 0.0065 | met (extracted) |
 | droop over a 100 uA phase, % | <= 1 | pulse_hi | 0.0043 / 0.0043 | 0.0073 / 0.0073 | 0.0031 / 0.0030 | 0.0042 / 0.0041 | met (extracted) |
 | rise, stretch, 100 uA range, us | <= 2 | pulse_hi | 0.040 / 0.034 | 0.036 / 0.034 | 0.044 / 0.038 | 0.038 / 0.034 | met (extracted) |

@@ -103,7 +103,7 @@ estimated wire loads. Full scale is VIN = 1.000 V.
 | charge imbalance | 100 uA range, full scale | 0.0000 | 0.0014 | 0.0014 | % | pulse_hi |
 | charge imbalance | 25 uA range, full scale | 0.0019 | 0.0040 | 0.0040 | % | pulse_lo |
 | cathodic phase charge | 100 uA range, full scale | 9.00 | 10.003 | 11.16 | nC | pulse_hi |
-| residual double-layer voltage | 500 us after shorting begins, 100 / 25 uA | 0.024 / 0.0060 | 0.028 / 0.0066 | 0.035 / 0.0081 | mV | pulse_hi, pulse_lo |
+| residual double-layer voltage | 500 us after shorting begins, 100 / 25 uA | 0.025 / 0.0060 | 0.028 / 0.0066 | 0.035 / 0.0081 | mV | pulse_hi, pulse_lo |
 | droop over a phase | 100 uA range | 0.0031 | 0.0043 | 0.0073 | % | pulse_hi |
 | rise to 90 % and settled | 100 / 25 uA range | 0.036 / 0.059 | 0.040 / 0.068 | 0.044 / 0.074 | us | pulse_hi, pulse_lo |
 | loop phase margin | 100 / 25 uA, VIN 0.05 to 1.0 V | 87.8 / 87.1 | 88.7 / 88.0 | 89.4 / 88.9 | deg | loop |
@@ -111,12 +111,21 @@ estimated wire loads. Full scale is VIN = 1.000 V.
 | supply current between pulses | VIN = 0, VDDH and VDDL, clock watchdog included | | 56.4 | | uA | idle (tt only) |
 | full-scale sigma / mean | 30 mismatch samples, 100 / 25 uA | | 0.20 / 0.31 | | % | mc (tt) |
 | range ratio under mismatch | 30 samples | 3.9854 | | 4.0119 | | mc (tt) |
-| imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0007 / 0.0026 | | 0.0017 / 0.0042 | % | pulse_hi, pulse_lo (tt) |
-| VDDL-absent threshold | VDDL falling | 0.629 | 0.753 | 0.843 | V | blocks_vddl_det |
-| VDDL-absent threshold | VDDL rising | 0.712 | 0.812 | 0.892 | V | blocks_vddl_det |
-| clock-loss trip | after the last clock edge, clock stopped high or low | 5.33 | 5.48 / 5.87 | 5.91 | us | blocks_wdog (schematic) |
+| imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0002 / 0.0033 | | 0.0015 / 0.0038 | % | pulse_hi, pulse_lo (tt) |
+| VDDL-absent threshold | VDDL falling | 0.629 | 0.753 | 0.843 | V | blocks_vddl_det (schematic) |
+| VDDL-absent threshold | VDDL rising | 0.712 | 0.812 | 0.892 | V | blocks_vddl_det (schematic) |
+| clock-loss trip | after the last clock edge, clock stopped high / low | 5.59 / 5.33 | 5.87 / 5.48 | 5.91 / 5.78 | us | blocks_wdog (schematic) |
 | clock watchdog current | clock running | 0.75 | 0.83 | 0.85 | uA | blocks_wdog (schematic) |
 | model against transistors | phase charge at full scale, 100 / 25 uA | 0.0049 / 0.0052 | 0.0049 / 0.0052 | 0.0055 / 0.0055 | % | model |
+
+Imbalance figures below about 0.002 % lie at the level of the transient's own numerical error:
+tying the sequencer's CLKOK high through a kit cell in place of a direct connection moved the
+100 uA range's figure at fast from 0.0005 to 0.00003 % and the mismatch samples' by up to
+0.0013 %, with every other figure unchanged to the digits shown.
+
+A run named model is the model bench of the same whole run: its fit of the DC grid of the
+channel (extracted core) at each corner. A run named blocks_* is `signoff sim
+signoff/stim.toml BENCH --corner tt,slow,fast,skew` on the block's schematic alone.
 
 The amplitude follows the rppd sheet resistance, which the kit moves by about 10 % at its
 corners; the IP makes no claim on absolute accuracy. Typical is the tt corner, not a mean over
@@ -176,10 +185,11 @@ A whole pulse lasts 732 cycles from START to the fall of busy. One full-scale pu
 While VDDL is below what the level shifters need, stim_vddl_det forces every shifter's output
 stage to the safe state (bridge off, shorting on, 25 uA range) and holds VGOOD low, which resets
 the sequencer. Its falling threshold comes from a replica of a shifter's latch, so it trips
-while every shifter can still flip. At the skew corner, on the extracted core, in both supply
-orders with 10 us and 1 ms ramps (power_up_h10u, _l10u, _h1m, _l1m), the largest tissue current
-was 7.3 pA and the double layer stayed within 0.2 nV; the sequencer held busy for 501 to 515 us
-after the supplies settled. A VDDL sag to 0.7 V in the middle of a cathodic phase (power_up_sag,
+while every shifter can still flip. At the skew corner, on the extracted core, with the
+clock watchdog on the sequencer's clock pin, in both supply orders with 10 us and 1 ms ramps
+(power_up_h10u, _l10u, _h1m, _l1m), the largest tissue current was 7.3 pA, the N gates stayed
+below 58 mV, the double layer within 0.2 nV, and the sequencer held busy for 501.0 to 515.3 us
+after its release. A VDDL sag to 0.7 V in the middle of a cathodic phase (power_up_sag,
 skew) forced the safe state 11.1 ns after VDDL crossed 0.833 V. With VDDH up and VDDL absent the
 channel draws 104.4 uA from VDDH.
 
