@@ -147,6 +147,7 @@ plots: cosim layout $(BUILD)/plotenv/bin/python
 	signoff sim signoff/stim.toml dc pulse_hi --corner tt --samples 0 -j 2 --out $(BUILD)/plots
 	$(BUILD)/plotenv/bin/python docs/plot_datasheet.py $(BUILD)/plots $(BUILD)/signoff/stim/spec/values.csv docs
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/stim_core.gds docs/layout.png
+
 MODEL_RUNS   := $(BUILD)/sim_model/spec/model
 MODEL_SV     := model/stim_channel.sv model/phase_charge.sv rtl/stim_seq.sv
 MODEL_CORNERS := tt slow fast skew

@@ -28,7 +28,9 @@ let copy_hi_100_pct = copy100
 let izero_hi_na = izero*1e9
 print inl_hi_pct fs_hi_ua offset_mv copy_hi_2_pct copy_hi_10_pct copy_hi_100_pct izero_hi_na
 * transfer curve for the datasheet's plot
-wrdata dc_hi.txt ii
+set wr_singlescale
+set wr_vecnames
+wrdata dc_hi.txt v(vin) ii
 
 alter vrng dc=0
 dc vpix 0 1.0 0.01
@@ -44,5 +46,5 @@ let copy_lo_10_pct = copy10
 let copy_lo_100_pct = copy100
 let izero_lo_na = izero*1e9
 print inl_lo_pct fs_lo_ua ratio copy_lo_2_pct copy_lo_10_pct copy_lo_100_pct izero_lo_na
-wrdata dc_lo.txt ii
+wrdata dc_lo.txt v(vin) ii
 .endc

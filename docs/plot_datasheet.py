@@ -8,22 +8,11 @@ import csv
 import pathlib
 import sys
 
+# the wrdata reader of the model's fit
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "model"))
+from records import read_columns  # noqa: E402
+
 CORNERS = ["tt", "slow", "fast", "skew"]
-
-
-def read_columns(path, count):
-    """wrdata's columns: x, then y for each vector (x repeated); returns x and the ys."""
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if len(fields) != 2 * count:
-                raise ValueError(f"{path}:{number}: {len(fields)} fields, expected {2 * count}")
-            rows.append([float(field) for field in fields])
-    if not rows:
-        raise ValueError(f"{path}: no data")
-    x = [row[0] for row in rows]
-    return x, [[row[2 * k + 1] for row in rows] for k in range(count)]
 
 
 def read_rows(path, names):
@@ -43,8 +32,8 @@ def read_rows(path, names):
 def transfer(runs, target):
     plt.figure(figsize=(4.5, 3.2))
     for name, label in (("dc_hi.txt", "100 uA range"), ("dc_lo.txt", "25 uA range")):
-        vin, (current,) = read_columns(runs / "spec/dc/tt" / name, 1)
-        plt.plot(vin, [1e6 * i for i in current], label=label)
+        columns = read_columns(runs / "spec/dc/tt" / name, ["v(vin)", "ii"])
+        plt.plot(columns["v(vin)"], [1e6 * i for i in columns["ii"]], label=label)
     plt.xlabel("VIN (V)")
     plt.ylabel("output current (uA)")
     plt.title("DC transfer, tt, extracted core", fontsize=9)
@@ -56,7 +45,8 @@ def transfer(runs, target):
 
 
 def pulse(runs, target):
-    time, (current, vdl) = read_columns(runs / "spec/pulse_hi/tt/pulse.txt", 2)
+    columns = read_columns(runs / "spec/pulse_hi/tt/pulse.txt", ["time", "i(vit)", "vdl"])
+    time, current, vdl = columns["time"], columns["i(vit)"], columns["vdl"]
     start = 500e-6
     window = [k for k, t in enumerate(time) if start <= t <= 1.26e-3]
     t_us = [1e6 * (time[k] - start) for k in window]

@@ -3,10 +3,10 @@
 // short; busy falls after the short, and a start seen while busy is ignored. start is sampled
 // as a level, so a start held high repeats the pulse as soon as busy falls.
 //
-// rst_n, vddl_ok or clk_ok low turns the bridge off and shorting on at once, without a clock, through
-// the clear of the reset synchroniser. Its release passes two flops, after which busy stays
-// high for the 500 shorting cycles, so a pulse cut short by a reset, a VDDL sag or a stopped
-// clock is never resumed.
+// rst_n, vddl_ok or clk_ok low turns the bridge off and shorting on at once, without a clock,
+// through the clear of the reset synchroniser. Its release passes two flops, after which busy
+// stays high for the 500 shorting cycles, so a pulse cut short by a reset, a VDDL sag or a
+// stopped clock is never resumed.
 //
 // Every output is a flop loaded from the next state, so none can glitch, and every change
 // between a bridge phase and shorting passes through an all-off cycle.

@@ -7,21 +7,22 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "docs"))
 import plot_datasheet  # noqa: E402
+from records import RecordError  # noqa: E402  (model/, on the path plot_datasheet set)
 
 CASES = ROOT / "tests" / "cases"
 
 
-def test_wrdata_columns_read_in_order():
-    x, (first, second) = plot_datasheet.read_columns(CASES / "plot_wrdata_a.txt", 2)
-    assert x == [0.0, 1e-6]
-    assert first == [1e-6, 3e-6]
-    assert second == [-2e-3, -4e-3]
+def test_wrdata_columns_read_by_name():
+    columns = plot_datasheet.read_columns(CASES / "plot_wrdata_a.txt", ["vdl", "time", "i(vit)"])
+    assert columns["time"] == [0.0, 1e-6]
+    assert columns["i(vit)"] == [1e-6, 3e-6]
+    assert columns["vdl"] == [-2e-3, -4e-3]
 
 
 @pytest.mark.parametrize("name", ["plot_wrdata_b.txt", "no_such_file.txt"])
 def test_wrdata_short_line_or_missing_file_fails(name):
-    with pytest.raises((ValueError, OSError)):
-        plot_datasheet.read_columns(CASES / name, 2)
+    with pytest.raises(RecordError):
+        plot_datasheet.read_columns(CASES / name, ["time", "i(vit)", "vdl"])
 
 
 def test_values_read_by_row_and_corner():

@@ -6,5 +6,7 @@ tran 0.2u 1.26m
 let t_from = 300u
 .include pulse_measure.inc
 * waveforms for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
 wrdata pulse.txt i(vit) vdl
 .endc

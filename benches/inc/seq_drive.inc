@@ -24,7 +24,6 @@ Xi_rst rst_b RST_N VDDL VSS sg13g2_buf_1 ; reset receiver
 Xi_start start_b START VDDL VSS sg13g2_buf_1 ; start receiver
 Xi_rsel rsel_b RANGE_SEL VDDL VSS sg13g2_buf_1 ; range select receiver
 Xi_vgood vgood_b VGOOD VDDL VSS sg13g2_buf_1 ; supply-good receiver
-
 Xi_clkok clkok_b CLKOK VDDL VSS sg13g2_buf_1 ; clock-good receiver, from stim_wdog
 
 * analog to logic
