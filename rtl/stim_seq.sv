@@ -1,6 +1,7 @@
 `timescale 1ns/1ps
 // A start seen in idle latches range_sel and runs settle, dead, cathodic, gap, anodic, dead and
-// short; busy falls after the short, and a start seen while busy is ignored. start is sampled
+// short; busy falls after the short, and a start seen while busy is ignored. wake is high from
+// the cycle after start until shorting begins, so the pixel sleeps through the short and idle. start is sampled
 // as a level, so a start held high repeats the pulse as soon as busy falls.
 //
 // rst_n, vddl_ok or clk_ok low turns the bridge off and shorting on at once, without a clock,
@@ -23,7 +24,8 @@ module stim_seq (
   output logic nref,       // N switch, REF side (anodic)
   output logic shrt,       // electrode shorting
   output logic range_q,    // range in use, latched at start
-  output logic busy        // from start to the end of the shorting interval
+  output logic busy,       // from start to the end of the shorting interval
+  output logic wake        // pixel awake, from start until shorting begins after the anodic phase
 );
 
   // phase lengths in clock cycles
@@ -90,6 +92,7 @@ module stim_seq (
       shrt    <= 1'b1;
       range_q <= 1'b0;
       busy    <= 1'b1;
+      wake    <= 1'b0;
     end else begin
       state   <= state_d;
       left    <= left_d;
@@ -101,6 +104,7 @@ module stim_seq (
       nch     <= (state_d == Cath);
       shrt    <= (state_d == Idle) || (state_d == Settle) || (state_d == Short);
       busy    <= (state_d != Idle);
+      wake    <= (state_d != Idle) && (state_d != Short);
       if (state == Idle && start) range_q <= range_sel;
     end
   end

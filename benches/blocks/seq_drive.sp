@@ -25,7 +25,7 @@ Vvg   vgood_s 0 {vddl}
 Rvg   vgood_s VGOOD 1k
 
 Xwdog VDDL 0 CLK CLKOK stim_wdog
-Xseq VDDL 0 CLK RST_N START RANGE_SEL VGOOD CLKOK PCH PREF NCH NREF SHORT RANGE BUSY stim_seq_drive
+Xseq VDDL 0 CLK RST_N START RANGE_SEL VGOOD CLKOK PCH PREF NCH NREF SHORT RANGE BUSY WAKE stim_seq_drive
 
 * Loads: about one level shifter's input each
 Cl_pch  PCH   0 50f

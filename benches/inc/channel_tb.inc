@@ -41,6 +41,6 @@ RRSEL rsels rsel 1k
 * edge, make this transient 2.5 times longer (docs/failures.md, entry 25). blocks_wdog shows that
 * a running clock never trips it, and the clock_stop benches run the channel with it.
 Xtie clkok vddlg 0 sg13g2_tiehi
-xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy stim_seq_drive
+xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
 xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
 .save v(ch) v(ref) v(e) i(vit) v(short) v(nch) v(pch) v(pref) v(nref) v(vddl) v(vddh) v(rsels) v(busy) v(rst_n) i(vddh) i(vddlc)

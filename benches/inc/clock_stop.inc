@@ -42,7 +42,7 @@ RRSEL vddl rsel 1k
 
 * sequencer and channel
 xwdog vddlg 0 clk clkok stim_wdog
-xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy stim_seq_drive
+xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
 xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
 .save v(clk) v(ch) v(ref) v(e) i(vit) v(short) v(nch) v(pch) v(pref) v(nref) v(busy) v(vddl) v(vddh)
 + v(xdut.nchh) v(xdut.nrefh) v(xdut.pchb) v(xdut.prefb) v(xdut.shb)
