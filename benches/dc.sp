@@ -12,16 +12,16 @@ VRPL rpl 0 1.0
 XRPL1 rpl rplm 0 rppd w=2u l=154.5u b=0
 XRPL2 rplm 0 0 rppd w=2u l=154.5u b=0
 
-.save i(vit) v(pix) v(vin) v(xdut.sense) v(xdut.rng) v(xdut.rngb) i(vrph) i(vrpl) v(rph) v(rpl)
+.save i(vit) v(pix) v(vin) v(xdut.xpix.sense) v(xdut.rng) v(xdut.rngb) i(vrph) i(vrpl) v(rph) v(rpl)
 .control
 dc vpix 0 1.0 0.01
 let ii = -i(vit)
-let iset = -v(xdut.sense)*i(vrph)[0]/v(rph)[0]
+let iset = -v(xdut.xpix.sense)*i(vrph)[0]/v(rph)[0]
 .include inc/inl_measure.inc
 .include inc/copy_measure.inc
 let inl_hi_pct = inl
 let fs_hi_ua = fs*1e6
-let offset_mv = 1000*(v(xdut.sense)[50] - v(vin)[50])
+let offset_mv = 1000*(v(xdut.xpix.sense)[50] - v(vin)[50])
 let copy_hi_2_pct = copy2
 let copy_hi_10_pct = copy10
 let copy_hi_100_pct = copy100
@@ -35,7 +35,7 @@ wrdata dc_hi.txt v(vin) ii
 alter vrng dc=0
 dc vpix 0 1.0 0.01
 let ii = -i(vit)
-let iset = -v(xdut.sense)*i(vrpl)[0]/v(rpl)[0]
+let iset = -v(xdut.xpix.sense)*i(vrpl)[0]/v(rpl)[0]
 .include inc/inl_measure.inc
 .include inc/copy_measure.inc
 let inl_lo_pct = inl

@@ -3,13 +3,12 @@
 * closes it at DC and opens it at AC, and 1 F couples the AC test signal onto INN, a gate.
 * Loop gain T = -v(sense)/v(inn); phase margin = 180 + phase(T) where |T| = 1, printed for
 * VIN = 0.05, 0.5 and 1.0 V on each range (the sign-off row takes the worst printed value).
-* The core's gates come from level shifters fed by kit buffers and forced by a detector at VDDL
-* good, as in the channel; cathodic state with the dc bench's load.
-.include ../spice/stim_bias.spice
+* The core's gates come from the row's level shifters, fed by kit buffers and loaded by a row of
+* pixels as in the channel; cathodic state, awake, with the dc bench's load.
+.include ../spice/stim_row.spice
 .include ../spice/stim_core.spice
-.include ../spice/stim_lvlshift.spice
-.include ../spice/stim_vddl_det.spice
 .include inc/logic_drive.inc
+.include inc/row_load.inc
 .param vdd=3.3 vddl=1.2
 VDDH vddh 0 {vdd}
 VDDLC vddl 0 {vddl}
@@ -25,15 +24,12 @@ VPREF lpref 0 {vddl}
 VNCH lnch 0 {vddl}
 VNREF lnref 0 0
 VSH lsh 0 0
-xlog vddlg 0 lrng lpch lpref lnch lnref lsh range pch pref nch nref short logic_drive
-xbias vddh 0 ibias vbp vcp vcn stim_bias
-xdet vddh vddl 0 frc frcb vgood stim_vddl_det
-xls_rng vddh vddl 0 range rng rngb frc frcb stim_lvlshift
-xls_pch vddh vddl 0 pch pchh pchb frc frcb stim_lvlshift
-xls_pref vddh vddl 0 pref prefh prefb frc frcb stim_lvlshift
-xls_nch vddh vddl 0 nch nchh nchb frc frcb stim_lvlshift
-xls_nref vddh vddl 0 nref nrefh nrefb frc frcb stim_lvlshift
-xcore vddh 0 vin inn sense vbp vcp vcn rng rngb pchb prefb nchh nrefh ch ref stim_core
+VWAKE lwake 0 {vddl}
+xlog vddlg 0 lrng lpch lpref lnch lnref lsh lwake range pch pref nch nref short wake logic_drive
+xrow vddh vddl 0 ibias range pch pref nch nref short wake vgood vbp vcp vcn vbps vns
++ rng rngb pchb prefb nchh nrefh shb wakeh wakeb stim_row
+xload vddh 0 rng rngb pchb prefb nchh nrefh shb wakeh wakeb row_load
+xcore vddh 0 vin inn sense vbp vcp vcn rng rngb pchb prefb nchh nrefh ch ref wakeh wakeb vbps vns stim_core
 LBRK sense inn 1g
 CBRK inn inj 1
 VINJ inj 0 dc 0 ac 1

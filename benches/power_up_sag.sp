@@ -30,7 +30,7 @@ let i_cath_ua = -1e6*i_pre
 * safe state: N gates below 10 % of VDDH, P gates above 90 %, shorting gate below 10 %
 let lo = 0.1*vhh
 let hi = 0.9*vhh
-meas tran t_frc when v(xdut.frc)=$&vh rise=1 td=$&tsag
+meas tran t_frc when v(xdut.xrow.frc)=$&vh rise=1 td=$&tsag
 meas tran t_nch when v(xdut.nchh)=$&lo fall=1 td=$&tsag
 meas tran t_pref when v(xdut.prefb)=$&hi rise=1 td=$&tsag
 meas tran t_shb when v(xdut.shb)=$&lo fall=1 td=$&tsag

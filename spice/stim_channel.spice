@@ -1,26 +1,9 @@
-.include stim_bias.spice
-.include stim_core.spice
-.include stim_short.spice
-.include stim_lvlshift.spice
-.include stim_vddl_det.spice
-.subckt stim_channel VDDH VDDL VSS VIN IBIAS RANGE PCH PREF NCH NREF SHORT CH REF VGOOD
-* The shorting shifter takes SHORT inverted and drives SHB from OUT, so that its forced state
-* (OUT low) is shorting on.
+* stim_channel: one row's shared blocks and one pixel, the channel of the benches
+.include stim_row.spice
+.include stim_pixel.spice
 
-* bias and core; the loop closes here, INN joined to SENSE
-xbias VDDH VSS IBIAS VBP VCP VCN stim_bias
-xcore VDDH VSS VIN SENSE SENSE VBP VCP VCN RNG RNGB PCHB PREFB NCHH NREFH CH REF stim_core
-xshort VDDH CH REF SHB stim_short
-
-* VDDL-absent detector
-xdet VDDH VDDL VSS FRC FRCB VGOOD stim_vddl_det
-
-* level shifters, each forced to the safe state while VDDL is low
-xls_rng VDDH VDDL VSS RANGE RNG RNGB FRC FRCB stim_lvlshift
-xls_pch VDDH VDDL VSS PCH PCHH PCHB FRC FRCB stim_lvlshift
-xls_pref VDDH VDDL VSS PREF PREFH PREFB FRC FRCB stim_lvlshift
-xls_nch VDDH VDDL VSS NCH NCHH NCHB FRC FRCB stim_lvlshift
-xls_nref VDDH VDDL VSS NREF NREFH NREFB FRC FRCB stim_lvlshift
-xinv_sh SHN SHORT VDDL VSS sg13g2_inv_1
-xls_sh VDDH VDDL VSS SHN SHB SHOB FRC FRCB stim_lvlshift
+.subckt stim_channel VDDH VDDL VSS VIN IBIAS RANGE PCH PREF NCH NREF SHORT CH REF VGOOD WAKE
+xrow VDDH VDDL VSS IBIAS RANGE PCH PREF NCH NREF SHORT WAKE VGOOD VBP VCP VCN VBPS VNS
++ RNG RNGB PCHB PREFB NCHH NREFH SHB WAKEH WAKEB stim_row
+xpix VDDH VSS VIN VBP VCP VCN VBPS VNS RNG RNGB PCHB PREFB NCHH NREFH SHB WAKEH WAKEB CH REF stim_pixel
 .ends stim_channel

@@ -1,7 +1,7 @@
 * edge: one pulse with the pulse figures, the electrode's node voltages before each phase and
 * the tissue current's peak in the first microsecond of each; included by the edge_* decks
 .include channel_tb.inc
-.save v(xdut.xcore.snk)
+.save v(xdut.xpix.xcore.snk)
 .control
 tran 0.2u 1.26m
 let t_from = 300u
@@ -12,18 +12,18 @@ let t_cb = t_c_start - 0.5u
 let t_ab = t_a_start - 0.5u
 meas tran ch_cath_v find v(ch) at=$&t_cb
 meas tran ref_cath_v find v(ref) at=$&t_cb
-meas tran snk_cath_v find v(xdut.xcore.snk) at=$&t_cb
+meas tran snk_cath_v find v(xdut.xpix.xcore.snk) at=$&t_cb
 meas tran ch_anod_v find v(ch) at=$&t_ab
 meas tran ref_anod_v find v(ref) at=$&t_ab
-meas tran snk_anod_v find v(xdut.xcore.snk) at=$&t_ab
+meas tran snk_anod_v find v(xdut.xpix.xcore.snk) at=$&t_ab
 
 * the same 50 us into each phase
 meas tran ch_cath50_v find v(ch) at=$&t_c50
 meas tran ref_cath50_v find v(ref) at=$&t_c50
-meas tran snk_cath50_v find v(xdut.xcore.snk) at=$&t_c50
+meas tran snk_cath50_v find v(xdut.xpix.xcore.snk) at=$&t_c50
 meas tran ch_anod50_v find v(ch) at=$&t_a50
 meas tran ref_anod50_v find v(ref) at=$&t_a50
-meas tran snk_anod50_v find v(xdut.xcore.snk) at=$&t_a50
+meas tran snk_anod50_v find v(xdut.xpix.xcore.snk) at=$&t_a50
 
 * tissue current peaks in the first microsecond
 let t_c1 = t_c_start + 1u
