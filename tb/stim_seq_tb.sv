@@ -22,13 +22,14 @@ module stim_seq_tb;
   localparam real FullScaleLo     = 25e-6;
   localparam real ChargeTolerance = 0.10;    // phase charge against vin / R x 100 us
 
-  // output codes {busy, shrt, pch, pref, nch, nref}
-  localparam logic [5:0] CodeIdle  = 6'b010000;
-  localparam logic [5:0] CodeShort = 6'b110000;
-  localparam logic [5:0] CodeOff   = 6'b100000;
-  localparam logic [5:0] CodeCath  = 6'b100110;
-  localparam logic [5:0] CodeGap   = 6'b100100;
-  localparam logic [5:0] CodeAnod  = 6'b101001;
+  // output codes {wake, busy, shrt, pch, pref, nch, nref}
+  localparam logic [6:0] CodeIdle   = 7'b0010000;
+  localparam logic [6:0] CodeSettle = 7'b1110000;
+  localparam logic [6:0] CodeOff    = 7'b1100000;
+  localparam logic [6:0] CodeCath   = 7'b1100110;
+  localparam logic [6:0] CodeGap    = 7'b1100100;
+  localparam logic [6:0] CodeAnod   = 7'b1101001;
+  localparam logic [6:0] CodeShort  = 7'b0110000;
 
   typedef enum int { ModeIdle, ModePulse, ModeReset, ModeRecover } mode_t;
 
@@ -36,17 +37,17 @@ module stim_seq_tb;
   logic clk_run = 1'b1;
   logic rst_n = 1'b1, vddl_ok = 1'b1, clk_ok = 1'b1;
   logic start = 1'b0, range_sel = 1'b0;
-  logic pch, pref, nch, nref, shrt, range_q, busy;
+  logic pch, pref, nch, nref, shrt, range_q, busy, wake;
   real  vin = 1.0;
   real  i_tissue, v_dl, q_tissue;
 
   stim_seq dut (
     .clk, .rst_n, .vddl_ok, .clk_ok, .start, .range_sel,
-    .pch, .pref, .nch, .nref, .shrt, .range_q, .busy
+    .pch, .pref, .nch, .nref, .shrt, .range_q, .busy, .wake
   );
 
   stim_channel_model channel (
-    .vin, .range_q, .pch, .pref, .nch, .nref, .shrt,
+    .vin, .range_q, .pch, .pref, .nch, .nref, .shrt, .wake,
     .i_tissue, .v_dl, .q_tissue
   );
 
@@ -68,15 +69,16 @@ module stim_seq_tb;
     $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
   endtask
 
-  function automatic string code_name(logic [5:0] code);
+  function automatic string code_name(logic [6:0] code);
     case (code)
-      CodeIdle:  return "idle";
-      CodeShort: return "short";
-      CodeOff:   return "off";
-      CodeCath:  return "cathodic";
-      CodeGap:   return "gap";
-      CodeAnod:  return "anodic";
-      default:   return $sformatf("%b", code);
+      CodeIdle:   return "idle";
+      CodeSettle: return "settle";
+      CodeShort:  return "short";
+      CodeOff:    return "off";
+      CodeCath:   return "cathodic";
+      CodeGap:    return "gap";
+      CodeAnod:   return "anodic";
+      default:    return $sformatf("%b", code);
     endcase
   endfunction
 
@@ -92,7 +94,7 @@ module stim_seq_tb;
   // checker
 
   wire        rst_all_n = rst_n & vddl_ok & clk_ok;
-  wire [5:0]  code      = {busy, shrt, pch, pref, nch, nref};
+  wire [6:0]  code      = {wake, busy, shrt, pch, pref, nch, nref};
 
   mode_t      mode = ModeReset;
   int         edge_count = 0;
@@ -102,24 +104,24 @@ module stim_seq_tb;
   realtime    t_change = 0;
   realtime    t_reset = 0;
 
-  int         pulses_done = 0, pulses_cut = 0, starts_ignored = 0;
+  int         pulses_done = 0, pulses_cut = 0, starts_ignored = 0, starts_in_short = 0;
   int         pulse_id = 0;
-  logic [5:0] run_code [0:15];
+  logic [6:0] run_code [0:15];
   int         run_length [0:15];
   int         runs = 0;
 
   // the pulse, phase by phase
-  logic [5:0] want_code [0:NRuns-1];
+  logic [6:0] want_code [0:NRuns-1];
   int         want_length [0:NRuns-1];
   string      phase_names [0:NRuns-1];
   initial begin
-    want_code[0] = CodeShort; want_length[0] = NSettle; phase_names[0] = "settle";
-    want_code[1] = CodeOff;   want_length[1] = NDead;   phase_names[1] = "dead before cathodic";
-    want_code[2] = CodeCath;  want_length[2] = NCath;   phase_names[2] = "cathodic";
-    want_code[3] = CodeGap;   want_length[3] = NGap;    phase_names[3] = "gap";
-    want_code[4] = CodeAnod;  want_length[4] = NAnod;   phase_names[4] = "anodic";
-    want_code[5] = CodeOff;   want_length[5] = NDead;   phase_names[5] = "dead after anodic";
-    want_code[6] = CodeShort; want_length[6] = NShort;  phase_names[6] = "short";
+    want_code[0] = CodeSettle; want_length[0] = NSettle; phase_names[0] = "settle";
+    want_code[1] = CodeOff;    want_length[1] = NDead;   phase_names[1] = "dead before cathodic";
+    want_code[2] = CodeCath;   want_length[2] = NCath;   phase_names[2] = "cathodic";
+    want_code[3] = CodeGap;    want_length[3] = NGap;    phase_names[3] = "gap";
+    want_code[4] = CodeAnod;   want_length[4] = NAnod;   phase_names[4] = "anodic";
+    want_code[5] = CodeOff;    want_length[5] = NDead;   phase_names[5] = "dead after anodic";
+    want_code[6] = CodeShort;  want_length[6] = NShort;  phase_names[6] = "short";
   end
 
   real        q_ring [0:63];                 // q_tissue at each rising edge
@@ -131,7 +133,7 @@ module stim_seq_tb;
   localparam int NStates = 8;
   int         reset_seen [0:2][0:NStates-1];
 
-  always @(pch or pref or nch or nref or shrt or busy or range_q) t_change = $realtime;
+  always @(pch or pref or nch or nref or shrt or busy or range_q or wake) t_change = $realtime;
 
   always @(posedge clk) begin
     start_at_edge = start;
@@ -140,6 +142,28 @@ module stim_seq_tb;
     q_ring[edge_count % 64] = q_tissue;
     if (mode == ModeRecover) release_edges++;
     if (busy === 1'b1 && start === 1'b1 && mode == ModePulse) starts_ignored++;
+    if (start === 1'b1 && mode == ModePulse && code === CodeShort) starts_in_short++;
+  end
+
+  // Wake rises only with busy, at a start taken in idle, and outside a reset falls only with shrt,
+  // as shorting begins. Each edge is checked 1 ps later against the other output's edge time.
+  realtime    t_busy_rise = -1, t_shrt_rise = -1, t_wake_rise = -1, t_wake_fall = -1;
+  always @(posedge busy) t_busy_rise = $realtime;
+  always @(posedge wake) begin
+    t_wake_rise = $realtime;
+    #0.001;
+    if (t_busy_rise != t_wake_rise) fail("wake rose without busy rising with it");
+  end
+  always @(negedge wake) begin
+    t_wake_fall = $realtime;
+    #0.001;
+    if (rst_all_n === 1'b1 && t_shrt_rise != t_wake_fall) fail("wake fell without shorting beginning with it");
+  end
+  always @(posedge shrt) begin
+    t_shrt_rise = $realtime;
+    #0.001;
+    if (rst_all_n === 1'b1 && (wake !== 1'b0 || t_wake_fall != t_shrt_rise))
+      fail("shorting began without wake falling with it");
   end
 
   // Charge window edges. The model brings q_tissue up to date on the same switch change, so it
@@ -183,12 +207,13 @@ module stim_seq_tb;
     seen_cathodic = 1'b0;
     for (int k = 0; k <= runs; k++) if (run_code[k] == CodeCath) seen_cathodic = 1'b1;
     case (code)
-      CodeShort: return seen_cathodic ? 7 : 1;
-      CodeOff:   return seen_cathodic ? 6 : 2;
-      CodeCath:  return 3;
-      CodeGap:   return 4;
-      CodeAnod:  return 5;
-      default:   return -1;
+      CodeSettle: return 1;
+      CodeOff:    return seen_cathodic ? 6 : 2;
+      CodeCath:   return 3;
+      CodeGap:    return 4;
+      CodeAnod:   return 5;
+      CodeShort:  return 7;
+      default:    return -1;
     endcase
   endfunction
 
@@ -481,9 +506,10 @@ module stim_seq_tb;
       for (int k = 0; k < NStates; k++)
         if (reset_seen[s][k] == 0)
           fail($sformatf("no reset by %s seen in %s", source_name(s), state_name(k)));
+    if (starts_in_short == 0) fail("no start seen while shorting after a pulse");
 
-    $display("pulses %0d complete, %0d cut by a reset, %0d cycles with start ignored while busy",
-             pulses_done, pulses_cut, starts_ignored);
+    $display("pulses %0d complete, %0d cut by a reset, %0d cycles with start ignored while busy, %0d of them shorting",
+             pulses_done, pulses_cut, starts_ignored, starts_in_short);
     $display("failures = %0d", failures);
     $finish;
   end
