@@ -28,17 +28,18 @@ module frame_tb;
 
   genvar r, c;
   for (r = 0; r < ROWS; r++) begin : row
-    logic pch, pref, nch, nref, shrt, range_q;
+    logic pch, pref, nch, nref, shrt, range_q, wake;
     stim_seq seq (
       .clk(clk), .rst_n(rst_n), .vddl_ok(1'b1), .clk_ok(1'b1), .start(start[r]), .range_sel(range_sel),
-      .pch(pch), .pref(pref), .nch(nch), .nref(nref), .shrt(shrt), .range_q(range_q), .busy(busy[r])
+      .pch(pch), .pref(pref), .nch(nch), .nref(nref), .shrt(shrt), .range_q(range_q), .busy(busy[r]),
+      .wake(wake)
     );
     for (c = 0; c < COLUMNS; c++) begin : column
       real  vin, i_tissue, v_dl, q_tissue, q_cath, q_anod, v_short;
       logic done;
       stim_channel_model channel (
         .vin(vin), .range_q(range_q), .pch(pch), .pref(pref), .nch(nch), .nref(nref), .shrt(shrt),
-        .i_tissue(i_tissue), .v_dl(v_dl), .q_tissue(q_tissue)
+        .wake(wake), .i_tissue(i_tissue), .v_dl(v_dl), .q_tissue(q_tissue)
       );
       phase_charge probe (
         .clk(clk), .shrt(shrt), .nch(nch), .pch(pch), .q_tissue(q_tissue), .v_dl(v_dl),

@@ -13,6 +13,7 @@ module stim_channel_model #(
   input  real  vin,        // pixel voltage, V
   input  logic range_q,    // 1: 100 uA range
   input  logic pch, pref, nch, nref, shrt,
+  input  logic wake,       // pixel awake; asleep the sink carries no current
   output real  i_tissue,   // A, CH to REF through the tissue; negative while cathodic
   output real  v_dl,       // V across the double layer
   output real  q_tissue    // C, integral of i_tissue from time 0
@@ -209,8 +210,12 @@ module stim_channel_model #(
     if (mode == Cathodic && next != Cathodic) phase_edge(q_cath_off[r], r);
     if (mode == Anodic && next != Anodic) phase_edge(q_anod_off[r], r);
 
-    g = lookup(r, vin, 1'b1);
-    amp = (current_at(r, vin) + g * v_ref[r]) / (1.0 + g * rt);
+    g = 0.0;
+    amp = 0.0;
+    if (wake === 1'b1) begin
+      g = lookup(r, vin, 1'b1);
+      amp = (current_at(r, vin) + g * v_ref[r]) / (1.0 + g * rt);
+    end
     case (next)
       Cathodic: begin j = -amp; k = g / (1.0 + g * rt); end
       Anodic:   begin j = amp;  k = g / (1.0 + g * rt); end
@@ -224,7 +229,7 @@ module stim_channel_model #(
     mode = next;
   endtask
 
-  always @(vin, range_q, pch, pref, nch, nref, shrt, ready) begin
+  always @(vin, range_q, pch, pref, nch, nref, shrt, wake, ready) begin
     if (ready) begin
       advance();
       switch_inputs();
@@ -242,6 +247,6 @@ module stim_channel_model #(
     end
   end
 
-  always @(range_q, pch, pref, nch, nref, shrt) disable steps;
+  always @(range_q, pch, pref, nch, nref, shrt, wake) disable steps;
 
 endmodule

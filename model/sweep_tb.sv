@@ -19,17 +19,18 @@ module sweep_tb;
 
   genvar r, n;
   for (r = 0; r < 2; r++) begin : range
-    logic pch, pref, nch, nref, shrt, range_q, busy;
+    logic pch, pref, nch, nref, shrt, range_q, busy, wake;
     stim_seq seq (
       .clk(clk), .rst_n(rst_n), .vddl_ok(1'b1), .clk_ok(1'b1), .start(start), .range_sel(r == 1),
-      .pch(pch), .pref(pref), .nch(nch), .nref(nref), .shrt(shrt), .range_q(range_q), .busy(busy)
+      .pch(pch), .pref(pref), .nch(nch), .nref(nref), .shrt(shrt), .range_q(range_q), .busy(busy),
+      .wake(wake)
     );
     for (n = 0; n < CODES; n++) begin : code
       real  i_tissue, v_dl, q_tissue, q_cath, q_anod, v_short;
       logic done;
       stim_channel_model channel (
         .vin(n / real'(CODES - 1)), .range_q(range_q), .pch(pch), .pref(pref), .nch(nch),
-        .nref(nref), .shrt(shrt), .i_tissue(i_tissue), .v_dl(v_dl), .q_tissue(q_tissue)
+        .nref(nref), .shrt(shrt), .wake(wake), .i_tissue(i_tissue), .v_dl(v_dl), .q_tissue(q_tissue)
       );
       phase_charge probe (
         .clk(clk), .shrt(shrt), .nch(nch), .pch(pch), .q_tissue(q_tissue), .v_dl(v_dl),

@@ -5,6 +5,7 @@ module stim_channel_model (
   input  real  vin,
   input  logic range_q,
   input  logic pch, pref, nch, nref, shrt,
+  input  logic wake,
   output real  i_tissue,
   output real  v_dl,
   output real  q_tissue

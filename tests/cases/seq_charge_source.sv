@@ -1,13 +1,14 @@
 `timescale 1ns/1ps
 // Test input for tb/stim_seq_tb.sv, in place of the channel model: an ideal current of
 // -cathodic_scale x vin x full scale while pref and nch are on and +anodic_scale x vin x full
-// scale while pch and nref are on, integrated exactly at each switch change, so every pulse's
-// charges and imbalance are known. The two scales are read from the +stim_params file as
-// "name value" lines.
+// scale while pch and nref are on, none while wake is low, integrated exactly at each switch
+// change, so every pulse's charges and imbalance are known. The two scales are read from the
+// +stim_params file as "name value" lines.
 module stim_channel_model (
   input  real  vin,
   input  logic range_q,
   input  logic pch, pref, nch, nref, shrt,
+  input  logic wake,
   output real  i_tissue,
   output real  v_dl,
   output real  q_tissue
@@ -34,12 +35,13 @@ module stim_channel_model (
     $fclose(fd);
   end
 
-  always @(pch or pref or nch or nref or range_q) begin
+  always @(pch or pref or nch or nref or range_q or wake) begin
     real full_scale;
     q_tissue = q_tissue + i_tissue * ($realtime - t_last) * 1e-9;
     t_last   = $realtime;
     full_scale = range_q ? 100e-6 : 25e-6;
-    if (pref && nch)       i_tissue = -cathodic_scale * vin * full_scale;
+    if (!wake)             i_tissue = 0.0;
+    else if (pref && nch)  i_tissue = -cathodic_scale * vin * full_scale;
     else if (pch && nref)  i_tissue = anodic_scale * vin * full_scale;
     else                   i_tissue = 0.0;
   end
