@@ -4,8 +4,8 @@ root=$(pwd)
 run=${SIGNOFF_DIR:?}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${PDK_ROOT:?}"
 
-# stim_channel alone: its leaves and the core come from the sign-off netlist
-sed '/^\.include/d' "$root/spice/stim_channel.spice" > "$run/channel.spice"
+# stim_channel and the levels under it; the bench's cells come from the sign-off netlist
+python3 "$root/benches/model/channel.py" "$root/spice/stim_channel.spice" "$SIGNOFF_NETLIST" "$run/channel.spice"
 
 # ngspice start-up in the run folder: one thread, the kit's compact models
 cat > "$run/.spiceinit" <<INIT

@@ -4,7 +4,8 @@
 
 RUN_FOLDER holds dc/dc_hi.txt, dc/dc_lo.txt, dc/dc_short.txt (benches/model/dc.sp) and
 edge_hi/pulse.txt, edge_lo/pulse.txt (benches/model/pulse.sp, short phases). The fitted figures are
-printed as "name = number"; any missing or unreadable record stops the fit with an error.
+printed as "name = number", model_ratio among them (the fitted full-scale current of the 100 uA
+range over that of the 25 uA range); any missing or unreadable record stops the fit with an error.
 """
 
 import argparse
@@ -67,6 +68,11 @@ def fit_range(dc_path, edge_path, vddl):
     return values, points
 
 
+def full_scale(values, points):
+    """Fitted current at the last table point, the top of the input range."""
+    return values["gain"] * points[-1][0] + values["offset"] + points[-1][1]
+
+
 def fit_short(path):
     """Resistance of one shorting switch, from the current through both with the bridge off."""
     columns = read_columns(path, ["vel_v", "i_a"])
@@ -102,6 +108,9 @@ def main(argv=None):
         fitted = {suffix: fit_range(folder / "dc" / f"dc_{suffix}.txt", folder / f"edge_{suffix}" / "pulse.txt", args.vddl)
                   for suffix, _ in RANGES}
         r_short = fit_short(folder / "dc" / "dc_short.txt")
+        full = {suffix: full_scale(*fitted[suffix]) for suffix, _ in RANGES}
+        if not full["lo"] > 0 < full["hi"]:
+            raise RecordError(f"{folder}: a fitted full-scale current is not positive")
     except RecordError as error:
         print(f"fit: {error}", file=sys.stderr)
         return 1
@@ -109,15 +118,15 @@ def main(argv=None):
 
     for suffix, _ in RANGES:
         values, points = fitted[suffix]
-        full = values["gain"] + values["offset"] + points[-1][1]
         print(f"gain_{suffix}_ua_v = {values['gain'] * 1e6:.6f}")
         print(f"offset_{suffix}_na = {values['offset'] * 1e9:.4f}")
         print(f"izero_{suffix}_na = {values['izero'] * 1e9:.4f}")
-        print(f"fs_{suffix}_ua = {full * 1e6:.5f}")
-        print(f"table_inl_{suffix}_pct = {100 * max(abs(p[1]) for p in points) / full:.5f}")
+        print(f"fs_{suffix}_ua = {full[suffix] * 1e6:.5f}")
+        print(f"table_inl_{suffix}_pct = {100 * max(abs(p[1]) for p in points) / full[suffix]:.5f}")
         print(f"g_fs_{suffix}_ns = {points[-1][2] * 1e9:.5f}")
         for key in ("q_cath_on", "q_cath_off", "q_anod_on", "q_anod_off"):
             print(f"{key}_{suffix}_pc = {values[key] * 1e12:.5f}")
+    print(f"model_ratio = {full['hi'] / full['lo']:.6f}")
     print(f"r_short_ohm = {r_short:.2f}")
     return 0
 

@@ -5,11 +5,13 @@ model itself (model/stim_channel.sv in Icarus), on the synthetic records of test
 
 import math
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+import tomllib
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -66,6 +68,9 @@ def test_fit_known_answers(tmp_path):
             assert figures[f"{key}_{suffix}_pc"] == pytest.approx(charge, abs=1e-5)
     assert values["i_edge_hi"] == pytest.approx(99.5e-6, rel=1e-9, abs=0) and values["i_edge_lo"] == pytest.approx(25e-6, rel=1e-9, abs=0)
     assert figures["gain_hi_ua_v"] == pytest.approx(100) and figures["offset_lo_na"] == pytest.approx(-10)
+    # full scale 100.02 uA over 24.99 uA, where the gains alone give 4
+    assert figures["fs_hi_ua"] == pytest.approx(100.02, abs=1e-5) and figures["fs_lo_ua"] == pytest.approx(24.99, abs=1e-5)
+    assert figures["model_ratio"] == pytest.approx(100.02 / 24.99, abs=2e-6)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -79,6 +84,30 @@ def test_fit_bad_records_fail(tmp_path, case, message):
     done, figures = run("fit.py", CASES / case, "--vddl", "1.2", "--out", out)
     assert done.returncode != 0 and message in done.stderr
     assert not out.exists() and not figures
+
+
+def edit_record(folder, name, edit):
+    path = folder / "dc" / name
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:2] + [edit(line) for line in lines[2:]]) + "\n")
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: (folder / "dc" / "dc_lo.txt").unlink(), "missing"),
+    (lambda folder: edit_record(folder, "dc_lo.txt", lambda line: line.replace("e-05", "e-0S", 1)), "not a number"),
+    (lambda folder: edit_record(folder, "dc_hi.txt", lambda line: " ".join(line.split()[:3])), "fields"),
+    # 25 uA range shifted down by 30 uA: the gain still rises, the full scale is negative
+    (lambda folder: edit_record(folder, "dc_lo.txt", lambda line: " ".join(
+        line.split()[:3] + [f"{float(line.split()[3]) - 30e-6:.12e}"])), "not positive"),
+])
+def test_fit_ratio_bad_records_fail(tmp_path, damage, message):
+    folder = tmp_path / "run"
+    shutil.copytree(CASES / "model_a", folder)
+    damage(folder)
+    out = tmp_path / "params.txt"
+    done, figures = run("fit.py", folder, "--vddl", "1.2", "--out", out)
+    assert done.returncode != 0 and message in done.stderr, done.stderr
+    assert "model_ratio" not in figures and not out.exists()
 
 
 # agreement
@@ -192,6 +221,105 @@ def test_model_bad_parameters_fail(tmp_path, pulse_tb, edit, message):
 def test_model_without_parameter_file_fails(pulse_tb, tmp_path):
     done, figures = simulate(pulse_tb, tmp_path / "absent.txt")
     assert done.returncode != 0 and "cannot open" in done.stdout + done.stderr and not figures
+
+
+def test_model_asleep_carries_nothing(tmp_path):
+    params = tmp_path / "params.txt"
+    done, _ = run("fit.py", CASES / "model_a", "--vddl", "1.2", "--out", params)
+    assert done.returncode == 0, done.stderr
+    vvp = tmp_path / "wake_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_wake_tb", "-o", str(vvp),
+                    str(CASES / "model_wake_tb.sv"), str(ROOT / "model" / "stim_channel.sv")], check=True, timeout=60)
+    done, figures = simulate(vvp, params)
+    assert done.returncode == 0, done.stdout + done.stderr
+    # awake: about -100 uA, so about -100 pC from 19 us to sleep at 20 us; asleep: no current and
+    # the charge held; woken: the current back
+    assert figures["i_19us"] == pytest.approx(-100e-6, rel=0.02, abs=0)
+    assert figures["q_21us"] - figures["q_19us"] == pytest.approx(figures["i_19us"] * 1e-6, rel=0.01, abs=0)
+    assert figures["i_21us"] == 0 and figures["i_39us"] == 0
+    assert figures["q_39us"] == figures["q_21us"]
+    assert figures["i_41us"] == pytest.approx(figures["i_19us"], rel=0.01, abs=0)
+
+
+# the channel netlist of the model bench (benches/model/channel.py)
+
+def gather(top, netlist, out):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "model" / "channel.py"), str(top), str(netlist), str(out)],
+                          capture_output=True, text=True, timeout=60)
+
+
+def subckts(text):
+    return [line.split()[1] for line in text.splitlines() if line.lower().startswith(".subckt")]
+
+
+@pytest.fixture
+def split_channel(tmp_path):
+    """A channel split into a row and a pixel, whose leaves the netlist defines."""
+    spice = tmp_path / "spice"
+    spice.mkdir()
+    (spice / "stim_channel.spice").write_text(
+        ".include stim_row.spice\n.include stim_pixel.spice\n.subckt stim_channel A B WAKE\n"
+        "xrow A B stim_row\nxpixel A B WAKE stim_pixel\n.ends stim_channel\n")
+    (spice / "stim_row.spice").write_text(
+        ".include stim_bias.spice\n.include stim_lvlshift.spice\n.subckt stim_row A B\n"
+        "xbias A B stim_bias\nxls A B stim_lvlshift\n.ends stim_row\n")
+    (spice / "stim_pixel.spice").write_text(
+        ".include stim_core.spice\n.INCLUDE 'stim_short.spice'\n.include stim_bias.spice\n"
+        ".subckt stim_pixel A B WAKE\nxcore A B WAKE stim_core\nxshort A B stim_short\n.ends stim_pixel\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} A B\n.ends {cell}\n"
+                               for cell in ("stim_core", "stim_bias", "stim_lvlshift", "STIM_SHORT")))
+    return spice, netlist
+
+
+def test_channel_levels_gathered(tmp_path, split_channel):
+    spice, netlist = split_channel
+    out = tmp_path / "channel.spice"
+    done = gather(spice / "stim_channel.spice", netlist, out)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert sorted(subckts(text)) == ["stim_channel", "stim_pixel", "stim_row"]
+    assert ".include" not in text.lower()
+    assert "xrow A B stim_row" in text and "xshort A B stim_short" in text
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda spice: (spice / "stim_row.spice").unlink(), "stim_row.spice, which is not found"),
+    (lambda spice: (spice / "stim_pixel.spice").write_text(
+        ".include stim_sleep.spice\n" + (spice / "stim_pixel.spice").read_text()), "stim_sleep.spice, which is not found"),
+    (lambda spice: (spice / "stim_row.spice").write_text(
+        ".include ../stim_row.spice\n" + (spice / "stim_row.spice").read_text()), "not a project netlist"),
+    (lambda spice: (spice / "stim_channel.spice").write_text(
+        (spice / "stim_channel.spice").read_text().replace("stim_channel A", "stim_chan A")), "does not define stim_channel"),
+])
+def test_channel_broken_netlist_fails(tmp_path, split_channel, damage, message):
+    spice, netlist = split_channel
+    damage(spice)
+    out = tmp_path / "channel.spice"
+    done = gather(spice / "stim_channel.spice", netlist, out)
+    assert done.returncode != 0 and message in done.stderr, done.stderr
+    assert not out.exists()
+
+
+def test_channel_without_netlist_fails(tmp_path, split_channel):
+    spice, _ = split_channel
+    done = gather(spice / "stim_channel.spice", tmp_path / "absent.spice", tmp_path / "channel.spice")
+    assert done.returncode != 0 and "missing" in done.stderr and not (tmp_path / "channel.spice").exists()
+
+
+def test_project_channel_gathers_with_the_bench_cells(tmp_path):
+    """The project's own stim_channel.spice with the model bench's cell list of signoff/stim.toml:
+    every level it includes is found, and no listed cell is copied from its schematic."""
+    config = tomllib.loads((ROOT / "signoff" / "stim.toml").read_text())
+    cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "model")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} A\n.ends {cell}\n" for cell in cells))
+    out = tmp_path / "channel.spice"
+    done = gather(ROOT / "spice" / "stim_channel.spice", netlist, out)
+    assert done.returncode == 0, done.stderr
+    text = out.read_text()
+    assert "stim_channel" in subckts(text) and not set(subckts(text)) & set(cells)
+    assert ".include" not in text.lower()
 
 
 # the sweep's and the frame's figures
