@@ -34,7 +34,7 @@ xlogl vddlg 0 lrngl lpch lpref lnch lnref lsh lwake rangel pchl prefl nchl nrefl
 
 * the channel, 100 uA range, VIN = 0
 xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood wake stim_channel
-xload vddh 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
+xload 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
 
 * clock watchdog, clocked at 1 MHz, loaded by the sequencer's receiver on the bench's VDDL
 VCLK clks 0 PULSE(0 {vddl} 0.5u 5n 5n 495n 1u)

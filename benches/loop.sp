@@ -28,7 +28,7 @@ VWAKE lwake 0 {vddl}
 xlog vddlg 0 lrng lpch lpref lnch lnref lsh lwake range pch pref nch nref short wake logic_drive
 xrow vddh vddl 0 ibias range pch pref nch nref short wake vgood vbp vcp vcn vbps vns
 + rng rngb pchb prefb nchh nrefh shb wakeh wakeb stim_row
-xload vddh 0 rng rngb pchb prefb nchh nrefh shb wakeh wakeb row_load
+xload 0 rng rngb pchb prefb nchh nrefh shb wakeh wakeb row_load
 xcore vddh 0 vin inn sense vbp vcp vcn rng rngb pchb prefb nchh nrefh ch ref wakeh wakeb vbps vns stim_core
 LBRK sense inn 1g
 CBRK inn inj 1

@@ -4,7 +4,7 @@
 .include inc/channel_tb.inc
 .control
 tran 0.2u 1.2m
-let vh = v(vddl)[0]/2
+let vh = v(vddl)[length(v(vddl))-1]/2
 meas tran t_rst when v(rst_n)=$&vh fall=1 td=500u
 meas tran t_rel when v(rst_n)=$&vh rise=1 td=500u
 meas tran t_off when v(nch)=$&vh fall=1 td=500u

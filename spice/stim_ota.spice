@@ -44,7 +44,6 @@ XMSA VBPX WAKEB VBP VDDH sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=
 XMSS VBPX WAKE VBPS VDDH sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; passes VBPS while asleep
 XMSM MID WAKE VDDH VDDH sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds the output stage off while asleep
 XMSO OUT WAKEB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; holds M_SET off while asleep
-Cw_vbpx VBPX VSS 5f   ; estimate: local bias node
 
 * bias, 2.5 uA a branch
 XMB1 VNB VBPX VDDH VDDH sg13_hv_pmos w=2.5u l=2u as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; half VBP unit

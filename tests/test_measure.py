@@ -233,3 +233,36 @@ def test_clock_stop_without_shorting_fails():
     assert "failed" in log
     for key in ("safe_us", "dl_500us_mv", "q_after_restart_nc", "i_at_stop_ua"):
         assert key not in figures
+
+
+def expected_wake(name):
+    """Worst woken-pulse figures by their definitions, from the case's breakpoints."""
+    t_w, t_c = 1.5e-6, 7e-6
+    worst = {"wake_margin": 0.0, "wake_deficit_pc": 0.0, "vin_charge_pc": 0.0}
+    for k in ("X1", "X2"):
+        woken, awake = pwl(name, f"ITW{k}"), pwl(name, f"ITA{k}")
+        deficit = 1e12 * (abs(integral(awake, t_c, t_c + 20e-6)) - abs(integral(woken, t_c, t_c + 20e-6)))
+        limit = max(1e12 * 0.005 * abs(value(awake, t_c + 19e-6)) * 100e-6, 0.5)
+        pin = 1e12 * abs(integral(pwl(name, f"IP{k}"), t_w, t_c))
+        worst["wake_margin"] = max(worst["wake_margin"], abs(deficit) / limit)
+        worst["wake_deficit_pc"] = max(worst["wake_deficit_pc"], abs(deficit))
+        worst["vin_charge_pc"] = max(worst["vin_charge_pc"], pin)
+    return worst
+
+
+@pytest.mark.parametrize("name", ["wake_a.sp", "wake_b.sp"])
+def test_wake_known_answers_in_either_order(name):
+    figures, _ = run(name)
+    for key, answer in expected_wake(name).items():
+        assert figures[key] == pytest.approx(answer, rel=1e-3), key
+    assert figures["vin_err_mv"] == pytest.approx(0.5, rel=1e-6)
+    # the worst margin is the small case's, the worst deficit the large case's
+    assert figures["wake_margin"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["wake_deficit_pc"] == pytest.approx(20.0, rel=1e-3)
+
+
+def test_wake_garbled_input_fails():
+    figures, log = run("wake_c.sp")
+    for key in ("wake_margin", "wake_deficit_pc", "vin_charge_pc", "vin_err_mv"):
+        assert key not in figures
+    assert "margin_x1" in figures

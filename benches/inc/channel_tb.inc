@@ -10,20 +10,24 @@
 .include ../../spice/stim_channel.spice
 .include seq_drive.inc
 .include electrode.inc
+.include row_load.inc
 .param vdd=3.3 vddl=1.2 vin=1.0
 
-* supplies
-VDDH vddh 0 {vdd}
-VDDLC vddl 0 {vddl}
-VDDLG vddlg 0 {vddl}
+* supplies, up in the first microsecond
+* The run starts from the channel unpowered, because an operating point of the powered channel
+* with its sequencer's outputs still unknown did not converge.
+VDDH vddh 0 PWL(0 0 1u {vdd})
+VDDLC vddl 0 PWL(0 0 1u {vddl})
+VDDLG vddlg 0 PWL(0 0 1u {vddl})
 
 * IBIAS: 5 uA with 10 MOhm in parallel
 IB vddh ibias 5u
 RIB vddh ibias 10meg
 
-* the pixel holds VIN, through 10 kOhm
+* the pixel holds VIN on 2 pF, behind 10 kOhm
 VPIX pix 0 PWL(0 {vin} 500u {vin} 3m {vin+slope*2.5m})
 RPIX pix vin 10k
+CHOLD vin 0 2p
 CWVIN vin 0 0.2p
 
 * 1 MHz clock with 5 ns edges, reset, start and range select, each through 1 kOhm
@@ -42,5 +46,6 @@ RRSEL rsels rsel 1k
 * a running clock never trips it, and the clock_stop benches run the channel with it.
 Xtie clkok vddlg 0 sg13g2_tiehi
 xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
-xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
-.save v(ch) v(ref) v(e) i(vit) v(short) v(nch) v(pch) v(pref) v(nref) v(vddl) v(vddh) v(rsels) v(busy) v(rst_n) i(vddh) i(vddlc)
+xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood wake stim_channel
+xload 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
+.save v(ch) v(ref) v(e) i(vit) v(short) v(nch) v(pch) v(pref) v(nref) v(vddl) v(vddh) v(rsels) v(busy) v(rst_n) v(wake) i(vddh) i(vddlc)

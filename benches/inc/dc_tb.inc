@@ -24,7 +24,7 @@ VSH lsh 0 0
 VWAKE lwake 0 {vddl}
 xlog vddlg 0 lrng lpch lpref lnch lnref lsh lwake range pch pref nch nref short wake logic_drive
 xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood wake stim_channel
-xload vddh 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
+xload 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
 * load: CH -- 10 kOhm -- 0.25 V -- REF, 1 pF of wiring on each side
 VIT ch chx 0
 RT chx e 10k

@@ -1,12 +1,9 @@
-* electrode: the three-element Pt-black electrode model of the specification (20 nF double layer
-* parallel to 10 MOhm Faradaic resistance, in series with 10 kOhm tissue) between CH and REF,
-* with 1 pF of estimated wiring on each of CH and REF. VIT is a 0 V probe in series with the
-* tissue resistor: i(vit) < 0 is cathodic (current from REF through the tissue into CH).
-* Bench load, not part of the IP: plain elements. The deck may raise cw after this file.
+* electrode: the electrode model between CH and REF, with 1 pF of estimated wiring on each of CH
+* and REF. VIT is a 0 V probe in series with the tissue resistor: i(vit) < 0 is cathodic (current
+* from REF through the tissue into CH). The deck may raise cw after this file.
+.include electrode_model.inc
 .param cw=1p
 VIT ch chx 0
-RT chx e 10k
-CDL e ref 20n
-RF e ref 10meg
+xel chx ref e electrode_model
 CWCH ch 0 {cw}
 CWREF ref 0 {cw}

@@ -3,10 +3,10 @@
 * v(nch), v(pch) (logic at the level shifters' inputs), i(vit) (tissue current, < 0 cathodic),
 * v(e) and v(ref) (across the double layer), v(ch), v(vddl), v(vddh), v(rsels) and i(vddh), and the
 * scalar t_from: the pulse measured is the first whose shorting ends after t_from.
-* Included inside a .control section, after the tran. Tested on synthetic waveforms of known
+* Included inside a .control section, after the tran; the supplies are read at its end. Tested on synthetic waveforms of known
 * figures by tests/test_measure.py (tests/cases/pulse_*.sp).
-let vh = v(vddl)[0]/2
-let vhh = v(vddh)[0]
+let vh = v(vddl)[length(v(vddl))-1]/2
+let vhh = v(vddh)[length(v(vddh))-1]
 * logic edges at the level shifters' inputs (50% of VDDL)
 meas tran t_sh_end when v(short)=$&vh fall=1 td=$&t_from
 meas tran t_c_start when v(nch)=$&vh rise=1 td=$&t_from

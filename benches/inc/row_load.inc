@@ -1,26 +1,20 @@
 * row_load: the gates of the 31 other pixels of a row on the row's lines, and the lines' wire
-* Each line carries one kit device with 31 times the width of the pixel's devices on that line,
-* so the shifters see the gates' own voltage-dependent charge; source and drain sit at the rail
-* that the pixels' devices mostly see at their edges. Instanced on the channel's inner nodes.
-.subckt row_load VDDH VSS RNG RNGB PCHB PREFB NCH NREF SHB WAKE WAKEB
+* Each gate load is a kit capacitor of the charge that 31 pixels' devices on that line take over a
+* full swing (benches/blocks/gate_load.sp, tt). Kit capacitors and not the devices themselves,
+* because with the devices in place the channel's operating point did not converge.
+* Instanced on the channel's inner nodes.
+.subckt row_load VSS RNG RNGB PCHB PREFB NCH NREF SHB WAKE WAKEB
 
-* range switches: force w=10u and sense w=2u, l=0.5u, 31 times
-XLRNG VSS RNG VSS VSS sg13_hv_nmos w=372u l=0.5u ng=62 as=64p ad=64p ps=868u pd=868u
-XLRNGB VSS RNGB VSS VSS sg13_hv_nmos w=372u l=0.5u ng=62 as=64p ad=64p ps=868u pd=868u
-
-* bridge switches, w=9u, 31 times
-XLPCH VDDH PCHB VDDH VDDH sg13_hv_pmos w=279u l=0.4u ng=62 as=50p ad=50p ps=688u pd=688u
-XLPREF VDDH PREFB VDDH VDDH sg13_hv_pmos w=279u l=0.4u ng=62 as=50p ad=50p ps=688u pd=688u
-XLNCH VSS NCH VSS VSS sg13_hv_nmos w=279u l=0.45u ng=62 as=50p ad=50p ps=688u pd=688u
-XLNREF VSS NREF VSS VSS sg13_hv_nmos w=279u l=0.45u ng=62 as=50p ad=50p ps=688u pd=688u
-
-* shorting switches, two of w=9u, 31 times
-XLSH VDDH SHB VDDH VDDH sg13_hv_pmos w=558u l=0.4u ng=124 as=100p ad=100p ps=1376u pd=1376u
-
-* sleep switches, w=1u, 31 times
-XLWAKE VDDH WAKE VDDH VDDH sg13_hv_pmos w=62u l=0.4u ng=62 as=21p ad=21p ps=166u pd=166u
-XLWAKEBP VDDH WAKEB VDDH VDDH sg13_hv_pmos w=31u l=0.4u ng=31 as=11p ad=11p ps=83u pd=83u
-XLWAKEBN VSS WAKEB VSS VSS sg13_hv_nmos w=62u l=0.45u ng=62 as=21p ad=21p ps=166u pd=166u
+* 31 pixels' gates
+XLRNG RNG VSS cap_cmim w=23.3u l=23.3u ; 0.82 pF, force and sense switches
+XLRNGB RNGB VSS cap_cmim w=23.3u l=23.3u ; as RNG
+XLPCH PCHB VSS cap_cmim w=18u l=18u ; 0.49 pF, P switches
+XLPREF PREFB VSS cap_cmim w=18u l=18u ; as PCHB
+XLNCH NCH VSS cap_cmim w=19.3u l=19.3u ; 0.56 pF, N switches
+XLNREF NREF VSS cap_cmim w=19.3u l=19.3u ; as NCH
+XLSH SHB VSS cap_cmim w=25.5u l=25.5u ; 0.98 pF, two shorting switches
+XLWAKE WAKE VSS cap_cmim w=8.6u l=8.6u ; 0.11 pF, sleep switches
+XLWAKEB WAKEB VSS cap_cmim w=11.1u l=11.1u ; 0.18 pF, sleep switches
 
 * wire along 32 pixels, about 5 mm a line
 Cw_rng RNG VSS 0.8p ; estimate
