@@ -8,7 +8,7 @@ box values 0 0 0 0
 
 # device rows, each with a channel of metal3 tracks above; metal4 spine at the right edge
 
-set ports {VDDH VSS VIN INN SENSE VBP VCP VCN RNG RNGB PCHB PREFB NCH NREF CH REF}
+set ports {VDDH VSS VIN INN SENSE VBP VCP VCN RNG RNGB PCHB PREFB NCH NREF CH REF WAKE WAKEB VBPS VNS}
 set risers {}
 set tracks {}
 set xmax 0
@@ -63,10 +63,11 @@ proc mos {name type w l nf x y flip nets} {
     set narrow [expr {$w < 2.0 && $nf == 1}]
     if {$narrow} {
         # too narrow for two straps: one row, each strap kept to its own side
+        set off [expr {max($half - 0.6, 0.48)}]
         set yd $y
         set ys $y
-        set xd [expr {$x + $s * (-$half + 0.6)}]
-        set xs [expr {$x + $s * ($half - 0.6)}]
+        set xd [expr {$x - $s * $off}]
+        set xs [expr {$x + $s * $off}]
         set xg $x
     }
 
@@ -78,6 +79,10 @@ proc mos {name type w l nf x y flip nets} {
             set xc [expr {$x + $s * (-$half + $parity * $p)}]
             set lo [expr {min($xc, $xr) - 0.15}]
             set hi [expr {max($xc, $xr) + 0.15}]
+            # metal3 minimum area on short gates
+            if {$hi - $lo < 0.5} {
+                if {$xr < $x} { set hi [expr {$lo + 0.5}] } else { set lo [expr {$hi - 0.5}] }
+            }
             rect metal2 [expr {$xc - 0.1}] [expr {$y - 0.42}] [expr {$xc + 0.1}] [expr {$y + 0.42}]
         }
         rect metal3 $lo [expr {$yy - 0.15}] $hi [expr {$yy + 0.15}]
@@ -92,9 +97,11 @@ proc mos {name type w l nf x y flip nets} {
     set yg [expr {$y + $w / 2.0 + 0.22}]
     if {$nf == 1} {
         # single-finger pads of short gates are under the metal2 minimum area
+        set pw [expr {max($l - 0.22, 0.2)}]
+        set ph [expr {max(0.575, 0.16 / $pw)}]
         foreach sy {1 -1} {
-            rect metal2 [expr {$x - $l / 2.0 + 0.11}] [expr {$y + $sy * ($w / 2.0 + 0.075)}] \
-                [expr {$x + $l / 2.0 - 0.11}] [expr {$y + $sy * ($w / 2.0 + 0.65)}]
+            rect metal2 [expr {$x - $pw / 2.0}] [expr {$y + $sy * ($w / 2.0 + 0.075)}] \
+                [expr {$x + $pw / 2.0}] [expr {$y + $sy * ($w / 2.0 + 0.075 + $ph)}]
         }
     }
     set best 0
@@ -283,6 +290,8 @@ mos MSF1 nmos 5 0.5 2 [expr {$xc - 10.0}] $y 0 {SRC RNG TOPH VSS}
 mos MSET nmos 25 1 4 $xc $y 0 {DRAIN GATE SRC VSS}
 mos MSF0 nmos 5 0.5 2 [expr {$xc + 10.0}] $y 1 {SRC RNGB TOPL VSS}
 mos MSS0 nmos 2 0.5 1 [expr {$xc + 16.0}] $y 1 {SENSE RNGB TOPL/s VSS}
+mos MPKS nmos 1 0.45 1 [expr {$xc + 22.0}] $y 0 {DRAIN WAKEB PK VSS}
+mos MPK nmos 1 4 1 [expr {$xc + 28.0}] $y 0 {PK VNS VSS VSS}
 set top [channel [expr {$y + 14.0}]]
 
 # range units: dummy, U1, U3, U4, U2, dummy
@@ -337,29 +346,33 @@ set top [channel [expr {$y0 + 6 * $rpitch + 0.5}]]
 # stim_ota
 # ota sizes: name type w(one finger) l nf drain gate source bulk (schematic w = w x nf)
 set ota_n {
-    MN1A  nmos 10 8 2  FL   VNB  VSS  VSS
-    MN1B  nmos 10 8 2  FL   VNB  VSS  VSS
-    MNC1  nmos 10 2 4  D1   VNC  FL   VSS
-    MNB   nmos 10 8 1  VNB  VNB  VSS  VSS
-    MNCB  nmos 1  8 1  VNC  VNC  VSS  VSS
-    MNB2  nmos 10 8 1  VCPI VNB  VSS  VSS
-    MOL   nmos 10 8 2  GATE VNB  VSS  VSS
-    MNC2  nmos 10 2 4  MID  VNC  FR   VSS
-    MN2B  nmos 10 8 2  FR   VNB  VSS  VSS
-    MN2A  nmos 10 8 2  FR   VNB  VSS  VSS
+    MN1A  nmos 10 8    2  FL   VNB   VSS VSS
+    MN1B  nmos 10 8    2  FL   VNB   VSS VSS
+    MNC1  nmos 10 2    4  D1   VNC   FL  VSS
+    MNB   nmos 10 8    1  VNB  VNB   VSS VSS
+    MNCB  nmos 1  8    1  VNC  VNC   VSS VSS
+    MNB2  nmos 10 8    1  VCPI VNB   VSS VSS
+    MOL   nmos 10 8    2  GATE VNB   VSS VSS
+    MSO   nmos 1  0.45 1  GATE WAKEB VSS VSS
+    MNC2  nmos 10 2    4  MID  VNC   FR  VSS
+    MN2B  nmos 10 8    2  FR   VNB   VSS VSS
+    MN2A  nmos 10 8    2  FR   VNB   VSS VSS
 }
 set ota_p {
-    MB1   pmos 2.5 2 1  VNB  VBP  VDDH VDDH
-    MB2   pmos 2.5 2 1  VNC  VBP  VDDH VDDH
-    MT1   pmos 5  2 1  TAIL VBP  VDDH VDDH
-    MT2   pmos 5  2 1  TAIL VBP  VDDH VDDH
-    MP1   pmos 10 6 1  P1   D1   VDDH VDDH
-    MPC1  pmos 10 2 2  D1   VCPI P1   VDDH
-    MPC2  pmos 10 2 2  MID  VCPI P2   VDDH
-    MP2   pmos 10 6 1  P2   D1   VDDH VDDH
-    MO    pmos 10 2 1  GATE MID  VDDH VDDH
-    MPBA  pmos 2  6 1  XA   VCPI VDDH VDDH
-    MPBB  pmos 5  1 1  VCPI VCPI XA   VDDH
+    MSA   pmos 1   0.4 1  VBPX WAKEB VBP  VDDH
+    MSS   pmos 1   0.4 1  VBPX WAKE  VBPS VDDH
+    MB1   pmos 2.5 2   1  VNB  VBPX  VDDH VDDH
+    MB2   pmos 2.5 2   1  VNC  VBPX  VDDH VDDH
+    MT1   pmos 5   2   1  TAIL VBPX  VDDH VDDH
+    MT2   pmos 5   2   1  TAIL VBPX  VDDH VDDH
+    MP1   pmos 10  6   1  P1   D1    VDDH VDDH
+    MPC1  pmos 10  2   2  D1   VCPI  P1   VDDH
+    MPC2  pmos 10  2   2  MID  VCPI  P2   VDDH
+    MP2   pmos 10  6   1  P2   D1    VDDH VDDH
+    MO    pmos 10  2   1  GATE MID   VDDH VDDH
+    MSM   pmos 1   0.4 1  MID  WAKE  VDDH VDDH
+    MPBA  pmos 2   6   1  XA   VCPI  VDDH VDDH
+    MPBB  pmos 5   1   1  VCPI VCPI  XA   VDDH
 }
 # input pair: nf=1 fingers of w x l, pairs in the pattern (A on INN, B on VIN), 4 a side
 set ota_pair {w 10 l 3 pattern ABBA}
@@ -383,12 +396,12 @@ set top [channel [expr {$y + 7.0}]]
 set y [expr {$top + 8.0}]
 set slot [ccarray MPAIR pmos [dict get $ota_pair w] [dict get $ota_pair l] 2.0 $y 12.4 \
     [list [dict get $ota_pair pattern]] {TAIL FL FR INN VIN VDDH} {0}]
-set xend [devrow $ota_p [expr {$slot + 3.0}] $y]
+set xend [devrow $ota_p [expr {$slot + 1.0}] $y]
 set top [channel [expr {$y + 7.5}]]
 
 # compensation capacitor, beside the pMOS row; the channel's tracks pass under it
 set cu [dict get $ota_cap w]
-set cx [expr {$xend + $cu + 3.0}]
+set cx [expr {$xend + $cu + 2.0}]
 set cy [expr {$y - 4.5 + $cu + 3.0}]
 set ux [expr {($cu + 1.8) / 2.0}]
 place [magic::gencell_makecell sg13g2::cap_cmim w $cu l $cu nx 2 ny 2] XCC $cx $cy
@@ -406,7 +419,7 @@ set count {}
 foreach t $tracks { dict incr count [lindex $t 0] }
 set spine {}
 set xs [expr {$xmax + 3.0}]
-set order {VDDH VSS VIN INN SENSE VBP VCP VCN RNG RNGB NCH PCHB CH REF PREFB NREF}
+set order {VDDH VSS VIN INN SENSE VBP VCP VCN RNG RNGB WAKE WAKEB VBPS VNS NCH PCHB CH REF PREFB NREF}
 set lowpins {NCH PCHB CH REF PREFB NREF}
 foreach net [concat $order [dict keys $count]] {
     if {[dict exists $spine $net]} continue
