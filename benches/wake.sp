@@ -228,7 +228,7 @@ CWRAl5 refal5 0 {cw}
 
 .save v(vddl) v(wakeh) v(nchh) v(wkh) v(wkl) i(vitwh1) i(vitah1) i(vpinwh1) v(vinwh1) v(vinah1) i(vitwh2) i(vitah2) i(vpinwh2) v(vinwh2) v(vinah2) i(vitwh3) i(vitah3) i(vpinwh3) v(vinwh3) v(vinah3) i(vitwh4) i(vitah4) i(vpinwh4) v(vinwh4) v(vinah4) i(vitwh5) i(vitah5) i(vpinwh5) v(vinwh5) v(vinah5) i(vitwl1) i(vital1) i(vpinwl1) v(vinwl1) v(vinal1) i(vitwl2) i(vital2) i(vpinwl2) v(vinwl2) v(vinal2) i(vitwl3) i(vital3) i(vpinwl3) v(vinwl3) v(vinal3) i(vitwl4) i(vital4) i(vpinwl4) v(vinwl4) v(vinal4) i(vitwl5) i(vital5) i(vpinwl5) v(vinwl5) v(vinal5)
 .control
-tran 0.1u 1042u
+tran 0.5u 1042u
 let vh = v(vddl)[length(v(vddl))-1]/2
 meas tran t_w when v(wakeh)=$&vh rise=1
 meas tran t_c when v(nchh)=$&vh rise=1
