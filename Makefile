@@ -12,7 +12,8 @@
 #   make clock_stop  the clock stopped mid-cathodic and mid-anodic and restarted 1 ms later, at
 #                 the typical and skew corners
 #   make crossings  each block's shortest bench at the crossings that the four corners miss
-#                 (benches/crossings.toml); docs/crossings.md records the table
+#                 (benches/crossings.toml, the rows that stand at every corner); fails on a missed
+#                 row; docs/crossings.md records the table
 #   make layout   stim_core drawn by Magic from the kit's generators, EXTBlock added by KLayout:
 #                 build/layout/stim_core.gds, which signoff/stim_core.toml and signoff/stim.toml read
 #   make seq      the sequencer's testbench around the channel model and its reset test, in
@@ -51,7 +52,7 @@ CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 all: pulse
 
 pulse: cosim layout
-	signoff sim signoff/stim.toml pulse_hi --corner tt
+	signoff sim signoff/stim.toml pulse_hi --corner tt --samples 0
 
 cosim: $(BUILD)/cosim/stim_seq.vvp
 
@@ -131,10 +132,9 @@ clock_stop: cosim layout
 	signoff sim signoff/stim.toml clock_stop_cath clock_stop_anod --corner tt,skew -j 3 --out $(BUILD)/clock_stop
 
 CROSSINGS := ss_hot_rbcs,ss_hot_rwcs,ff_hot_lowv,ff_cold_lowv,ss_rwcs_cbcs,ff_rbcs_cwcs
-# function_typ is held at tt alone, so it reads as missed at every crossing and the command
-# exits non-zero; docs/crossings.md records every figure.
+# docs/crossings.md records every figure; a row missed at a crossing fails the target.
 crossings: cosim layout
-	-signoff sim benches/crossings.toml blocks_switches blocks_vccs blocks_mirror_chain blocks_vddl_det dc loop pulse_hi \
+	signoff sim benches/crossings.toml blocks_switches blocks_vccs blocks_mirror_chain blocks_vddl_det dc loop pulse_hi \
 	  --corner $(CROSSINGS) --samples 0 -j 8 --out $(BUILD)/crossings
 
 # matplotlib in a venv of its own, for the plots alone

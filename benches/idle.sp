@@ -75,15 +75,21 @@ xpl1 apl1 0 vinl1 vbpl vcpl vcnl vbpsl vnsl rngl rngbl pchbl prefbl nchhl nrefhl
 .save i(vddh) i(vddlc) v(ch) v(ref) v(vddh) v(vddl) v(clkok_b) i(vrh) i(vrhl) i(vrl) i(vrll)
 + i(vah0) i(vah1) i(val0) i(val1) v(xdut.wakeh) v(wakehh) v(wakehl)
 .control
-tran 10n 100u
+tran 100n 100u
+* a run cut short leaves no figure
+let t_last = time[length(time)-1]
+if t_last < 99.9u
+  echo idle: the transient stopped at $&t_last
+  quit 1
+end
 meas tran ih avg i(vddh) from=80u to=100u
 meas tran il avg i(vddlc) from=80u to=100u
 let supply_ua = -(ih + il)*1e6
 meas tran vch find v(ch) at=100u
-let ch_below_mv = 1000*(v(vddh)[0] - vch)
+let ch_below_mv = 1000*(v(vddh)[length(v(vddh))-1] - vch)
 * the watchdog sees the clock through the window
 meas tran clkok_min min v(clkok_b) from=80u to=100u
-let clock_good = clkok_min gt v(vddl)[0]/2
+let clock_good = clkok_min gt v(vddl)[length(v(vddl))-1]/2
 * every pixel asleep: its wake line low
 meas tran wake_max max v(xdut.wakeh) from=80u to=100u
 meas tran wake_max_h max v(wakehh) from=80u to=100u

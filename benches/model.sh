@@ -30,6 +30,7 @@ spice() {
 .include $run/channel.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $root/benches/inc/logic_drive.inc
+.include $root/benches/inc/row_load.inc
 .param $params
 .include $root/benches/model/$body
 .end

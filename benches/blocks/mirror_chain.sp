@@ -9,7 +9,7 @@
 VDDH vddh 0 {vdd}
 IB vddh ibias 5u
 RIB vddh ibias 10meg
-xbias vddh 0 ibias vbp vcp vcn stim_bias
+xbias vddh 0 ibias vbp vcp vcn vbps vns stim_bias
 
 * M_SET stand-in: a bench current source with 10 MOhm, drawing Iref from the mirror's input
 IREF in 0 100u

@@ -18,8 +18,9 @@ XMMIR drain drain vddh vddh sg13_hv_pmos w=80u l=6u as=27.2p ad=27.2p ps=160.68u
 VIN vin 0 0.5
 RIN vin inp 10k
 
-XOTA vddh 0 inp sense gate vbp 0 0 stim_ota
-XRSET 0 drain gate sense vddh 0 stim_rset
+* awake: WAKE at VDDH, WAKEB and VNS at VSS, VBPS unused
+XOTA vddh 0 inp sense gate vbp 0 0 vddh 0 vddh stim_ota
+XRSET 0 drain gate sense vddh 0 0 0 stim_rset
 
 .control
 set num_threads=1

@@ -26,8 +26,9 @@ VAM md drain 0
 VIN vin 0 1.0
 RIN vin inp 10k
 
-XOTA vddh_ota 0 inp inn gate vbp 0 0 stim_ota
-XRSET 0 drain gate sense rng rngb stim_rset
+* awake: WAKE at VDDH, WAKEB and VNS at VSS, VBPS unused
+XOTA vddh_ota 0 inp inn gate vbp 0 0 vddh_ota 0 vddh_ota stim_ota
+XRSET 0 drain gate sense rng rngb 0 0 stim_rset
 VRNG rng 0 {rng*vdd}
 VRNGB rngb 0 {(1-rng)*vdd}
 
@@ -38,7 +39,7 @@ VAC acin 0 0 ac 1
 
 * output range: a second OTA held at the output level vset by a DC servo and open at AC
 * A choke closes the servo at DC, so INN settles where OUTS = vset plus the input offset.
-XOTAS vddh 0 inps inns outs vbp 0 0 stim_ota
+XOTAS vddh 0 inps inns outs vbp 0 0 vddh 0 vddh stim_ota
 VINPS inps 0 0.5
 ESET innset inps outs vset 1
 VSET vset 0 1.0

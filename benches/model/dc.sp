@@ -15,17 +15,19 @@ VPIX pix 0 1.0
 RPIX pix vin 10k
 CWVIN vin 0 0.2p
 
-* logic levels: 100 uA range, cathodic
+* logic levels: 100 uA range, cathodic, awake
 VRNG lrng 0 {vddl}
 VPCH lpch 0 0
 VPREF lpref 0 {vddl}
 VNCH lnch 0 {vddl}
 VNREF lnref 0 0
 VSH lsh 0 0
-xlog vddlg 0 lrng lpch lpref lnch lnref lsh range pch pref nch nref short logic_drive
+VWAKE lwake 0 {vddl}
+xlog vddlg 0 lrng lpch lpref lnch lnref lsh lwake range pch pref nch nref short wake logic_drive
 
 * channel and electrode voltage
-xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
+xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood wake stim_channel
+xload 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
 VEL ref ch 1.0
 
 .save v(vin) v(ref) v(ch) i(vel) v(vddlg)

@@ -1,7 +1,8 @@
 * model pulse: one full-scale pulse of the whole channel into the electrode model, to the start of shorting
 * Logic comes through 1 kOhm and kit buffers on the sequencer's cycle timing, without its reset
 * hold. Each input toggles once at 1 us, so every level shifter is driven through a real edge;
-* the range toggle leaves the loop 19 us to settle, as the sequencer's 20 settling cycles do.
+* the range toggle leaves the loop 19 us to settle, as the sequencer's 20 settling cycles do, and
+* WAKE rises there from sleep as the sequencer's wake does at start.
 * The run deck sets rsel (1: 100 uA range), tph (phase length), cdl and rf (double layer).
 
 .param tsh0=20u tcs=21u tce={tcs+tph} tas={tce+10u} tae={tas+tph} tsh1={tae+1u}
@@ -26,10 +27,12 @@ VPREF lpref 0 PWL(0 {vddl} 1u {vddl} 1.005u 0 {tcs} 0 {tcs+5n} {vddl} {tas} {vdd
 VNCH lnch 0 PWL(0 {vddl} 1u {vddl} 1.005u 0 {tcs} 0 {tcs+5n} {vddl} {tce} {vddl} {tce+5n} 0)
 VPCH lpch 0 PWL(0 {vddl} 1u {vddl} 1.005u 0 {tas} 0 {tas+5n} {vddl} {tae} {vddl} {tae+5n} 0)
 VNREF lnref 0 PWL(0 {vddl} 1u {vddl} 1.005u 0 {tas} 0 {tas+5n} {vddl} {tae} {vddl} {tae+5n} 0)
-xlog vddlg 0 lrng lpch lpref lnch lnref lsh range pch pref nch nref short logic_drive
+VWAKE lwake 0 PWL(0 0 1u 0 1.005u {vddl} {tsh1} {vddl} {tsh1+5n} 0)
+xlog vddlg 0 lrng lpch lpref lnch lnref lsh lwake range pch pref nch nref short wake logic_drive
 
-* channel and electrode, 1 pF of estimated wiring on CH and REF
-xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
+* channel, the row's gate loads, and the electrode with 1 pF of estimated wiring on CH and REF
+xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood wake stim_channel
+xload 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
 VIT ch chx 0
 RT chx e 10k
 CDL e ref {cdl}

@@ -252,6 +252,56 @@ is ignored. The double layer is 22 to 29 mV 500 us after shorting begins: a phas
 leaves about 250 mV, and shorting takes it down with tau = 20 nF x 12 kOhm, as after a reset
 (reset_mid_pulse).
 
+## The pixel and its row (stim_pixel, stim_row)
+
+The channel is split where an array of pixels shares it. stim_row holds what one row of pixels
+shares: stim_bias, the seven level shifters (RANGE, PCH, PREF, NCH, NREF, SHORT and WAKE), the
+kit inverter on SHORT, and stim_vddl_det. stim_pixel holds one electrode's circuit, stim_core
+with its sleep devices and stim_short. stim_channel is one row and one pixel, and it stays the
+channel of every locked row's bench. The row's lines (RNG, RNGB, PCHB, PREFB, NCH, NREF, SHB, WAKE
+and WAKEB) run along 32 pixels, so every bench of stim_channel hangs the gates of 31 more pixels
+and about 5 mm of wire on them (benches/inc/row_load.inc). The gates are kit capacitors of the
+charge that 31 pixels' devices take over a full swing: 0.82 pF on RNG and RNGB, 0.49 pF on each P
+switch line, 0.56 pF on each N switch line, 0.98 pF on SHB, 0.11 and 0.18 pF on WAKE and WAKEB
+(benches/blocks/gate_load.sp, tt), each with 0.8 pF of estimated wire. Kit devices in their
+place left the pulse bench's operating point unconverged (docs/failures.md, entry 28).
+
+Each shifter's OUT now leaves through a two-stage buffer (2u/4u, then 10u/20u) and its OUTB
+straight from its NAND, whose four devices are 10 um wide; both drive about 2 pF.
+
+### Sleep
+
+The sequencer raises wake on the cycle after START and drops it when shorting begins after the
+anodic phase, so a pixel is awake for 222 cycles of each pulse. While WAKE is low:
+- the OTA's VBP units take their gates from VBPS in place of VBP (XMSA, XMSS). stim_bias makes
+  VBPS from a 50 nA copy of IBIAS (a 0.5u/20u nMOS, 1/100 of the receiver) into a pMOS diode five
+  VBP units wide, so each unit carries about 10 nA, 1/500 of its 5 uA. The tail keeps 20 nA and
+  each fold sink about 10 nA, so the input pair and TAIL stay biased.
+- MID is held at VDDH (XMSM), which turns the output stage off, and the OTA's output, M_SET's
+  gate, is held at VSS (XMSO), so M_SET is off at any VIN.
+- XMPKS lets XMPK, a copy of the row's VNS diode (1u/4u at 10 nA), draw 10 nA from the mirror's
+  input. The mirror copies it into the sink's diode, so both gates wait near their thresholds.
+
+By hand the pixel asleep draws 20 nA of tail, about 20 nA through the MID clamp (the fold
+current that the p-mirror no longer carries), 15 nA in the three bias branches and 2 x 10 nA of
+parking: 75 nA. idle prints 73.7 to 74.9 nA at tt over VIN = 0 and 1.0 V on both ranges, and
+69.7 to 84.8 nA at the four corners, against 0.5 uA (stretch 0.1 uA). The row draws 18.95 uA
+at tt (18.1 to 19.9 uA at the four corners, IBIAS included): 15 uA of bias as before, 60 nA of
+sleep bias, and the detector's replica and the shifters' static draw; its budget is 20 uA at tt.
+The channel at VIN = 0 draws 20.1 uA at tt against 56.4 uA awake before.
+
+At a wake the mirror's gate (about 9 pF) and the sink's (about 15 pF) start from the 10 nA
+level, so at code 1 of the 25 uA range (98 nA) they move by about n Ut ln 10, 80 mV, which the
+reference current makes up in a few microseconds; at full scale the OTA slews M_SET's gate up in
+well under a microsecond. The 20 settling cycles therefore stay as they were. The wake benches
+(wake_hi, wake_lo) compare each woken pulse at codes 1, 2, 4, 16 and 255 with a pixel awake
+throughout, over the cathodic phase's first 20 us.
+
+Asleep, INN sits at VSS (M_SET is off), so the input pair is unbalanced and INP's device is
+off: a wake turns it back on, and its gate charge is drawn from VIN. With the tail at 20 nA
+rather than floating, TAIL starts near its working level, and the wake benches print 0.04 to
+0.06 pC drawn through the VIN pin against a budget of 0.1 pC.
+
 ## Pulse sequence and the phase edges
 
 The sequencer counts 1 MHz cycles: 20 cycles of settling with shorting on after START (the loop

@@ -276,3 +276,43 @@ from the schematic unless said otherwise.
 - Fix: their wire estimates (Cw_sn, Cw_sp, 1 fF each), as every other node carries. In scratch
   runs at the four corners with maximum steps of 20, 50, 100 and 200 ns, every trip and release
   then came through, within 0.1 us of each other.
+
+## 27. Buffered level shifter outputs stopped the channel's operating point
+- Seen: with a two-inverter buffer after both the NOR (OUT) and the NAND (OUTB) of stim_lvlshift,
+  sized for a row of pixels, the operating point of the whole channel failed in dc, idle and
+  pulse_hi at tt: gmin stepping, source stepping and the transient operating point all failed,
+  with every node of the shifters and the pixel left at NaN. The shifter alone, the row alone,
+  and the channel with the old shifter all converged.
+- Cause: not found. Bisection showed it followed the OUTB buffer: a buffer on OUT alone
+  converged, one on OUTB alone did not, and options (gmin, itl1, source steps, KLU, rshunt) did
+  not help.
+- Fix: OUT keeps a two-stage buffer (2u/4u, then 10u/20u); OUTB comes straight from the NAND,
+  its devices widened to 10 um, so both drive about 2 pF of a row's gates and wire.
+
+## 28. The row's gate loads as kit devices, and the operating point of the pulse benches
+- Seen: with the 31 other pixels' switch gates as kit devices (one device of 31 times the width
+  a line, source and drain at a rail) the pulse bench's operating point failed; without them it
+  converged. With kit capacitors in their place it still failed, and so did the same deck with
+  nothing but a 1 pF capacitor added on VIN, so the operating point of the powered channel with
+  the sequencer's outputs unknown converged or not by chance.
+- Cause: an operating point on the edge of convergence; a capacitor changes only the matrix's
+  order at DC.
+- Fix: the loads are kit capacitors sized from the devices' gate charge
+  (benches/blocks/gate_load.sp), and every transient with the sequencer starts with the channel
+  unpowered (VDDH, VDDL up in the first microsecond; the sequencer holds reset until 2.2 us), so
+  its operating point is that of a dead circuit. The DC benches (dc, mc, loop, model) and idle
+  converge with the loads in place. The pulse measure reads the supplies at the run's end.
+
+## 29. A wire estimate inside a drawn block
+- Seen: LVS of stim_core refused the schematic after the sleep devices went in: "the schematic
+  holds ideal elements, which can't be drawn: xota/Cw_vbpx".
+- Cause: the estimate of VBPX's wiring was written into stim_ota, which is drawn.
+- Fix: removed; the extraction carries the node's wiring.
+
+## 30. A transient cut short still printed idle figures
+- Seen: idle with its supplies ramped from zero stopped at 0.58 us ("timestep too small",
+  trouble with node range), yet printed pixel_sleep_ua = 0 and row_ua = 0: an average over a
+  window beyond the run's end came out as zero, not as a failed measure.
+- Cause: ngspice's avg measure does not fail on a window past the end of the data.
+- Fix: idle keeps its operating point (it converges) and quits with an error when its transient
+  ends before 100 us; the wake bench does the same before its measures.
