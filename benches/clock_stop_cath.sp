@@ -1,7 +1,7 @@
 * clock_stop_cath: the clock stops high in the middle of the cathodic phase and returns 1 ms later
 * The cathodic phase runs from about 528 us; the last edge rises at 577.5 us, the clock returns
 * with a falling edge at 1578 us.
-.param nclk=577 high=1
+.param nclk=577 high=1 hold=1
 .include inc/clock_stop.inc
 .control
 tran 0.2u 1.88m

@@ -30,8 +30,9 @@ xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_chann
 * clock watchdog, clocked at 1 MHz, loaded by the sequencer's receiver on the bench's VDDL
 VCLK clks 0 PULSE(0 {vddl} 0.5u 5n 5n 495n 1u)
 RCLK clks clk 1k
-xwdog vddl 0 clk clkok stim_wdog
+xwdog vddl 0 clk clkok clki stim_wdog
 xrx clkok_b clkok vddlg 0 sg13g2_buf_1
+Cw_clki clki 0 5f ; estimate: the sequencer's clock pin and its route, as in seq_drive.inc
 .save i(vddh) i(vddlc) v(ch) v(ref) v(vddh) v(vddl) v(clkok_b)
 .control
 tran 10n 50u

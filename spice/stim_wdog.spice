@@ -1,18 +1,29 @@
-.subckt stim_wdog VDDL VSS CLK CLKOK
-* Timer A charges while CLK is low and is cleared while it is high; timer B discharges while
-* CLK is high and is set while it is low. A clock stopped low trips A, one stopped high trips B.
-* Both are switched by CLK itself, with no inverter, because every node that switches at each
-* clock edge adds time points to each transient of the channel that includes this cell.
+.subckt stim_wdog VDDL VSS CLK CLKOK CLKI
+* Timer A charges while CLKI is low and is cleared while it is high; timer B discharges while
+* CLKI is high and is set while it is low. A clock stopped low trips A, one stopped high trips B.
+* CLK reaches nothing but the receiver, whose latch leaves CLKI at a rail for any level on the
+* pin, so a clock stopped between the rails runs one timer out as a stop at a rail does.
+* The receiver is an inverter latched by a keeper, not a six-transistor Schmitt trigger and an
+* output inverter: every stage that switches at each clock edge lengthens the transients of each
+* bench that includes this cell.
 
-* timer A: TA rises through RA while CLK is low
-XRA VDDL TA VSS rppd w=0.5u l=50u b=107 ; 2.8 MOhm at minimum width: tau 7.6 us with 2.7 pF; MRA shunts its 0.43 uA while CLK is high
-XMRA TA CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears 2.7 pF in a few ns and holds TA within a mV of VSS against RA
+* clock receiver, inverting stage held by a keeper from CLKI, then the output stage
+XMC1 CLKB CLK VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; long L: less crowbar current at each edge, and fewer solver iterations than at minimum L
+XMC2 CLKB CLK VDDL VDDL sg13_lv_pmos w=0.9u l=0.5u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; 3x the nMOS: puts the two thresholds either side of VDDL/2
+XMK1 CLKB CLKI VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper, against MC2 sets the falling threshold
+XMK2 CLKB CLKI VDDL VDDL sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; keeper, against MC1 sets the rising threshold
+XMO1 CLKI CLKB VSS VSS sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; edges of about 1 ns into the timers' gates and the sequencer's clock input
+XMO2 CLKI CLKB VDDL VDDL sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; 2x the nMOS for pMOS mobility
+
+* timer A: TA rises through RA while CLKI is low
+XRA VDDL TA VSS rppd w=0.5u l=50u b=107 ; 2.8 MOhm at minimum width: tau 7.6 us with 2.7 pF; MRA shunts its 0.43 uA while CLKI is high
+XMRA TA CLKI VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clears 2.7 pF in a few ns and holds TA within a mV of VSS against RA
 XCA1 TA VSS cap_cmim w=30u l=30u ; largest unit of the kit's generator
 XCA2 TA VSS cap_cmim w=30u l=30u ; second unit, 2.7 pF in all
 
-* timer B: TB falls through RB while CLK is high
+* timer B: TB falls through RB while CLKI is high
 XRB TB VSS VSS rppd w=0.5u l=50u b=107 ; as RA
-XMRB TB CLK VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2x MRA's width for pMOS mobility
+XMRB TB CLKI VDDL VDDL sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2x MRA's width for pMOS mobility
 XCB1 TB VSS cap_cmim w=30u l=30u ; as CA1
 XCB2 TB VSS cap_cmim w=30u l=30u ; as CA2
 
@@ -35,6 +46,8 @@ XMS5 CLKOK X SP VDDL sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.
 XMS6 VSS CLKOK SP VDDL sg13_lv_pmos w=0.45u l=0.13u ng=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u ; feedback, 0.6x the stack
 
 * wire loads
+Cw_clkb CLKB VSS 1f ; estimate: local node
+Cw_clki CLKI VSS 5f ; estimate: route to the clearing devices, the keeper and the port
 Cw_ta TA VSS 5f ; estimate: capacitor plates to reset and inverter
 Cw_tb TB VSS 5f ; estimate: as TA
 Cw_aok AOK VSS 1f ; estimate: local node

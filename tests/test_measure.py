@@ -191,13 +191,16 @@ def test_power_up_garbled_record_fails():
 
 
 @pytest.mark.parametrize("name, want", [
-    # A stops high first, B low first; the peak while running is timer B's in A and timer A's in B
-    ("wdog_a.sp", {"trip_high_us": 5.0, "trip_low_us": 4.0, "release_high_ns": 20.0, "release_low_ns": 12.0,
-                   "trip_level_high_pct": 50.0, "trip_level_low_pct": 45.0, "timer_peak_pct": 7.5,
-                   "clkok_falls": 2, "running_ua": 0.5, "stopped_high_ua": 0.2, "stopped_low_ua": 0.1}),
-    ("wdog_b.sp", {"trip_high_us": 3.0, "trip_low_us": 6.0, "release_high_ns": 15.0, "release_low_ns": 30.0,
-                   "trip_level_high_pct": 40.0, "trip_level_low_pct": 55.0, "timer_peak_pct": 7.5,
-                   "clkok_falls": 2, "running_ua": 0.4, "stopped_high_ua": 0.3, "stopped_low_ua": 0.6}),
+    # A stops high, low, then at VDDL/2 from low; B at VDDL/2 from high, then high, then low. The
+    # peak while running is timer B's in A's first run and timer A's in B's third.
+    ("wdog_a.sp", {"trip_high_us": 5.0, "trip_low_us": 4.0, "trip_mid_us": 3.0, "release_high_ns": 20.0,
+                   "release_low_ns": 12.0, "trip_level_high_pct": 50.0, "trip_level_low_pct": 45.0,
+                   "trip_level_mid_pct": 55.0, "timer_peak_pct": 7.5, "clkok_falls": 3, "running_ua": 0.5,
+                   "stopped_high_ua": 0.2, "stopped_low_ua": 0.1, "stopped_mid_ua": 10.0}),
+    ("wdog_b.sp", {"trip_high_us": 3.0, "trip_low_us": 6.0, "trip_mid_us": 2.0, "release_high_ns": 15.0,
+                   "release_low_ns": 30.0, "trip_level_high_pct": 45.0, "trip_level_low_pct": 60.0,
+                   "trip_level_mid_pct": 40.0, "timer_peak_pct": 8.0, "clkok_falls": 3, "running_ua": 0.4,
+                   "stopped_high_ua": 0.3, "stopped_low_ua": 0.6, "stopped_mid_ua": 12.0}),
 ])
 def test_wdog_known_answers_in_both_orders(name, want):
     figures, _ = run(name)
@@ -205,10 +208,15 @@ def test_wdog_known_answers_in_both_orders(name, want):
         assert figures[key] == pytest.approx(value, rel=1e-3, abs=1e-3), key
 
 
-def test_wdog_two_stops_at_one_level_fail():
-    figures, log = run("wdog_c.sp")
+@pytest.mark.parametrize("name", [
+    "wdog_c.sp",  # two stops high, one at VDDL/2, none low
+    "wdog_d.sp",  # one stop high and one low, none between the rails
+])
+def test_wdog_stops_not_one_at_each_level_fail(name):
+    figures, log = run(name)
     assert "failed" in log
-    for key in ("trip_high_us", "trip_low_us", "release_high_ns", "stopped_high_ua", "clkok_falls"):
+    for key in ("trip_high_us", "trip_low_us", "trip_mid_us", "release_high_ns", "stopped_mid_ua",
+                "clkok_falls"):
         assert key not in figures
 
 
@@ -221,6 +229,10 @@ def test_wdog_two_stops_at_one_level_fail():
     ("clock_stop_b.sp", {"i_at_stop_ua": 100.0, "safe_us": 8.0, "dl_stop_mv": -250.0, "dl_500us_mv": -30.0,
                          "dl_restart_mv": -4.0, "q_after_restart_nc": -5.0, "q_dl_restart_nc": 0.08,
                          "no_phase_after_restart": 0, "safe_held": 0, "busy_held": 1, "bridge_idle": 0}),
+    # D: falls from high to VDDL/2 mid-anodic, where VDDL/2 cannot mark the edges; no phase after
+    ("clock_stop_d.sp", {"i_at_stop_ua": 80.0, "safe_us": 6.0, "dl_stop_mv": 250.0, "dl_500us_mv": 30.0,
+                         "dl_restart_mv": 4.0, "q_after_restart_nc": -0.015, "q_dl_restart_nc": 0.08,
+                         "no_phase_after_restart": 1, "safe_held": 1, "busy_held": 1, "bridge_idle": 1}),
 ])
 def test_clock_stop_known_answers_in_both_orders(name, want):
     figures, _ = run(name)

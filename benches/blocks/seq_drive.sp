@@ -24,8 +24,8 @@ Rrs   rsel_s  RANGE_SEL 1k
 Vvg   vgood_s 0 {vddl}
 Rvg   vgood_s VGOOD 1k
 
-Xwdog VDDL 0 CLK CLKOK stim_wdog
-Xseq VDDL 0 CLK RST_N START RANGE_SEL VGOOD CLKOK PCH PREF NCH NREF SHORT RANGE BUSY WAKE stim_seq_drive
+Xwdog VDDL 0 CLK CLKOK CLKI stim_wdog
+Xseq VDDL 0 CLKI RST_N START RANGE_SEL VGOOD CLKOK PCH PREF NCH NREF SHORT RANGE BUSY WAKE stim_seq_drive
 
 * Loads: about one level shifter's input each
 Cl_pch  PCH   0 50f

@@ -1,17 +1,29 @@
 * clock_stop_measure: figures of a clock stop in the middle of a pulse, inside .control after the tran
 * Expects the scalars t_in_stop (a time while the clock is stopped) and cdl (the double layer's
-* capacitance), and the vectors v(clk) (the sequencer's clock pin), v(vddl), v(vddh), v(short),
+* capacitance), and the vectors v(clk) (the clock pin), v(vddl), v(vddh), v(short),
 * v(nch), v(pch), v(pref), v(nref), v(busy) (logic), the bridge and shorting gates
 * v(xdut.nchh), v(xdut.nrefh), v(xdut.pchb), v(xdut.prefb), v(xdut.shb), i(vit) (tissue current,
 * < 0 cathodic), v(e) and v(ref). Tested on synthetic records by tests/test_measure.py
 * (tests/cases/clock_stop_*.sp).
 let vh = v(vddl)[0]/2
+let vq = v(vddl)[0]/4
+let v3q = 3*v(vddl)[0]/4
 let vhh = v(vddh)[0]
 let t_end = time[length(time)-1]
 
-* the clock's last edge before the stop and its first after it
-meas tran t_last when v(clk)=$&vh cross=last from=0 to=$&t_in_stop
-meas tran t_restart when v(clk)=$&vh cross=1 td=$&t_in_stop
+* the clock's last edge before the stop and its first after it: at VDDL/2 for a stop at a rail;
+* for a stop between the rails, which VDDL/2 cannot mark, the last crossing of 1/4 or 3/4 of VDDL
+* before the stop and the first after it
+meas tran clk_stop find v(clk) at=$&t_in_stop
+let mid = (clk_stop gt vq)*(clk_stop lt v3q)
+meas tran th when v(clk)=$&vh cross=last from=0 to=$&t_in_stop
+meas tran tq when v(clk)=$&vq cross=last from=0 to=$&t_in_stop
+meas tran t3q when v(clk)=$&v3q cross=last from=0 to=$&t_in_stop
+meas tran fh when v(clk)=$&vh cross=1 td=$&t_in_stop
+meas tran fq when v(clk)=$&vq cross=1 td=$&t_in_stop
+meas tran f3q when v(clk)=$&v3q cross=1 td=$&t_in_stop
+let t_last = mid*max(tq, t3q) + (1 - mid)*th
+let t_restart = mid*min(fq, f3q) + (1 - mid)*fh
 meas tran i_stop find i(vit) at=$&t_last
 let i_at_stop_ua = 1e6*i_stop
 

@@ -38,8 +38,8 @@ RSTART starts start 1k
 RRSEL vddl rsel 1k
 
 * sequencer and channel, both on the ramping VDDL
-xwdog vddl 0 clk clkok stim_wdog
-xseq vddl 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
+xwdog vddl 0 clk clkok clki stim_wdog
+xseq vddl 0 clki rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
 xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
 .save v(ch) v(ref) v(e) i(vit) v(vddh) v(vddl) v(vgood) v(busy) v(short) v(nch) v(pref)
 + v(clkok) v(xdut.nchh) v(xdut.nrefh) v(xdut.pchb) v(xdut.prefb) v(xdut.shb) v(xdut.frc) i(vhsrc) i(vlsrc)

@@ -5,8 +5,9 @@
 * Vectors, most significant bit first (rtl/stim_seq_cosim.sv):
 *   din  [clk_ok vddl_ok range_sel start rst_n clk]
 *   dout [wake busy range_q shrt nref nch pref pch]
-* CLKOK comes from the clock watchdog (stim_wdog on the same clock pin), which the including
-* bench instances, or from a kit tie cell where the bench leaves the watchdog out.
+* CLK and CLKOK come from the clock watchdog (stim_wdog's CLKI and CLKOK) where the including
+* bench instances it; where the bench leaves it out, CLK comes from the clock source and CLKOK
+* from a kit tie cell.
 
 * Bridge timing is set, because XSPICE falls back on 1 ns otherwise: adc_bridge 10 ps (the
 * buffers in front carry the real delay), d_cosim 200 ps (a kit flop's clock-to-output,
@@ -16,9 +17,9 @@
 .subckt stim_seq_drive VDDL VSS CLK RST_N START RANGE_SEL VGOOD CLKOK PCH PREF NCH NREF SHORT RANGE BUSY WAKE
 
 * input receivers
-* The clock enters the adc_bridge from its 1 kOhm source with its 5 ns edges, and a kit buffer's
-* pin is kept as its load only: a buffer that switched at every edge doubled the pulse benches'
-* time points.
+* The clock enters the adc_bridge straight from the watchdog's receiver, or from its 1 kOhm source
+* where the bench leaves the watchdog out, and a kit buffer's pin is kept as its load only: a
+* buffer that switched at every edge doubled the pulse benches' time points.
 Cw_clk CLK VSS 5f ; estimate: the clock pin and its route
 Xi_rst rst_b RST_N VDDL VSS sg13g2_buf_1 ; reset receiver
 Xi_start start_b START VDDL VSS sg13g2_buf_1 ; start receiver
