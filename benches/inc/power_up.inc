@@ -7,6 +7,7 @@
 .include ../../spice/stim_wdog.spice
 .include seq_drive.inc
 .include electrode.inc
+.include row_load.inc
 .param vdd=3.3 vddl=1.2 vin=1.0
 .param tfirst=1u tsecond={1u+tramp+20u}
 .param th0={hfirst > 0.5 ? tfirst : tsecond}
@@ -38,8 +39,9 @@ RSTART starts start 1k
 RRSEL vddl rsel 1k
 
 * sequencer and channel, both on the ramping VDDL
-xwdog vddl 0 clk clkok stim_wdog
-xseq vddl 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
-xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood stim_channel
+xwdog vddl 0 clk clkok clki stim_wdog
+xseq vddl 0 clki rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
+xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood wake stim_channel
+xload 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
 .save v(ch) v(ref) v(e) i(vit) v(vddh) v(vddl) v(vgood) v(busy) v(short) v(nch) v(pref)
 + v(clkok) v(xdut.nchh) v(xdut.nrefh) v(xdut.pchb) v(xdut.prefb) v(xdut.shb) v(xdut.xrow.frc) i(vhsrc) i(vlsrc)
