@@ -11,6 +11,8 @@
 #   make power_up power-up in both supply orders and a VDDL sag mid-pulse, at the skew corner
 #   make clock_stop  the clock stopped mid-cathodic and mid-anodic and restarted 1 ms later, at
 #                 the typical and skew corners
+#   make array    one row driving eight pixels through one full-scale pulse together, at the
+#                 typical and slow corners (build/array)
 #   make crossings  each block's shortest bench at the crossings that the four corners miss
 #                 (benches/crossings.toml, the rows that stand at every corner); fails on a missed
 #                 row; docs/crossings.md records the table
@@ -47,7 +49,7 @@ SEQ_RTL  := rtl/stim_seq.sv rtl/stim_seq_cosim.sv
 FLOW_RESULTS := $(BUILD)/flow/results/ihp-sg13g2/stim_seq/base
 CELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
-.PHONY: all pulse cosim seq flow gate_pulse plots layout test unit signoff review blocks edges power_up clock_stop crossings model model_params model_sweep model_frame clean
+.PHONY: all pulse cosim seq flow gate_pulse plots layout test unit signoff review blocks edges power_up clock_stop array crossings model model_params model_sweep model_frame clean
 
 all: pulse
 
@@ -129,7 +131,10 @@ power_up: cosim layout
 	  --corner skew -j 5 --out $(BUILD)/power_up
 
 clock_stop: cosim layout
-	signoff sim signoff/stim.toml clock_stop_cath clock_stop_anod --corner tt,skew -j 3 --out $(BUILD)/clock_stop
+	signoff sim signoff/stim.toml clock_stop_cath clock_stop_anod clock_stop_mid --corner tt,skew -j 3 --out $(BUILD)/clock_stop
+
+array: cosim layout
+	signoff sim signoff/stim.toml array --corner tt,slow --samples 0 -j 2 --out $(BUILD)/array
 
 CROSSINGS := ss_hot_rbcs,ss_hot_rwcs,ff_hot_lowv,ff_cold_lowv,ss_rwcs_cbcs,ff_rbcs_cwcs
 # docs/crossings.md records every figure; a row missed at a crossing fails the target.

@@ -278,3 +278,65 @@ def test_wake_garbled_input_fails():
     for key in ("wake_margin", "wake_deficit_pc", "vin_charge_pc", "vin_err_mv"):
         assert key not in figures
     assert "margin_x1" in figures
+
+
+def expected_array(name):
+    """Each pixel's charges and the bias lines' excursions by their definitions, from the case's breakpoints."""
+    half = 0.6
+    short, nch, pch = (pwl(name, s) for s in ("VSHORT", "VNCH", "VPCH"))
+    sh_end, c_start = crossing(short, half, False, 300e-6), crossing(nch, half, True, 300e-6)
+    c_end, a_start = crossing(nch, half, False, 300e-6), crossing(pch, half, True, 300e-6)
+    sh_begin = crossing(short, half, True, crossing(pch, half, False, 300e-6))
+    mid = (c_end + a_start) / 2
+    want = {}
+    for k in (1, 2):
+        cur = pwl(name, f"ITIS{k}")
+        qc, qa = integral(cur, sh_end, mid), integral(cur, mid, sh_begin)
+        want[f"imbalance_pct_{k}"] = 100 * abs(qc + qa) / abs(qc)
+        want[f"net_pc_{k}"] = 1e12 * (qc + qa)
+    for line in ("vbp", "vcp", "vcn"):
+        points = pwl(name, f"V{line.upper()}")
+        level = value(points, c_start - 1e-6)
+        inside = [v for t, v in points if c_start <= t <= sh_begin]
+        want[f"{line}_dev_mv"] = 1000 * max(abs(v - level) for v in inside)
+    return want
+
+
+@pytest.mark.parametrize("name, residual, current", [
+    ("array_a.sp", (1.5, 0.8), (0.3, 0.5)),
+    ("array_b.sp", (0.8, 1.5), (0.5, 0.3)),   # the pixels' records swapped
+])
+def test_array_known_answers(name, residual, current):
+    figures, _ = run(name)
+    for key, answer in expected_array(name).items():
+        assert figures[key] == pytest.approx(answer, rel=1e-3), key
+    for k in (1, 2):
+        assert figures[f"residual_mv_{k}"] == pytest.approx(residual[k - 1], rel=1e-6)
+        assert figures[f"pixel_ua_{k}"] == pytest.approx(current[k - 1], rel=1e-3)
+    assert figures["row_ua"] == pytest.approx(15.0, rel=1e-3)
+    assert figures["pixels_ua"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_array_worst_in_both_orders():
+    a, _ = run("array_a.sp")
+    b, _ = run("array_b.sp")
+    # the worst pixel is pixel 1 for the residual and pixel 2 for the current in A, the other
+    # way round in B; each bias line steps the other way in B, by the same largest amount
+    for figures in (a, b):
+        assert figures["residual_max_mv"] == pytest.approx(1.5, rel=1e-6)
+        assert figures["pixel_max_ua"] == pytest.approx(0.5, rel=1e-3)
+        assert figures["vbp_dev_mv"] == pytest.approx(5.0, rel=1e-3)
+        assert figures["vcp_dev_mv"] == pytest.approx(7.0, rel=1e-3)
+        assert figures["vcn_dev_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert a["imbalance_pct_1"] == pytest.approx(1.0, rel=1e-2) and a["imbalance_pct_2"] == pytest.approx(2.0, rel=1e-2)
+    assert a["net_pc_1"] < 0 < a["net_pc_2"] and b["net_pc_2"] < 0 < b["net_pc_1"]
+
+
+def test_array_garbled_record_fails():
+    figures, log = run("array_c.sp")
+    assert "invalid" in log
+    for key in ("imbalance_pct_2", "residual_mv_2", "net_pc_2", "pixel_ua_2",
+                "pixels_ua", "pixel_max_ua", "residual_max_mv"):
+        assert key not in figures
+    assert figures["residual_mv_1"] == pytest.approx(1.5, rel=1e-6)
+    assert figures["row_ua"] == pytest.approx(15.0, rel=1e-3)

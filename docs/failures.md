@@ -316,3 +316,24 @@ from the schematic unless said otherwise.
 - Cause: ngspice's avg measure does not fail on a window past the end of the data.
 - Fix: idle keeps its operating point (it converges) and quits with an error when its transient
   ends before 100 us; the wake bench does the same before its measures.
+
+## 31. The watchdog's receiver node far from its rail before it flips
+- Seen: a scratch cut set timer A from the receiver's inner node CLKB, so that both timers would
+  clear toward the rail they rest at. A DC sweep of CLK in 1 mV steps at tt, slow, fast, skew and
+  fs found CLKB up to 0.53 V from its rail just before the latch flipped; CLKI stayed within
+  0.14 V of its rail.
+- Cause: the input inverter fights the keeper at that node, so it sits at their ratio, and a
+  pMOS gated from it would have held timer A while CLKI held timer B.
+- Fix: both timers take CLKI alone. A sweep of clock levels in 20 mV steps then tripped at every
+  level.
+
+## 32. The clock receiver lengthens every bench that carries the watchdog
+- Seen: in the first 60 us of pulse_hi, 8.2k solver iterations with CLKOK tied high, 20.3k with
+  the watchdog before the receiver and 34.8k with it; pulse_hi at tt with the watchdog took
+  1276 s against 259 s without it.
+- Cause: each stage that switches inside the 5 ns clock edge is resolved in steps of about
+  20 ps, and the receiver adds two such stages at each edge.
+- Fix, partial: a keeper-latched inverter in place of a six-device Schmitt trigger (60k to 75k
+  iterations) and 0.5 um channels. Tried and dropped: timer A's capacitors to VDDL (3 % fewer
+  iterations), weaker clearing devices (1 %), 1 um receiver channels (3 to 6 % more). The pulse
+  benches keep CLKOK tied high (signoff/pending, R11).
