@@ -6,14 +6,17 @@ into a charge-balanced biphasic current pulse into a Pt-black electrode, on 0 to
 85 C. One current sink under an H-bridge carries both phases, so the cathodic and anodic
 amplitudes match by construction; an electrode shorting switch to VDDH follows each pulse.
 
-Status: the whole channel on transistors, closed at the four corners, six crossings and under
-mismatch; the core (stim_ota, stim_rset, stim_mirror, stim_sink, stim_hbridge) is drawn by a
-Magic script, passes DRC and LVS, and every bench that uses it simulates its extraction. The
-real-number model (model/, docs/model.md) agrees with the transistors within 0.006 % at every
-corner. The sequencer passes its self-checking testbench and reset test (docs/seq.md) and the
-kit's stock OpenROAD flow with positive slack (docs/flow.md). A clock-loss watchdog and a
-VDDL-absent detector make power-up, supply sag and a stopped clock safe. The datasheet is
-docs/datasheet.md. What is not met or not built stands in `signoff/pending`.
+Status: the channel is split into what a row of pixels shares (stim_row: bias, seven level
+shifters, the VDDL-absent detector) and one electrode's circuit (stim_pixel: the drawn core and
+the shorting switch); stim_channel is one row and one pixel. The pixel sleeps between pulses on
+the sequencer's new wake output: asleep it draws 0.070 to 0.085 uA from VDDH at any VIN, and the
+channel between pulses 20.1 uA at tt where it drew 56.4 uA (VIN = 0) and 256.6 uA (VIN = 1.0 V,
+100 uA range) awake. Pulses woken from a long sleep at codes 1 to 255 lose at most 0.014 of
+their budget (wake benches). The watchdog now sees the clock through one Schmitt receiver, which
+also clocks the sequencer. The core with its sleep devices is drawn by a Magic script, passes
+DRC and LVS, and every bench that uses it simulates its extraction. docs/design.md holds the
+arithmetic, docs/datasheet.md the datasheet, docs/array.md a row of eight pixels pulsing
+together. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
 
@@ -28,11 +31,14 @@ docs/datasheet.md. What is not met or not built stands in `signoff/pending`.
    GATE     SENSE (Kelvin sw)   (nMOS 1:1 wide-swing cascode: the one current source)
      ^        |
  VIN -> stim_ota (+), (-) <- INN == SENSE (joined in stim_channel; apart in stim_core)
- IBIAS -> stim_bias -> VBP VCP VCN
- PCH PREF NCH NREF SHORT RANGE (1.2 V) -> stim_lvlshift x6 -> 3.3 V gates
- VDDL -> stim_vddl_det (VDDH domain) -> FRC FRCB (every shifter's output gates), VGOOD
- CLK -> stim_wdog (VDDL domain, beside the sequencer) -> CLKOK
- CLK RST_N START RANGE_SEL VGOOD CLKOK -> stim_seq (SystemVerilog, 1 MHz) -> PCH PREF NCH NREF SHORT RANGE BUSY
+ stim_pixel (one an electrode): stim_core above, with its sleep devices on WAKE/WAKEB, and stim_short
+ stim_row (one a row of pixels):
+   IBIAS -> stim_bias -> VBP VCP VCN, and VBPS VNS (the pixels' sleep bias)
+   PCH PREF NCH NREF SHORT RANGE WAKE (1.2 V) -> stim_lvlshift x7 -> 3.3 V lines of the row
+   VDDL -> stim_vddl_det (VDDH domain) -> FRC FRCB (every shifter's output gates), VGOOD
+ stim_channel = stim_row + one stim_pixel (the benches' channel)
+ CLK -> stim_wdog (VDDL domain, beside the sequencer): Schmitt receiver -> CLKI, timers -> CLKOK
+ CLKI RST_N START RANGE_SEL VGOOD CLKOK -> stim_seq (SystemVerilog, 1 MHz) -> PCH PREF NCH NREF SHORT RANGE WAKE BUSY
 ```
 
 Iref = VIN / R: the OTA holds the top of the selected range leg (10 kOhm or 40 kOhm, from four
@@ -150,7 +156,7 @@ only, in a venv of its own), and the IHP SG13G2 kit under $PDK_ROOT.
 
 ## Files
 
-- spice/: one hand-written subcircuit a file, with the reason for each size beside the device:
+- spice/: stim_row and stim_pixel (a row's shared blocks and one electrode's circuit), then one hand-written subcircuit a file, with the reason for each size beside the device:
   stim_bias, stim_ota, stim_rset, stim_mirror, stim_sink, stim_hbridge, stim_short,
   stim_lvlshift, stim_vddl_det, stim_wdog (leaves); stim_core and stim_channel (parents; stim_channel
   holds one kit inverter, on the shorting input).
@@ -194,5 +200,7 @@ The datasheet (docs/datasheet.md) states them in full.
 - VGOOD (a VDDL-level output) must reach the sequencer's vddl_ok, and stim_wdog's CLKOK its
   clk_ok; both are ANDed with RST_N into its asynchronous reset. VGOOD needs VDDH as well as VDDL: with VDDL up first it stays low until
   VDDH reaches 1.28 V (power_up_l10u and power_up_l1m, skew).
+- WAKE (the sequencer's wake, through the row's seventh shifter) must reach every pixel of the
+  row; a wake draws at most 0.061 pC from VIN through a 10 kOhm, 2 pF hold (wake_hi, wake_lo).
 - VIN must hold still from START to the end of the anodic phase: a drift of 45 V/s moves the
   charge balance by 0.49 % (vin_drift, tt, extracted core), about 0.011 % per V/s.

@@ -44,3 +44,12 @@ three runs sharing the machine: pulse_hi at tt 848 s (ngspice by hand on the dec
 (signoff/pending);
 clock_stop_cath 631 s (tt) and 555 s (skew), clock_stop_anod 661 s (tt) and 590 s (skew) (`make
 clock_stop`, minutes = 20); blocks_seq 85 s.
+
+Benches of the pixel and its row, timed by hand while the machine was shared: wake_hi and wake_lo
+(ten extracted pixels each, power-up, 500 us asleep, wake and 20 us of the cathodic phase) 3 min
+44 s for wake_lo at slow alone and about 12 min each when run beside other simulations
+(`minutes` = 10 with the tool's patience); idle (the channel, two more rows and four pixels) 88 s
+at tt; blocks_gate_load under a second. The array bench (`make array`, outside CI) took 1670 s
+at tt and 2597 s at slow, run together (docs/array.md). The clean-clone CI time of this change is
+in its closing note.
+

@@ -39,7 +39,9 @@ VDDL-absent detector and clock watchdog are schematic cells.
 
 ## Pins
 
-stim_channel (analog top):
+stim_channel (analog top, one stim_row and one stim_pixel; an array uses one stim_row a row of
+pixels, whose 3.3 V lines RNG, RNGB, PCHB, PREFB, NCH, NREF, SHB, WAKE, WAKEB and bias lines VBP,
+VCP, VCN, VBPS, VNS reach every stim_pixel of the row):
 
 | pin | direction | domain | function |
 |---|---|---|---|
@@ -53,6 +55,7 @@ stim_channel (analog top):
 | SHORT | input | VDDL | electrode shorting, active high |
 | CH, REF | analog | VDDH | electrode and return electrode |
 | VGOOD | output | VDDL | VDDL present; into the sequencer's reset |
+| WAKE | input | VDDL | pixel awake, active high; from the sequencer's wake |
 
 stim_seq (RTL, VDDL domain) and stim_wdog (schematic, VDDL domain):
 
@@ -108,7 +111,10 @@ estimated wire loads. Full scale is VIN = 1.000 V.
 | rise to 90 % and settled | 100 / 25 uA range | 0.036 / 0.059 | 0.040 / 0.068 | 0.044 / 0.074 | us | pulse_hi, pulse_lo |
 | loop phase margin | 100 / 25 uA, VIN 0.05 to 1.0 V | 87.8 / 87.1 | 88.7 / 88.0 | 89.4 / 88.9 | deg | loop |
 | shorting switch resistance | each | 404 | 511 | 688 | Ohm | model (fit of the dc grid) |
-| supply current between pulses | VIN = 0, VDDH and VDDL, clock watchdog included | | 56.4 | | uA | idle (tt only) |
+| supply current between pulses | VIN = 0, VDDH and VDDL, clock watchdog included, pixel asleep | 19.3 | 20.1 | 21.0 | uA | idle |
+| pixel asleep | from VDDH, VIN = 0 and 1.0 V, both ranges | 0.070 | 0.075 | 0.085 | uA | idle |
+| row between pulses | bias, seven shifters, detector, IBIAS included | 18.1 | 18.95 | 19.9 | uA | idle |
+| charge a wake draws from VIN | 10 kOhm onto a 2 pF hold, codes 1 to 255 | | 0.04 | 0.061 | pC | wake_hi, wake_lo |
 | full-scale sigma / mean | 30 mismatch samples, 100 / 25 uA | | 0.20 / 0.31 | | % | mc (tt) |
 | range ratio under mismatch | 30 samples | 3.9854 | | 4.0119 | | mc (tt) |
 | imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0002 / 0.0033 | | 0.0015 / 0.0038 | % | pulse_hi, pulse_lo (tt) |
@@ -133,6 +139,17 @@ samples. The rppd unit's sigma / mean is 0.087 % and the OTA's input offset sigm
 mismatch samples at tt, blocks_rppd_unit and blocks_ota_offset, schematic).
 
 ![DC transfer](transfer.png)
+
+## Power of a pixel in an array
+
+Between pulses a pixel sleeps and the row's blocks are shared by its 32 pixels. At tt a pixel
+then costs 0.075 uA of its own and 18.95 / 32 = 0.59 uA of its row, 2.2 uW at 3.3 V (idle, tt).
+A full-scale pulse on the 100 uA range at 20 Hz adds the phases' own 100 uA x 3.3 V x 200 us x
+20 Hz = 1.3 uW, and the 222 cycles awake, with the OTA's 33 uA and M_SET's branch and its copy
+(2 x 100 uA), another 3.4 uW: about 7 uW a pixel at full scale, 7 mW for 32 x 32 pixels. These
+are hand calculations from idle and blocks_vccs at tt (schematic OTA current). The array bench
+(docs/array.md, `make array`, tt and slow, extracted core) measures a row of eight pixels
+between pulses at 18.95 uA for the row and 0.0746 uA a pixel at tt.
 
 ## Pulse timing
 

@@ -1,7 +1,7 @@
 # The design review's findings, and what shows each handled
 
 Each finding of the design review (R1 to R12 before any circuit, R13 to R22 after the first
-channel) is restated here in the project's words, with the run that shows it handled, or 'open'
+channel, R23 to R31 on the signed-off channel and the pixel-and-row plan) is restated here in the project's words, with the run that shows it handled, or 'open'
 with the reason. "Whole run" is `signoff run signoff/stim.toml` (all four corners, the core
 extracted); a bench name with a corner is `signoff sim signoff/stim.toml BENCH --corner C`, also
 on the extracted core unless the bench includes the block schematics itself (the blocks_*
@@ -31,6 +31,15 @@ benches). The crossings are in docs/crossings.md.
 | R20 | A watchdog or supply monitor that releases when the cause goes lets the sequencer finish a pulse it began before. | VDDL-good and clock-good enter the sequencer's asynchronous reset, so it resumes in shorting with busy held. | power_up_sag, skew: after the sag the bridge stays off and shorting on through VDDL's return. clock_stop_cath and clock_stop_anod, tt and skew: after the clock's return 1 ms later the bridge inputs stay low, busy stays high and a START 20 us after the return is ignored; the tissue carries 0.033 to 0.046 nC, the double layer's own discharge through shorting (at most 0.044 to 0.061 nC), where the rest of a phase would carry about 5 nC (docs/design.md, clock-loss watchdog). | handled |
 | R21 | A fixed 0.7 V threshold lies below the shifters' working range, so a sag to 0.72 V freezes P_REF and N_CH on. | The detector's threshold comes from a replica of the shifter's latch, with hysteresis. | blocks_vddl_det, skew: falling threshold 0.833 V, rising 0.892 V; an unforced shifter still flips in 9.0 ns at the falling threshold. Falling thresholds 0.63 to 0.84 V over the four corners. | handled |
 | R22 | A cascode bias switched with RANGE, or one that follows the current on the input sides only, brings its own errors and a self-biased loop. | No bias change made. | - | not taken up |
+| R23 | The watchdog's clearing devices took their gates from the CLK pin, so a clock stopped between the rails held both timers cleared. | One Schmitt receiver in stim_wdog (an inverter latched by a keeper) clears and sets both timers and clocks the sequencer through CLKI. | blocks_wdog, every corner (schematic): clock stopped at VDDL/2 through 1 kOhm trips in 4.83 to 5.29 us (row wdog_trip_mid, limit 10 us); high and low stops 5.33 to 5.91 us; three CLKOK falls, none while running. clock_stop_mid, tt, once outside CI: safe state 4.99 us after the last edge, -28.4 mV 500 us after shorting begins, no phase after the clock returns. | handled |
+| R24 | Awake between pulses, the channel drew 56 uA at VIN = 0 and 256 uA at VIN = 1.0 V. | The pixel sleeps on the sequencer's wake (docs/design.md, the pixel and its row). | idle, every corner: pixel asleep 0.070 to 0.085 uA (row pixel_sleep, limit 0.5, stretch 0.1); row 18.95 uA at tt (row row_current, limit 20); channel 20.1 uA at tt. Before, at tt: 56.40 / 56.47 uA at VIN = 0 and 256.63 / 106.63 uA at VIN = 1.0 V (100 / 25 uA range; idle with VIN and RANGE altered, on the landed channel). | handled |
+| R25 | The range legs are Kelvin-sensed at their tops only and return through one narrow VSS column. | - | - | open: the redraw of the legs belongs to the drawn pixel (order of work 5, signoff/pending) |
+| R26 | The model's low-code charge is unverified, and no model figure moves under the range-bank fault. | The model bench prints model_ratio, a row of 4.00 within 1 % at every corner, and the range-bank fault's failing row is model_ratio. | model, tt: model_ratio 3.9995; with tests/faults/range_leg_parallel.patch 1.9999. | handled in part: transistor pulses at low codes in the model bench open (signoff/pending) |
+| R27 | The reset timing was measured at the sequencer's logic pins. | reset_mid_pulse measures at the switch gates' half swing. | reset_mid_pulse, tt: N_CH's gate falls 6.7 ns, P_REF's gate rises 2.4 ns and SHB falls 6.9 ns after RST_N falls; busy held 501 us. | handled |
+| R28 | Waking at the lowest codes, the mirror's and sink's gates start from the rails and the cathodic phase loses charge. | Both gates parked near their thresholds by 10 nA while asleep; 20 settling cycles kept. | wake_hi, wake_lo: woken pulses at codes 1, 2, 4, 16 and 255 against pixels awake throughout; worst margin 0.014 of the budget (25 uA range, code 1, slow), 0.011 at fast, 0.005 at tt. | handled; the model's wake term open (signoff/pending) |
+| R29 | A sleeping OTA with its tail cut draws its pair's gate charge from VIN at each wake. | The tail and fold keep about 10 nA a unit asleep; the wake benches hold VIN on 2 pF behind 10 kOhm. | wake_hi, wake_lo: 0.034 to 0.061 pC drawn through the VIN pin (limit 0.1 pC); VIN at the cathodic edge within 0.001 mV of the awake pixel's (limit 1 mV). | handled |
+| R30 | A 16,900 um2 tile at today's device areas would cost the range ratio's margin. | - | - | open: the pixel tile is order of work 5 (signoff/pending) |
+| R31 | A compliance flag armed through a whole phase trips at every phase end. | - | - | open: the modes and the compliance flag are order of work 6 (signoff/pending) |
 
 The imbalance figures have a resolution of about 1e-5 %, because ngspice keeps a measure's
 result to about seven significant digits; pulse_hi at skew reads 0 for that reason.
