@@ -56,6 +56,12 @@ latch, so it trips while every shifter can still flip; it releases 40 to 80 mV h
 
 ## Results
 
+The table below is from the last whole run before the channel was split into row and pixel and
+the pixel made to sleep (SIGNOFF PASS on both configurations). After the split the first
+clean-clone run met every one of these rows at every corner, with the imbalance at most 0.0066 %
+(100 uA) and 0.0202 % (25 uA) at skew; the new rows and their figures are in docs/review.md (R23
+to R29) and docs/design.md.
+
 Extracted figures are from `signoff run signoff/stim.toml` (the whole sign-off, all four
 corners, 30 mismatch samples at tt where a row asks), read from
 build/signoff/stim/spec/values.csv: the core is simulated from its extraction (capacitance
