@@ -269,16 +269,16 @@ channel [expr {$y + 4.5}] {VSS NCH CH PCHB VDDH PREFB REF NREF SNK}
 set y 7.5
 set slot [ccarray MSNK nmos 10 10 2.0 $y 12.4 {ABBA BAAB ABBA BAAB} {VSS N1 N2 MOUT MOUT VSS} {0 2}]
 set yc [expr {$y + 1.5 * 12.4}]
-mos MN1C nmos 10 1 4 [expr {$slot + 6.0}] $yc 0 {MOUT VCN N1 VSS}
-mos MN2C nmos 10 1 4 [expr {$slot + 15.0}] $yc 1 {SNK VCN N2 VSS}
+mos MN1C nmos 10 0.5 2 [expr {$slot + 6.0}] $yc 0 {MOUT VCN N1 VSS}
+mos MN2C nmos 10 0.5 2 [expr {$slot + 15.0}] $yc 1 {SNK VCN N2 VSS}
 set top [channel [expr {$y + 3 * 12.4 + 6.5}]]
 
 # mirror, common centroid
 set y [expr {$top + 8.0}]
 set slot [ccarray MMIR pmos 10 6 2.0 $y 12.4 {ABBAABBA BAABBAAB} {VDDH A1 A2 DRAIN DRAIN VDDH} {0}]
 set yc [expr {$y + 6.2}]
-mos MP1C pmos 10 1 8 [expr {$slot + 9.0}] $yc 0 {DRAIN VCP A1 VDDH}
-mos MP2C pmos 10 1 8 [expr {$slot + 22.0}] $yc 1 {MOUT VCP A2 VDDH}
+mos MP1C pmos 10 0.5 2 [expr {$slot + 9.0}] $yc 0 {DRAIN VCP A1 VDDH}
+mos MP2C pmos 10 0.5 2 [expr {$slot + 22.0}] $yc 1 {MOUT VCP A2 VDDH}
 set top [channel [expr {$y + 12.4 + 7.0}]]
 
 # range set

@@ -4,9 +4,9 @@
 
 * input side
 XMP1 A1 IN VDDH VDDH sg13_hv_pmos w=160u l=6u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u   ; 960 um2 for matching
-XMP1C IN VCP A1 VDDH sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; wide, Vov about 0.2 V at 111 uA
+XMP1C IN VCP A1 VDDH sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; short and narrow: its gate charge kicks the row's VCP at each wake
 
 * output side
 XMP2 A2 IN VDDH VDDH sg13_hv_pmos w=160u l=6u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u   ; separate instance, own mismatch draw
-XMP2C OUT VCP A2 VDDH sg13_hv_pmos w=80u l=1u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u   ; same as the input cascode
+XMP2C OUT VCP A2 VDDH sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; same as the input cascode
 .ends stim_mirror

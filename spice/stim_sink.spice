@@ -4,9 +4,9 @@
 
 * input side
 XMN1 N1 IN VSS VSS sg13_hv_nmos w=160u l=10u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u   ; 1600 um2 for matching
-XMN1C IN VCN N1 VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; Vov about 0.25 V
+XMN1C IN VCN N1 VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; Vov about 0.2 V; small gate, small kick on the row's VCN
 
 * output side
 XMN2 N2 IN VSS VSS sg13_hv_nmos w=160u l=10u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u   ; separate instance, own mismatch draw
-XMN2C SNK VCN N2 VSS sg13_hv_nmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u   ; same as the input cascode
+XMN2C SNK VCN N2 VSS sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u   ; same as the input cascode
 .ends stim_sink

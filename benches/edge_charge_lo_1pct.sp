@@ -1,0 +1,4 @@
+* edge_charge_lo_1pct: one pulse on the 25 uA range at 1 % of full scale (VIN = 10 mV)
+.param rsel=0 slope=0 start2=1 trsel2=1 rsel2=0 treset2=1
+.include inc/edge.inc
+.param cw=1p vin=0.01
