@@ -71,6 +71,16 @@ SENSE over the selected leg's resistance, read from replica legs in the bench. T
 blocks_mirror_chain prints the copy error of bias, mirror and sink alone from 0.5 to 111 uA, and
 the sink's output resistance against SNK.
 
+The cascodes are short and narrow (20u/0.5u, two fingers, in both mirrors), because their gate
+charge lands on the row's VCP and VCN lines whenever a row of pixels wakes or switches (the
+pixel and its row, below). The nMOS cascode keeps its W/L of 40 and the pMOS one goes from 80 to
+40, so only the pMOS cascode's overdrive grows, by about the square root of 2. The shorter
+output cascode lowers the sink's output resistance: at 111 uA blocks_mirror_chain gives 23.2
+MOhm with SNK at 1.1 V and 29.5 MOhm at 1.5 V at tt (39.6 and 58.2 MOhm with the earlier 80u/1u
+and 40u/1u cascodes), and 22.3 and 27.4 MOhm at slow, against the 10 MOhm that the imbalance
+budget asks. The lowest SNK that holds the current (snk_min_v) moved from 0.381 V to 0.378 V at
+tt.
+
 ## Switches (stim_hbridge, stim_short)
 
 The bridge and the shorting switches are hv devices at minimum length, no wider than their
