@@ -6,8 +6,8 @@
 #                 each configuration in signoff/, and the open items of signoff/pending
 #   make review   the design review's benches (range change, reset mid-pulse, VIN drift) at tt
 #   make blocks   the block benches at the typical corner
-#   make edges    one pulse with the phase edges' charges: 1 pF and 5 pF on CH and REF, and at
-#                 10 % of full scale, at the typical corner
+#   make edges    one pulse with the phase edges' charges and the net charge: 1 pF and 5 pF on
+#                 CH and REF, and 100, 10 and 1 % of full scale on both ranges, at the typical corner
 #   make power_up power-up in both supply orders and a VDDL sag mid-pulse, at the skew corner
 #   make clock_stop  the clock stopped mid-cathodic and mid-anodic and restarted 1 ms later, at
 #                 the typical and skew corners
@@ -124,7 +124,8 @@ blocks: cosim
 	for bench in blocks_switches blocks_vccs blocks_mirror_chain blocks_vddl_det blocks_seq blocks_wdog; do signoff sim signoff/stim.toml $$bench --corner tt || exit 1; done
 
 edges: cosim layout
-	signoff sim signoff/stim.toml edge_charge edge_charge_5pf edge_charge_10pct --corner tt -j 3 --out $(BUILD)/edges
+	signoff sim signoff/stim.toml edge_charge edge_charge_5pf edge_charge_10pct edge_charge_1pct \
+	  edge_charge_lo edge_charge_lo_10pct edge_charge_lo_1pct --corner tt -j 4 --out $(BUILD)/edges
 
 power_up: cosim layout
 	signoff sim signoff/stim.toml power_up_h10u power_up_l10u power_up_h1m power_up_l1m power_up_sag \

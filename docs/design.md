@@ -325,6 +325,47 @@ VDDH less the double layer's voltage within the cathodic window, and the edge di
 to 0.45 to 0.54 pC at the four corners (docs/failures.md, entry 9). What remains is about the
 electrode node's capacitance times the double layer's voltage at the end of the cathodic phase.
 
+### Net charge of a pulse
+
+The net charge is the tissue current integrated over both windows, negative when the cathodic
+phase carries more. It is made of terms of up to 1.7 pC that partly cancel, and the edge decks
+print each of them (`make edges`; one pulse at tt on the extracted core, 1 pF on CH and REF):
+- the phase starts: the first 5 us of each phase beyond its settled current (edge_cath_pc,
+  edge_anod_pc). Each start charges the sink's output node, which sits near VSS between phases,
+  from the electrode node that its N switch joins.
+- the phase ends: after N_CH opens, CH floats while P_REF holds REF, so CH's capacitance charges
+  through the tissue (cend_pc, in the first half of the gap). After the anodic phase both P_CH
+  and N_REF open, both nodes float and share that charge, so about half of it flows (aend_pc).
+- the bodies: each phase's current against its value 50 us in (cbody_pc, abody_pc), and the
+  difference of the two phase currents at that instant, from the sink's output resistance at
+  the two phases' different compliance.
+
+| range, share of full scale | phase charge, nC | net, pC, before / after | imbalance, %, before / after | start edges cathodic / anodic, pC, after | ends cathodic / anodic, pC, after | deck |
+|---|---|---|---|---|---|---|
+| 100 uA, 100 % | 10.01 | -0.50 / -0.25 | 0.0050 / 0.0025 | 0.216 / 0.362 | -1.691 / 0.920 | edge_charge |
+| 100 uA, 10 % | 1.003 | -0.315 / -0.261 | 0.031 / 0.026 | 0.525 / 0.355 | -0.190 / 0.110 | edge_charge_10pct |
+| 100 uA, 1 % | 0.101 | -0.228 / -0.167 | 0.23 / 0.16 | 0.377 / 0.224 | -0.040 / 0.028 | edge_charge_1pct |
+| 25 uA, 100 % | 2.502 | -0.400 / -0.354 | 0.016 / 0.014 | 0.557 / 0.417 | -0.436 / 0.244 | edge_charge_lo |
+| 25 uA, 10 % | 0.252 | -0.250 / -0.191 | 0.099 / 0.076 | 0.426 / 0.262 | -0.066 / 0.042 | edge_charge_lo_10pct |
+| 25 uA, 1 % | 0.0256 | -0.213 / -0.150 | 0.83 / 0.58 | 0.341 / 0.198 | -0.028 / 0.021 | edge_charge_lo_1pct |
+
+Before is the channel as split into row and pixel, with the 80u/1u and 40u/1u cascodes; after is
+the channel with the 20u/0.5u cascodes and each pixel's bias decoupling. The cascodes' smaller
+drain junctions charge less at each start, so every net charge fell by 0.05 to 0.25 pC. Before
+the split the same deck gave -0.14 pC at full scale on the 100 uA range (-0.10 pC on the 25 uA
+range), with 0.32 and 0.82 pC at the cathodic and anodic starts (0.67 and 0.77 pC). The split
+moved the anodic start's charge alone, to 0.44 pC (0.48 pC), when the row's gate loads and the
+shifters' output buffers changed the switch gates' edges; the cathodic start and the ends moved
+by less than 0.13 pC. The earlier small net charge was therefore a cancellation of a large
+anodic start against the cathodic end, not a balance by design, and it was not restored.
+
+At low codes the ends shrink with the current and the starts do not, so the net charge settles
+near -0.15 to -0.17 pC a pulse, the difference of the two starts. On the 25 uA range at 1 % of
+full scale that is 0.58 % of a 25.6 pC phase. No locked row asks for the imbalance below full
+scale, and the net charge stays under the 0.5 pC that the woken-pulse budget allows a pulse;
+a sink whose output node is held up between phases would remove most of the start charge, and
+is not built (signoff/pending).
+
 The sequencer is verified in Icarus by a self-checking testbench around the channel model and a
 reset test (tb/, the seq bench). docs/seq.md lists what they check and their results.
 
