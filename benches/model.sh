@@ -18,6 +18,7 @@ osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi
 INIT
 
 # spice NAME BODY PARAMS: one ngspice run in its own folder; a run that fails stops the bench
+errors='^(error|.*simulation\(s\) aborted|.*timestep too small)'
 spice() {
   local name=$1 body=$2 params=$3 dir="$run/$1"
   mkdir -p "$dir"
@@ -35,9 +36,11 @@ spice() {
 .include $root/benches/model/$body
 .end
 DECK
-  (cd "$dir" && ngspice -b run.sp > run.log 2>&1) || { echo "model: ngspice failed in $dir" >&2; tail -n 20 "$dir/run.log" >&2; exit 1; }
-  if grep -Eiq '^(error|.*simulation\(s\) aborted|.*timestep too small)' "$dir/run.log"; then
-    echo "model: ngspice reported an error in $dir/run.log" >&2; exit 1
+  # The first error goes last, because the tool quotes a failed command's last line.
+  if ! (cd "$dir" && ngspice -b run.sp > run.log 2>&1) || grep -Eiq "$errors" "$dir/run.log"; then
+    tail -n 20 "$dir/run.log" >&2
+    echo "model: ngspice failed in $name: $(grep -Ei -m 1 "$errors" "$dir/run.log" || echo 'no error in run.log')" >&2
+    exit 1
   fi
 }
 

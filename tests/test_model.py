@@ -322,6 +322,73 @@ def test_project_channel_gathers_with_the_bench_cells(tmp_path):
     assert ".include" not in text.lower()
 
 
+
+# the model bench's runs (benches/model.sh), with a stand-in for ngspice
+
+STAND_IN = """import os, pathlib, sys
+name = pathlib.Path.cwd().name
+pathlib.Path("../calls").open("a").write(name + "\\n")
+if name == os.environ["STAND_IN_FAILS"]:
+    sys.stdout.write(os.environ["STAND_IN_LOG"])
+    sys.exit(int(os.environ["STAND_IN_CODE"]))
+"""
+
+
+def bench(tmp_path, fails, log, code):
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    ngspice = tools / "ngspice"
+    ngspice.write_text(f"#!{sys.executable}\n{STAND_IN}")
+    ngspice.chmod(0o755)
+    config = tomllib.loads((ROOT / "signoff" / "stim.toml").read_text())
+    cells = next(bench["cell"] for bench in config["bench"] if bench["name"] == "model")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} A\n.ends {cell}\n" for cell in cells))
+    (tmp_path / "header.spice").write_text("* skew\n")
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    environment = {"PATH": f"{tools}:/usr/bin:/bin", "HOME": str(tmp_path), "PDK_ROOT": str(tmp_path),
+                   "SIGNOFF_DIR": str(run_folder), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+                   "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_CORNER": "skew", "SIGNOFF_VDDL": "1.08",
+                   "STAND_IN_FAILS": fails, "STAND_IN_LOG": log, "STAND_IN_CODE": str(code)}
+    done = subprocess.run(["bash", str(ROOT / "benches" / "model.sh")], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    calls = (run_folder / "calls").read_text().split() if (run_folder / "calls").exists() else []
+    return done, calls
+
+
+OP_FAILED = "Error: Transient op failed, timestep too small"
+RHS_INVALID = 'Error: RHS "v(e) - v(ref)" invalid'
+
+
+@pytest.mark.parametrize("log, first", [
+    (f"Note: Transient op started\n{OP_FAILED}\n\ntran simulation(s) aborted\n{RHS_INVALID}\n", OP_FAILED),
+    (f"{RHS_INVALID}\n{OP_FAILED}\n", RHS_INVALID),
+])
+def test_bench_stops_at_a_failed_run_and_names_its_first_error(tmp_path, log, first):
+    done, calls = bench(tmp_path, "edge_lo", log, 1)
+    assert done.returncode != 0
+    assert done.stderr.splitlines()[-1] == f"model: ngspice failed in edge_lo: {first}", done.stderr
+    assert calls == ["dc", "edge_hi", "edge_lo"]
+    assert "model_ratio" not in done.stdout
+
+
+def test_bench_fails_on_an_aborted_run_that_exits_zero(tmp_path):
+    done, calls = bench(tmp_path, "pulse_hi", 'Note: Transient op started\ndoAnalyses: TRAN:  Timestep too small; '
+                        'trouble with node "ibias"\ntran simulation(s) aborted\n', 0)
+    assert done.returncode != 0
+    assert done.stderr.splitlines()[-1] == ('model: ngspice failed in pulse_hi: doAnalyses: TRAN:  Timestep too small; '
+                                            'trouble with node "ibias"'), done.stderr
+    assert calls == ["dc", "edge_hi", "edge_lo", "pulse_hi"]
+
+
+def test_bench_without_records_prints_no_figure(tmp_path):
+    done, calls = bench(tmp_path, "none", "", 0)
+    assert done.returncode != 0 and "missing" in done.stderr, done.stderr
+    assert calls == ["dc", "edge_hi", "edge_lo", "pulse_hi", "pulse_lo"]
+    assert " = " not in done.stdout
+
+
 # the sweep's and the frame's figures
 
 def test_linearity_known_answers():

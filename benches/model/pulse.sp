@@ -8,10 +8,12 @@
 .param tsh0=20u tcs=21u tce={tcs+tph} tas={tce+10u} tae={tas+tph} tsh1={tae+1u}
 .csparam tstop={tsh1+2u}
 
-* supplies and bias
-VDDH vddh 0 {vdd}
-VDDLC vddl 0 {vddl}
-VDDLG vddlg 0 {vddl}
+* supplies, up in the first 0.5 us, and bias
+* The run starts from the channel unpowered, because the powered channel's operating point is
+* fragile: with the 25 uA leg wired as one unit, gmin and source stepping both failed at skew.
+VDDH vddh 0 PWL(0 0 0.5u {vdd})
+VDDLC vddl 0 PWL(0 0 0.5u {vddl})
+VDDLG vddlg 0 PWL(0 0 0.5u {vddl})
 IB vddh ibias 5u
 RIB vddh ibias 10meg
 

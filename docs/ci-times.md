@@ -15,7 +15,7 @@ architecture's budget.
 | mc | tt, 30 samples | 3 to 6 | 30 | (as dc) | 2 |
 | loop | tt slow fast skew | 10 to 12 | 4 | (as dc) | 2 |
 | idle | tt | 27 | 1 | (as dc) | 2 |
-| model | tt slow fast skew | 53 to 65 | 4 | 4 CPU-min a corner | 4 |
+| model | tt slow fast skew | 53 to 65; 111 to 150 on the row and pixel (one run at a time, shared machine, docs/model.md) | 4 | 4 CPU-min a corner | 8 |
 | seq | once (no corners) | under 1 | 1 | 15 CPU-min with flow and faults | 2 |
 | flow | once (no corners) | 67 | 1 | (as seq) | 5 |
 | blocks_wdog | tt slow fast skew | 2 to 3 | 4 | - | 2 |

@@ -337,3 +337,20 @@ from the schematic unless said otherwise.
   iterations) and 0.5 um channels. Tried and dropped: timer A's capacitors to VDDL (3 % fewer
   iterations), weaker clearing devices (1 %), 1 um receiver channels (3 to 6 % more). The pulse
   benches keep CLKOK tied high (signoff/pending, R11).
+
+## 33. The model bench stopped at skew on the range-bank fault
+- Seen: with tests/faults/range_leg_parallel.patch in a copy of the project, `signoff sim
+  signoff/stim.toml model --corner skew --samples 0` stopped with no figure, as the clean-clone
+  CI run had. The tool quoted the log's last line, 'RHS "v(e) - v(ref)" invalid'. The run that
+  failed was edge_lo, whose operating point at time 0 failed in gmin stepping, source stepping
+  and the transient operating point, with every node at NaN. The same copy passed at tt, slow
+  and fast, and the healthy channel at every corner.
+- Cause: benches/model/pulse.sp still started from the powered channel's operating point, which
+  converges or not by chance (entry 28). The 'invalid' line followed from it, since the deck's
+  wrdata read a transient that never ran.
+- Fix: the deck's supplies rise from zero in its first 0.5 us, so its operating point is that of
+  a dead circuit; the inputs still toggle at 1 us, 19 us before shorting ends. The faulted copy
+  then finished at all four corners (model_ratio 1.9994 to 1.9999). On the healthy channel
+  err_hi_pct (in %) moved by at most 0.000001 and err_lo_pct by at most 0.000009 (skew, 0.005494
+  to 0.005485), and model_ratio not at all, since the DC run is unchanged. The bench now ends a
+  failed run with the log's first error, which the tool quotes.
