@@ -119,9 +119,10 @@ on the drawn core. The core measures 201.2 x 252.2 um (50,755 um2), and its extr
 Every row also holds at six crossings of supply, temperature, process and passives
 (docs/crossings.md). The design review's findings and the figures that show each handled,
 power-up and VDDL loss among them, are in docs/review.md; the design's arithmetic is in
-docs/design.md. Four planted faults are caught: a range-bank wiring slip (range ratio 2.0, and
-the model's fitted 25 uA gain doubled, docs/model.md) and a compensation capacitor 1/100 of its
-size (phase margin below zero) by the whole run, each made in the schematic and the layout script
+docs/design.md. Four planted faults are caught: a range-bank wiring slip, which halves the
+model's fitted range ratio model_ratio at every corner (the dc bench's range ratio reads 2.0
+too, docs/model.md), and a compensation capacitor 1/100 of its size (phase margin below zero),
+both [[fault]] entries of the whole run and each made in the schematic and the layout script
 alike; the sense tap moved to the force side of its switch by LVS of stim_core; and the
 sequencer's all-off cycle after the anodic phase dropped, by the seq bench (25 failures).
 

@@ -87,37 +87,35 @@ build/sim_model`, which `make model` runs) fits the parameters at each corner, r
 through rtl/stim_seq.sv's timing (`model/pulse_tb.sv`: reset, 500 cycles of shorting, START,
 one pulse on each range at VIN = 1.0 V) and compares it with a whole-channel pulse on transistors
 at the same corner (`benches/model/pulse.sp`: stim_channel with the extracted core and the
-electrode model, logic through kit buffers on the sequencer's cycle timing, run to 2 us after
-shorting begins). Phase charges use the windows of the specification, section 3. err is the
-larger of the cathodic and anodic differences in % of the transistors' phase charge (the row's
-limit is 2 %).
+electrode model, supplies rising from zero in the first 0.5 us, logic through kit buffers on the
+sequencer's cycle timing, run to 2 us after shorting begins). Phase charges use the windows of
+the specification, section 3. err is the larger of the cathodic and anodic differences in % of
+the transistors' phase charge (the row's limit is 2 %). The figures below are from `signoff sim
+signoff/stim.toml model --corner tt,slow,fast,skew -j 1 --out build/model4` (extracted core).
 
 | corner | range | transistors, cathodic / anodic, nC | model, cathodic / anodic, nC | err, % | imbalance transistors / model, % |
 |---|---|---|---|---|---|
-| tt | 100 uA | 10.003041 / 10.002978 | 10.003512 / 10.003465 | 0.0049 | 0.00062 / 0.00047 |
-| tt | 25 uA | 2.501667 / 2.501590 | 2.501796 / 2.501720 | 0.0052 | 0.0031 / 0.0030 |
-| slow | 100 uA | 11.158638 / 11.158730 | 11.159253 / 11.159223 | 0.0055 | 0.00082 / 0.00027 |
-| slow | 25 uA | 2.790440 / 2.790341 | 2.790584 / 2.790486 | 0.0052 | 0.0036 / 0.0035 |
-| fast | 100 uA | 8.996461 / 8.996369 | 8.996872 / 8.996826 | 0.0051 | 0.0010 / 0.00052 |
-| fast | 25 uA | 2.253044 / 2.252974 | 2.253160 / 2.253091 | 0.0052 | 0.0031 / 0.0031 |
-| skew | 100 uA | 10.046047 / 10.046011 | 10.046545 / 10.046533 | 0.0052 | 0.00036 / 0.00012 |
-| skew | 25 uA | 2.512294 / 2.512231 | 2.512431 / 2.512369 | 0.0055 | 0.0025 / 0.0025 |
+| tt | 100 uA | 10.003109 / 10.002755 | 10.003581 / 10.003239 | 0.0048 | 0.0035 / 0.0034 |
+| tt | 25 uA | 2.501717 / 2.501364 | 2.501845 / 2.501494 | 0.0052 | 0.0141 / 0.0140 |
+| slow | 100 uA | 11.158732 / 11.158464 | 11.159347 / 11.158953 | 0.0055 | 0.0024 / 0.0035 |
+| slow | 25 uA | 2.790492 / 2.790072 | 2.790636 / 2.790217 | 0.0052 | 0.0151 / 0.0150 |
+| fast | 100 uA | 8.996525 / 8.996134 | 8.996937 / 8.996588 | 0.0050 | 0.0043 / 0.0039 |
+| fast | 25 uA | 2.253096 / 2.252749 | 2.253213 / 2.252866 | 0.0052 | 0.0154 / 0.0154 |
+| skew | 100 uA | 10.046164 / 10.045696 | 10.046662 / 10.046215 | 0.0052 | 0.0047 / 0.0044 |
+| skew | 25 uA | 2.512354 / 2.511929 | 2.512490 / 2.512067 | 0.0055 | 0.0169 / 0.0169 |
 
-The model's charge is 0.005 % high at every corner on both ranges. Its current stands about 4 nA
-above the transistors' in the 100 uA phase (tt), which is within the transient's own
-convergence tolerance (reltol 1e-4 of 100 uA is 10 nA); the DC runs and the transient do not
-agree more closely than that. The 100 uA range's imbalance is 0.0003 to 0.001 % on transistors and
-0.0001 to 0.0005 % in the model, both far below the specification's 0.5 %. At tt the
-transistors' cathodic current falls by 4.5 nA while the double layer charges to -0.5 V, the
-model's by 2.3 nA: in the transient the current moves about twice as much with the double
-layer's voltage as the DC conductance g predicts, which leaves the model's imbalance low on that
-range.
+The model's charge is 0.005 % high at every corner on both ranges. On the 100 uA range that is
+about 5 nA over a 100 us phase (tt), within the transient's own convergence tolerance (reltol
+1e-4 of 100 uA is 10 nA); the DC runs and the transient do not agree more closely than that.
+The imbalance is 0.0024 to 0.0047 % on the 100 uA range and 0.014 to 0.017 % on the 25 uA range
+on transistors, and the model's is within 0.0012 % of it at every corner (its largest
+difference is at slow, 100 uA range), both far below the specification's 0.5 %.
 
 The double layer's voltage 500 us after shorting begins (model_vres_R in model.log, model) is
-0.0281, 0.0338, 0.0244 and 0.0272 mV on the 100 uA range and 0.0067, 0.0079, 0.0058 and
-0.0065 mV on the 25 uA range at tt, slow, fast and skew, against the pulse benches' residuals of
-0.028, 0.035, 0.024 and 0.027 mV and 0.0066, 0.0081, 0.0060 and 0.0064 mV (whole run, extracted,
-README.md).
+0.0266, 0.0318, 0.0229 and 0.0250 mV on the 100 uA range and 0.0053, 0.0062, 0.0044 and
+0.0047 mV on the 25 uA range at tt, slow, fast and skew. The pulse benches' residuals in
+README.md (0.028, 0.035, 0.024 and 0.027 mV, and 0.0066, 0.0081, 0.0060 and 0.0064 mV) are from
+the last whole run before the pixel was made to sleep, and were not rerun with these figures.
 
 Fitted figures at each corner (same runs, extracted core):
 
@@ -126,11 +124,11 @@ Fitted figures at each corner (same runs, extracted core):
 | gain, 100 uA range, uA/V | 99.9987 | 111.5715 | 89.8423 | 100.3990 |
 | gain, 25 uA range, uA/V | 24.9886 | 27.8907 | 22.4774 | 25.0872 |
 | offset, 100 / 25 uA range, nA | 14.5 / 17.7 | 2.9 / 3.9 | 90.1 / 47.1 | 40.3 / 23.6 |
-| current at zero input, 100 / 25 uA range, nA | 0.70 / 0.18 | 0.48 / 0.12 | 2.96 / 0.89 | 2.28 / 0.57 |
+| current at zero input, 100 / 25 uA range, nA | 0.70 / 0.18 | 0.48 / 0.12 | 2.96 / 0.91 | 2.28 / 0.57 |
 | largest table deviation from gain and offset, % FS, 100 / 25 uA | 0.0086 / 0.049 | 0.0025 / 0.0049 | 0.055 / 0.159 | 0.014 / 0.060 |
-| conductance at full scale, 100 / 25 uA range, nS | 4.78 / 0.091 | 6.36 / 0.084 | 4.39 / 0.238 | 4.47 / 0.197 |
-| edges, 100 uA range, cathodic on / off, anodic on / off, pC | -0.34 / -1.54, 0.81 / 0.78 | -0.14 / -1.84, 0.66 / 0.93 | -0.55 / -1.36, 0.97 / 0.69 | -0.30 / -1.49, 0.77 / 0.78 |
-| edges, 25 uA range, pC | -0.65 / -0.38, 0.75 / 0.20 | -0.60 / -0.45, 0.71 / 0.24 | -0.74 / -0.34, 0.82 / 0.18 | -0.64 / -0.37, 0.74 / 0.20 |
+| conductance at full scale, 100 / 25 uA range, nS | 4.77 / 0.086 | 6.35 / 0.101 | 4.39 / 0.240 | 4.47 / 0.198 |
+| edges, 100 uA range, cathodic on / off, anodic on / off, pC | -0.28 / -1.67, 0.45 / 0.91 | -0.05 / -2.02, 0.19 / 1.13 | -0.51 / -1.47, 0.63 / 0.80 | -0.24 / -1.66, 0.29 / 0.94 |
+| edges, 25 uA range, pC | -0.65 / -0.43, 0.49 / 0.24 | -0.58 / -0.51, 0.38 / 0.30 | -0.74 / -0.39, 0.56 / 0.22 | -0.64 / -0.43, 0.39 / 0.25 |
 | one shorting switch, Ohm | 511 | 688 | 428 | 404 |
 
 The offsets are those of the least-squares line above 0.1 V, where the mirrors' copy gain moves
@@ -142,7 +140,8 @@ with amplitude (docs/review.md, R13); the current at zero input is the channel's
 256 channel models on each range, input n / 255 V for code n, one pulse through the sequencer.
 `model/summary.py linearity` takes the cathodic phase charge against the code, from the straight
 line through codes 0 and 255, and prints the largest INL and DNL magnitudes with their sign and
-code. All figures are from the model with parameters from the extracted core at the corner.
+code. All figures are from the model with parameters from the extracted core at the corner,
+the parameter files of build/model4 (`make model_sweep MODEL_RUNS=build/model4/spec/model`).
 
 | corner | range | INL, LSB | INL, % FS | DNL, LSB | DNL, % FS | LSB, pC | dc bench INL, % FS (extracted) |
 |---|---|---|---|---|---|---|---|
@@ -160,7 +159,8 @@ copy gain is lowest) and matches the dc bench's INL of the current (whole run, e
 README.md) to the last digit printed there; the specification's limit is 1 % FS. DNL is at most
 0.017 LSB. The model is linear between its table points (25 mV, 6.4 codes), so DNL here shows
 the table's slope changes, not any finer structure of the transistors. The worst imbalance over
-codes 1 to 255 is 0.0023 to 0.0036 %, at codes 1 to 6 (`imbalance_R_worst_pct`).
+codes 1 to 255 is 0.0057 to 0.0066 % on the 100 uA range and 0.0141 to 0.0169 % on the 25 uA
+range, at codes 1 to 6 (`imbalance_R_worst_pct`).
 
 ## Frame
 
@@ -170,30 +170,46 @@ parameters on the 100 uA range: 32 sequencers, one a row, each with 32 channel m
 pulsed one after another, each as soon as the previous row's shorting is over. The frame ends at
 23.96 ms. `model/summary.py frame` writes the per-channel table (input, both phase charges,
 imbalance in % and pC, double-layer voltage at the frame's end) to build/model/frame_table.txt
-and prints:
+and prints, with the tt parameters of build/model4 (`make model_frame
+MODEL_RUNS=build/model4/spec/model`):
 
 | figure (model, tt parameters) | value |
 |---|---|
 | channels | 1024 |
-| largest cathodic charge | 10.0035 nC (the full-scale pixel) |
-| worst imbalance | 0.0028 % (row 22, column 9, in the dark bar, 0.018 V) |
-| mean imbalance | 0.0021 % |
-| worst and mean charge difference | 0.093 pC, 0.058 pC |
-| worst and mean double-layer voltage at the frame's end | 0.0137 mV (the last row, 500 us into its shorting), 0.00024 mV |
-| wall time | 291 s (`make model_frame`); 198 s in an earlier run of the same vvp command, both on a machine shared with other jobs |
+| largest cathodic charge | 10.0036 nC (the full-scale pixel) |
+| worst imbalance | 0.0057 % (row 20, column 5, in the dark bar, 0.012 V; the bar's darkest pixels agree to four digits) |
+| mean imbalance | 0.0050 % |
+| worst and mean charge difference | 0.343 pC, 0.161 pC |
+| worst and mean double-layer voltage at the frame's end | 0.0129 mV (the last row, 500 us into its shorting), 0.00023 mV |
+| wall time | 264 s, on a machine shared with other jobs (earlier runs of the same vvp command took 198 and 291 s) |
 
 ## A planted fault seen by the model
 
 tests/faults/range_leg_parallel.patch ties the 25 uA leg's second unit from the leg's top to
-VSS, so that leg is one 20 kOhm unit instead of two in series. On a scratch clone of the project
-with the patch applied and `make layout` rerun, `signoff sim signoff/stim.toml model --corner
-tt` (extracted core) fitted the 25 uA range's gain at 49.989 uA/V instead of 24.989 uA/V (x 2.0004)
-and its full scale at 50.010 uA; the 100 uA range stayed at 99.999 uA/V. The model follows the
-circuit (err_lo_pct 0.0053 %, 5.0021 nC on transistors against 5.0024 nC in the model), so its
-agreement row cannot see the slip; the range ratio does: fitted full scales give 100.018 / 50.010
-= 2.000, and `signoff sim signoff/stim.toml dc --corner tt` on the same copy printed a ratio of
-1.999937, which misses range_ratio (3.96 to 4.04). The fault is not a [[fault]] entry for the
-model bench; the range_ratio entry already runs it.
+VSS, so that leg is one 20 kOhm unit instead of two in series and the 25 uA range's gain doubles.
+The model follows the circuit, so its agreement rows cannot see the slip. Its fitted range
+ratio, model_ratio (4.00 within 1 % at every corner), can, and it is the row that the fault's
+[[fault]] entry in signoff/stim.toml names. `signoff run signoff/stim.toml --only faults -j 2`
+planted the patch in a copy of the project, rebuilt the layout and ran the model bench there
+(extracted core):
+
+| corner | gain, 25 uA range, uA/V | full scale, 100 / 25 uA range, uA | model_ratio | err_lo_pct |
+|---|---|---|---|---|
+| tt | 49.989 | 100.02 / 50.010 | 1.999939 | 0.005202 |
+| slow | 55.786 | 111.58 / 55.789 | 1.999947 | 0.005171 |
+| fast | 44.909 | 89.95 / 44.989 | 1.999400 | 0.005136 |
+| skew | 50.189 | 100.45 / 50.226 | 1.999941 | 0.005492 |
+
+model_ratio failed at all four corners, and the 100 uA range's gain is that of the healthy
+channel at each. The check as a whole still ended in an error for all three faults, because
+its run of the whole specification on a clean copy, one simulation at a time on a machine shared
+with other jobs, had not finished after 60 minutes. `signoff sim signoff/stim.toml model
+--corner C --samples 0` in a scratch copy with the patch printed the same figures at each corner.
+Before the transistor pulse started from unpowered supplies, that run stopped at skew at its
+edge_lo run's operating point and gave no figure (docs/failures.md, entry 33). The dc bench's
+range_ratio fails with the fault as well: `signoff sim signoff/stim.toml dc --corner tt
+--samples 0` on the scratch copy printed a ratio of 1.999937 (3.96 to 4.04), with the 25 uA
+range's full scale at 50.01 uA.
 
 ## Limits
 
@@ -209,7 +225,9 @@ model bench; the range_ratio entry already runs it.
 
 ## Run times
 
-The model bench takes 62 to 74 s a corner on one core (three corners at once with `-j 3`, in
-`make model`): 16 to 22 s for the DC grid, 8 to 14 s for each edge run and 12 to 15 s for each
-234 us pulse on transistors, about a second for the fit, Icarus and the comparison. `make
-model_sweep` takes about 5 s a corner and `make model_frame` 198 to 291 s.
+The model bench took 111, 127, 114 and 133 s at tt, slow, fast and skew, one corner at a time
+(`-j 1`) on a machine that other jobs loaded to about six cores: 28 to 32 s for the DC grid,
+19 to 26 s for each edge run and 20 to 28 s for each 234 us pulse on transistors, and a few
+seconds for the fit, Icarus and the comparison. On the faulted copy inside `signoff run --only
+faults` a corner took 118 to 150 s. `make model_sweep` takes about 10 s a corner and `make
+model_frame` 198 to 291 s.

@@ -34,7 +34,7 @@ benches). The crossings are in docs/crossings.md.
 | R23 | The watchdog's clearing devices took their gates from the CLK pin, so a clock stopped between the rails held both timers cleared. | One Schmitt receiver in stim_wdog (an inverter latched by a keeper) clears and sets both timers and clocks the sequencer through CLKI. | blocks_wdog, every corner (schematic): clock stopped at VDDL/2 through 1 kOhm trips in 4.83 to 5.29 us (row wdog_trip_mid, limit 10 us); high and low stops 5.33 to 5.91 us; three CLKOK falls, none while running. clock_stop_mid, tt, once outside CI: safe state 4.99 us after the last edge, -28.4 mV 500 us after shorting begins, no phase after the clock returns. | handled |
 | R24 | Awake between pulses, the channel drew 56 uA at VIN = 0 and 256 uA at VIN = 1.0 V. | The pixel sleeps on the sequencer's wake (docs/design.md, the pixel and its row). | idle, every corner: pixel asleep 0.070 to 0.085 uA (row pixel_sleep, limit 0.5, stretch 0.1); row 18.95 uA at tt (row row_current, limit 20); channel 20.1 uA at tt. Before, at tt: 56.40 / 56.47 uA at VIN = 0 and 256.63 / 106.63 uA at VIN = 1.0 V (100 / 25 uA range; idle with VIN and RANGE altered, on the landed channel). | handled |
 | R25 | The range legs are Kelvin-sensed at their tops only and return through one narrow VSS column. | - | - | open: the redraw of the legs belongs to the drawn pixel (order of work 5, signoff/pending) |
-| R26 | The model's low-code charge is unverified, and no model figure moves under the range-bank fault. | The model bench prints model_ratio, a row of 4.00 within 1 % at every corner, and the range-bank fault's failing row is model_ratio. | model, tt: model_ratio 3.9995; with tests/faults/range_leg_parallel.patch 1.9999. | handled in part: transistor pulses at low codes in the model bench open (signoff/pending) |
+| R26 | The model's low-code charge is unverified, and no model figure moves under the range-bank fault. | The model bench prints model_ratio, a row of 4.00 within 1 % at every corner, and the range-bank fault's failing row is model_ratio. | model: model_ratio 3.9941 to 3.9998 at the four corners; with tests/faults/range_leg_parallel.patch 1.9994 to 1.9999 (docs/model.md). | handled in part: transistor pulses at low codes in the model bench open (signoff/pending) |
 | R27 | The reset timing was measured at the sequencer's logic pins. | reset_mid_pulse measures at the switch gates' half swing. | reset_mid_pulse, tt: N_CH's gate falls 6.7 ns, P_REF's gate rises 2.4 ns and SHB falls 6.9 ns after RST_N falls; busy held 501 us. | handled |
 | R28 | Waking at the lowest codes, the mirror's and sink's gates start from the rails and the cathodic phase loses charge. | Both gates parked near their thresholds by 10 nA while asleep; 20 settling cycles kept. | wake_hi, wake_lo: woken pulses at codes 1, 2, 4, 16 and 255 against pixels awake throughout; worst margin 0.014 of the budget (25 uA range, code 1, slow), 0.011 at fast, 0.005 at tt. | handled; the model's wake term open (signoff/pending) |
 | R29 | A sleeping OTA with its tail cut draws its pair's gate charge from VIN at each wake. | The tail and fold keep about 10 nA a unit asleep; the wake benches hold VIN on 2 pF behind 10 kOhm. | wake_hi, wake_lo: 0.034 to 0.061 pC drawn through the VIN pin (limit 0.1 pC); VIN at the cathodic edge within 0.001 mV of the awake pixel's (limit 1 mV). | handled |
