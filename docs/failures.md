@@ -354,3 +354,27 @@ from the schematic unless said otherwise.
   err_hi_pct (in %) moved by at most 0.000001 and err_lo_pct by at most 0.000009 (skew, 0.005494
   to 0.005485), and model_ratio not at all, since the DC run is unchanged. The bench now ends a
   failed run with the log's first error, which the tool quotes.
+
+## 34. A row's wake kicks its bias lines by hundreds of millivolts
+- Seen: the array bench with 32 pixels on the row's lines (tt, before the fix) moved VBP by
+  314 mV, VCP by 225 mV and VCN by 587 mV between WAKE and 30 us into shorting. The eight-pixel
+  bench had measured from 1 us before the cathodic edge and so missed the wake.
+- Cause: every pixel's mirror and sink cascodes go from the 10 nA park to the programmed current
+  at once, each OTA's VBPX node moves from VBPS to VBP, and each sink's output cascode moves
+  between triode and saturation at every phase edge. The row's diodes conduct only tens of
+  microsiemens, so 32 pixels' gate charge moves the lines until they recover.
+- Fix: the cascodes of both mirrors cut from 80u/1u and 40u/1u to 20u/0.5u, a quarter to an
+  eighth of their gate charge, and each pixel's own cap_cmim on VBP, VCP and VCN (1.36, 1.36 and
+  2.04 pF). The array bench's figures after the fix are in docs/array.md.
+
+## 35. The shorter cascodes let the anodic edge dip on the 25 uA range
+- Seen: with the 20u/0.5u cascodes, pulse_lo at slow and skew (extracted core) prints
+  function_ok = 0 and anod_us of about 0.001 us. The tissue current at the anodic edge rises to
+  22 uA, falls to 10.8 uA within 1.5 ns and then rises to its 27.9 uA level (slow), so the
+  bench's 50 % crossing closes the phase at the dip. With the earlier cascodes the same bench gave
+  function_ok = 1 and 100.008 us at slow.
+- Cause: not analysed beyond the waveform; the dip lies inside the edge transient, where the
+  sink's output node charges from REF.
+- Fix: none yet. No row reads pulse_lo's function_ok (the function rows are the 100 uA range's),
+  the charge of the dip is inside the anodic window, and the imbalance is 0.013 to 0.017 % at
+  the four corners; the finding stands on signoff/pending.
