@@ -34,7 +34,7 @@ RRSEL rsels rsel 1k
 
 * sequencer, its watchdog left out and CLKOK tied high as in the pulse benches
 Xtie clkok vddlg 0 sg13g2_tiehi
-xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
+xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy wake hold stim_seq_drive
 
 * the row
 xrow vddr vddl 0 ibias range pch pref nch nref short wake vgood vbp vcp vcn vbps vns

@@ -28,11 +28,11 @@ module frame_tb;
 
   genvar r, c;
   for (r = 0; r < ROWS; r++) begin : row
-    logic pch, pref, nch, nref, shrt, range_q, wake;
+    logic pch, pref, nch, nref, shrt, range_q, wake, hold;
     stim_seq seq (
       .clk(clk), .rst_n(rst_n), .vddl_ok(1'b1), .clk_ok(1'b1), .start(start[r]), .range_sel(range_sel),
       .pch(pch), .pref(pref), .nch(nch), .nref(nref), .shrt(shrt), .range_q(range_q), .busy(busy[r]),
-      .wake(wake)
+      .wake(wake), .hold(hold)
     );
     for (c = 0; c < COLUMNS; c++) begin : column
       real  vin, i_tissue, v_dl, q_tissue, q_cath, q_anod, v_short;

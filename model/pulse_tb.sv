@@ -16,12 +16,12 @@ module pulse_tb;
 
   genvar r;
   for (r = 0; r < 2; r++) begin : range
-    logic pch, pref, nch, nref, shrt, range_q, busy, wake, done;
+    logic pch, pref, nch, nref, shrt, range_q, busy, wake, hold, done;
     real  i_tissue, v_dl, q_tissue, q_cath, q_anod, v_short;
     stim_seq seq (
       .clk(clk), .rst_n(rst_n), .vddl_ok(1'b1), .clk_ok(1'b1), .start(start), .range_sel(r == 1),
       .pch(pch), .pref(pref), .nch(nch), .nref(nref), .shrt(shrt), .range_q(range_q), .busy(busy),
-      .wake(wake)
+      .wake(wake), .hold(hold)
     );
     stim_channel_model channel (
       .vin(1.0), .range_q(range_q), .pch(pch), .pref(pref), .nch(nch), .nref(nref), .shrt(shrt),

@@ -19,11 +19,11 @@ module sweep_tb;
 
   genvar r, n;
   for (r = 0; r < 2; r++) begin : range
-    logic pch, pref, nch, nref, shrt, range_q, busy, wake;
+    logic pch, pref, nch, nref, shrt, range_q, busy, wake, hold;
     stim_seq seq (
       .clk(clk), .rst_n(rst_n), .vddl_ok(1'b1), .clk_ok(1'b1), .start(start), .range_sel(r == 1),
       .pch(pch), .pref(pref), .nch(nch), .nref(nref), .shrt(shrt), .range_q(range_q), .busy(busy),
-      .wake(wake)
+      .wake(wake), .hold(hold)
     );
     for (n = 0; n < CODES; n++) begin : code
       real  i_tissue, v_dl, q_tissue, q_cath, q_anod, v_short;

@@ -1,8 +1,11 @@
 `timescale 1ns/1ps
 // A start seen in idle latches range_sel and runs settle, dead, cathodic, gap, anodic, dead and
 // short; busy falls after the short, and a start seen while busy is ignored. wake is high from
-// the cycle after start until shorting begins, so the pixel sleeps through the short and idle. start is sampled
-// as a level, so a start held high repeats the pulse as soon as busy falls.
+// the cycle after start until shorting begins, so the pixel sleeps through the short and idle.
+// hold rises at the last settle cycle, two cycles before the cathodic edge, and falls with wake:
+// its rising edge is the sampling instant of VIN, which the imaging pixel drives until then so
+// that the charge a wake draws is refilled. start is sampled as a level, so a start held high
+// repeats the pulse as soon as busy falls.
 //
 // rst_n, vddl_ok or clk_ok low turns the bridge off and shorting on at once, without a clock,
 // through the clear of the reset synchroniser. Its release passes two flops, after which busy
@@ -25,7 +28,8 @@ module stim_seq (
   output logic shrt,       // electrode shorting
   output logic range_q,    // range in use, latched at start
   output logic busy,       // from start to the end of the shorting interval
-  output logic wake        // pixel awake, from start until shorting begins after the anodic phase
+  output logic wake,       // pixel awake, from start until shorting begins after the anodic phase
+  output logic hold        // VIN sampled, from the last settle cycle until shorting begins
 );
 
   // phase lengths in clock cycles
@@ -93,6 +97,7 @@ module stim_seq (
       range_q <= 1'b0;
       busy    <= 1'b1;
       wake    <= 1'b0;
+      hold    <= 1'b0;
     end else begin
       state   <= state_d;
       left    <= left_d;
@@ -105,6 +110,8 @@ module stim_seq (
       shrt    <= (state_d == Idle) || (state_d == Settle) || (state_d == Short);
       busy    <= (state_d != Idle);
       wake    <= (state_d != Idle) && (state_d != Short);
+      // hold from the settle cycle whose count is zero, the last
+      hold    <= (state_d != Idle) && (state_d != Short) && !(state_d == Settle && left_d != 9'd0);
       if (state == Idle && start) range_q <= range_sel;
     end
   end

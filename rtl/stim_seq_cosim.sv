@@ -3,11 +3,11 @@
 // co-simulation (Icarus through ivlng; Verilator would reorder separate ports).
 //
 // d_cosim maps each vector most significant bit first: the first node of the instance's
-// input list is din[5], the first of its output list is dout[7]. So the instance reads
-//   [clk_ok vddl_ok range_sel start rst_n clk] [wake busy range_q shrt nref nch pref pch]
+// input list is din[5], the first of its output list is dout[8]. So the instance reads
+//   [clk_ok vddl_ok range_sel start rst_n clk] [hold wake busy range_q shrt nref nch pref pch]
 module stim_seq_cosim (
   input  logic [5:0] din,   // {clk_ok, vddl_ok, range_sel, start, rst_n, clk}
-  output logic [7:0] dout   // {wake, busy, range_q, shrt, nref, nch, pref, pch}
+  output logic [8:0] dout   // {hold, wake, busy, range_q, shrt, nref, nch, pref, pch}
 );
 
   stim_seq u_seq (
@@ -24,7 +24,8 @@ module stim_seq_cosim (
     .shrt      (dout[4]),
     .range_q   (dout[5]),
     .busy      (dout[6]),
-    .wake      (dout[7])
+    .wake      (dout[7]),
+    .hold      (dout[8])
   );
 
 endmodule

@@ -43,16 +43,16 @@ module stim_seq_reset_case #(parameter int Source = 0, parameter int Seed = 1) (
   logic clk;
   logic rst_n = (Source != 3), vddl_ok = (Source != 3), clk_ok = (Source != 3);
   logic start, range_sel;
-  logic pch, pref, nch, nref, shrt, range_q, busy, wake;
+  logic pch, pref, nch, nref, shrt, range_q, busy, wake, hold;
   logic in_reset = (Source == 3);
   logic pulse_seen;
   integer seed = Seed;
 
-  wire [7:0] outputs = {pch, pref, nch, nref, shrt, range_q, busy, wake};
+  wire [8:0] outputs = {pch, pref, nch, nref, shrt, range_q, busy, wake, hold};
 
   stim_seq dut (
     .clk, .rst_n, .vddl_ok, .clk_ok, .start, .range_sel,
-    .pch, .pref, .nch, .nref, .shrt, .range_q, .busy, .wake
+    .pch, .pref, .nch, .nref, .shrt, .range_q, .busy, .wake, .hold
   );
 
   always #(Period / 2) phase = ~phase;
@@ -78,7 +78,7 @@ module stim_seq_reset_case #(parameter int Source = 0, parameter int Seed = 1) (
   task automatic sample(input string where);
     if ((^outputs) === 1'bx) begin
       unknown++;
-      $display("UNKNOWN at %0.3f us, %s, %s: pch pref nch nref shrt range_q busy wake %b",
+      $display("UNKNOWN at %0.3f us, %s, %s: pch pref nch nref shrt range_q busy wake hold %b",
                $realtime / 1000.0, case_name(), where, outputs);
     end
   endtask
@@ -110,7 +110,7 @@ module stim_seq_reset_case #(parameter int Source = 0, parameter int Seed = 1) (
     // Precondition: the flops start unknown. A reset held low from time zero gives the
     // asynchronous clear no edge, so in simulation that case takes it at the first rising edge.
     #(Period / 4);
-    ready = outputs === 8'bx;
+    ready = outputs === 9'bx;
     if (Source != 3) begin
       if (Source == 2) clk_unknown = 1'b1;
       assert_reset(1'b0);

@@ -13,7 +13,7 @@ module stim_seq_tb;
   localparam int NAnod   = 100;
   localparam int NShort  = 500;
   localparam int NSync   = 2;                // reset release synchroniser
-  localparam int NRuns   = 7;
+  localparam int NRuns   = 8;
   localparam int NPulse  = NSettle + 2 * NDead + NCath + NGap + NAnod + NShort;
 
   // charge balance
@@ -22,14 +22,15 @@ module stim_seq_tb;
   localparam real FullScaleLo     = 25e-6;
   localparam real ChargeTolerance = 0.10;    // phase charge against vin / R x 100 us
 
-  // output codes {wake, busy, shrt, pch, pref, nch, nref}
-  localparam logic [6:0] CodeIdle   = 7'b0010000;
-  localparam logic [6:0] CodeSettle = 7'b1110000;
-  localparam logic [6:0] CodeOff    = 7'b1100000;
-  localparam logic [6:0] CodeCath   = 7'b1100110;
-  localparam logic [6:0] CodeGap    = 7'b1100100;
-  localparam logic [6:0] CodeAnod   = 7'b1101001;
-  localparam logic [6:0] CodeShort  = 7'b0110000;
+  // output codes {hold, wake, busy, shrt, pch, pref, nch, nref}
+  localparam logic [7:0] CodeIdle       = 8'b00010000;
+  localparam logic [7:0] CodeSettle     = 8'b01110000;
+  localparam logic [7:0] CodeSettleLast = 8'b11110000;
+  localparam logic [7:0] CodeOff        = 8'b11100000;
+  localparam logic [7:0] CodeCath       = 8'b11100110;
+  localparam logic [7:0] CodeGap        = 8'b11100100;
+  localparam logic [7:0] CodeAnod       = 8'b11101001;
+  localparam logic [7:0] CodeShort      = 8'b00110000;
 
   typedef enum int { ModeIdle, ModePulse, ModeReset, ModeRecover } mode_t;
 
@@ -37,13 +38,13 @@ module stim_seq_tb;
   logic clk_run = 1'b1;
   logic rst_n = 1'b1, vddl_ok = 1'b1, clk_ok = 1'b1;
   logic start = 1'b0, range_sel = 1'b0;
-  logic pch, pref, nch, nref, shrt, range_q, busy, wake;
+  logic pch, pref, nch, nref, shrt, range_q, busy, wake, hold;
   real  vin = 1.0;
   real  i_tissue, v_dl, q_tissue;
 
   stim_seq dut (
     .clk, .rst_n, .vddl_ok, .clk_ok, .start, .range_sel,
-    .pch, .pref, .nch, .nref, .shrt, .range_q, .busy, .wake
+    .pch, .pref, .nch, .nref, .shrt, .range_q, .busy, .wake, .hold
   );
 
   stim_channel_model channel (
@@ -69,16 +70,17 @@ module stim_seq_tb;
     $display("FAIL at %0.3f us: %s", $realtime / 1000.0, what);
   endtask
 
-  function automatic string code_name(logic [6:0] code);
+  function automatic string code_name(logic [7:0] code);
     case (code)
-      CodeIdle:   return "idle";
-      CodeSettle: return "settle";
-      CodeShort:  return "short";
-      CodeOff:    return "off";
-      CodeCath:   return "cathodic";
-      CodeGap:    return "gap";
-      CodeAnod:   return "anodic";
-      default:    return $sformatf("%b", code);
+      CodeIdle:       return "idle";
+      CodeSettle:     return "settle";
+      CodeSettleLast: return "last settle";
+      CodeShort:      return "short";
+      CodeOff:        return "off";
+      CodeCath:       return "cathodic";
+      CodeGap:        return "gap";
+      CodeAnod:       return "anodic";
+      default:        return $sformatf("%b", code);
     endcase
   endfunction
 
@@ -94,7 +96,7 @@ module stim_seq_tb;
   // checker
 
   wire        rst_all_n = rst_n & vddl_ok & clk_ok;
-  wire [6:0]  code      = {wake, busy, shrt, pch, pref, nch, nref};
+  wire [7:0]  code      = {hold, wake, busy, shrt, pch, pref, nch, nref};
 
   mode_t      mode = ModeReset;
   int         edge_count = 0;
@@ -106,22 +108,23 @@ module stim_seq_tb;
 
   int         pulses_done = 0, pulses_cut = 0, starts_ignored = 0, starts_in_short = 0;
   int         pulse_id = 0;
-  logic [6:0] run_code [0:15];
+  logic [7:0] run_code [0:15];
   int         run_length [0:15];
   int         runs = 0;
 
   // the pulse, phase by phase
-  logic [6:0] want_code [0:NRuns-1];
+  logic [7:0] want_code [0:NRuns-1];
   int         want_length [0:NRuns-1];
   string      phase_names [0:NRuns-1];
   initial begin
-    want_code[0] = CodeSettle; want_length[0] = NSettle; phase_names[0] = "settle";
-    want_code[1] = CodeOff;    want_length[1] = NDead;   phase_names[1] = "dead before cathodic";
-    want_code[2] = CodeCath;   want_length[2] = NCath;   phase_names[2] = "cathodic";
-    want_code[3] = CodeGap;    want_length[3] = NGap;    phase_names[3] = "gap";
-    want_code[4] = CodeAnod;   want_length[4] = NAnod;   phase_names[4] = "anodic";
-    want_code[5] = CodeOff;    want_length[5] = NDead;   phase_names[5] = "dead after anodic";
-    want_code[6] = CodeShort;  want_length[6] = NShort;  phase_names[6] = "short";
+    want_code[0] = CodeSettle;     want_length[0] = NSettle - 1; phase_names[0] = "settle";
+    want_code[1] = CodeSettleLast; want_length[1] = 1;           phase_names[1] = "last settle";
+    want_code[2] = CodeOff;        want_length[2] = NDead;       phase_names[2] = "dead before cathodic";
+    want_code[3] = CodeCath;       want_length[3] = NCath;       phase_names[3] = "cathodic";
+    want_code[4] = CodeGap;        want_length[4] = NGap;        phase_names[4] = "gap";
+    want_code[5] = CodeAnod;       want_length[5] = NAnod;       phase_names[5] = "anodic";
+    want_code[6] = CodeOff;        want_length[6] = NDead;       phase_names[6] = "dead after anodic";
+    want_code[7] = CodeShort;      want_length[7] = NShort;      phase_names[7] = "short";
   end
 
   real        q_ring [0:63];                 // q_tissue at each rising edge
@@ -130,10 +133,10 @@ module stim_seq_tb;
   logic       have_start, have_mid, have_end;
 
   // reset coverage: source (rst_n, vddl_ok, clk_ok) by state
-  localparam int NStates = 8;
+  localparam int NStates = 9;
   int         reset_seen [0:2][0:NStates-1];
 
-  always @(pch or pref or nch or nref or shrt or busy or range_q or wake) t_change = $realtime;
+  always @(pch or pref or nch or nref or shrt or busy or range_q or wake or hold) t_change = $realtime;
 
   always @(posedge clk) begin
     start_at_edge = start;
@@ -164,6 +167,34 @@ module stim_seq_tb;
     #0.001;
     if (rst_all_n === 1'b1 && (wake !== 1'b0 || t_wake_fall != t_shrt_rise))
       fail("shorting began without wake falling with it");
+  end
+
+  // Hold rises 19 cycles after wake and busy, two cycles before the cathodic edge, and falls
+  // only with wake, whether shorting or a reset takes it down.
+  realtime    t_hold_rise = -1, t_hold_fall = -1;
+  always @(posedge hold) begin
+    t_hold_rise = $realtime;
+    #0.001;
+    if (wake !== 1'b1 || t_hold_rise - t_wake_rise != (NSettle - 1) * Period)
+      fail($sformatf("hold rose %0.0f ns after wake, expected %0d cycles", t_hold_rise - t_wake_rise, NSettle - 1));
+    if (busy !== 1'b1 || t_hold_rise - t_busy_rise != (NSettle - 1) * Period)
+      fail($sformatf("hold rose %0.0f ns after busy, expected %0d cycles", t_hold_rise - t_busy_rise, NSettle - 1));
+  end
+  always @(negedge hold) begin
+    t_hold_fall = $realtime;
+    #0.001;
+    if (wake !== 1'b0 || t_wake_fall != t_hold_fall) fail("hold fell without wake falling with it");
+  end
+  always @(negedge wake) begin
+    #0.001;
+    if (hold !== 1'b0) fail("wake fell with hold still high");
+  end
+  realtime    t_nch_rise = -1;
+  always @(posedge nch) begin
+    t_nch_rise = $realtime;
+    #0.001;
+    if (hold !== 1'b1 || t_nch_rise - t_hold_rise != (NDead + 1) * Period)
+      fail($sformatf("cathodic edge %0.0f ns after hold rose, expected %0d cycles", t_nch_rise - t_hold_rise, NDead + 1));
   end
 
   // Charge window edges. The model brings q_tissue up to date on the same switch change, so it
@@ -207,13 +238,14 @@ module stim_seq_tb;
     seen_cathodic = 1'b0;
     for (int k = 0; k <= runs; k++) if (run_code[k] == CodeCath) seen_cathodic = 1'b1;
     case (code)
-      CodeSettle: return 1;
-      CodeOff:    return seen_cathodic ? 6 : 2;
-      CodeCath:   return 3;
-      CodeGap:    return 4;
-      CodeAnod:   return 5;
-      CodeShort:  return 7;
-      default:    return -1;
+      CodeSettle:     return 1;
+      CodeSettleLast: return 2;
+      CodeOff:        return seen_cathodic ? 7 : 3;
+      CodeCath:       return 4;
+      CodeGap:        return 5;
+      CodeAnod:       return 6;
+      CodeShort:      return 8;
+      default:        return -1;
     endcase
   endfunction
 
@@ -404,11 +436,12 @@ module stim_seq_tb;
   function automatic int reset_at(int state);
     case (state)
       1:       return 10;
-      2:       return NSettle;
-      3:       return NSettle + NDead + 50;
-      4:       return NSettle + NDead + NCath + 5;
-      5:       return NSettle + NDead + NCath + NGap + 50;
-      6:       return NSettle + NDead + NCath + NGap + NAnod;
+      2:       return NSettle - 1;
+      3:       return NSettle;
+      4:       return NSettle + NDead + 50;
+      5:       return NSettle + NDead + NCath + 5;
+      6:       return NSettle + NDead + NCath + NGap + 50;
+      7:       return NSettle + NDead + NCath + NGap + NAnod;
       default: return NSettle + 2 * NDead + NCath + NGap + NAnod + 200;
     endcase
   endfunction

@@ -2,7 +2,8 @@
 * Each output is loaded by about one level shifter's input. RST_N is low until 2 us and VGOOD is
 * high. A START at 100 us falls inside the 500-cycle hold after reset and must be ignored; the
 * START at 505.6 us, with RANGE_SEL high, starts the pulse. Rising clock edges at 0.25 us + k us.
-* Times in us at 50 % of VDDL; early_start_ignored and range_ok are 1 when met.
+* Times in us at 50 % of VDDL; early_start_ignored and range_ok are 1 when met. HOLD leads the
+* cathodic edge by 2 us (hold_lead_us) and falls as shorting begins (hold_fall_us about 0).
 
 .include ../../spice/stim_wdog.spice
 .include ../inc/seq_drive.inc
@@ -25,7 +26,7 @@ Vvg   vgood_s 0 {vddl}
 Rvg   vgood_s VGOOD 1k
 
 Xwdog VDDL 0 CLK CLKOK CLKI stim_wdog
-Xseq VDDL 0 CLKI RST_N START RANGE_SEL VGOOD CLKOK PCH PREF NCH NREF SHORT RANGE BUSY WAKE stim_seq_drive
+Xseq VDDL 0 CLKI RST_N START RANGE_SEL VGOOD CLKOK PCH PREF NCH NREF SHORT RANGE BUSY WAKE HOLD stim_seq_drive
 
 * Loads: about one level shifter's input each
 Cl_pch  PCH   0 50f
@@ -35,8 +36,9 @@ Cl_nref NREF  0 50f
 Cl_shrt SHORT 0 50f
 Cl_rng  RANGE 0 50f
 Cl_busy BUSY  0 50f
+Cl_hold HOLD  0 50f
 
-.save v(PCH) v(PREF) v(NCH) v(NREF) v(SHORT) v(RANGE) v(BUSY) v(START) v(RST_N)
+.save v(PCH) v(PREF) v(NCH) v(NREF) v(SHORT) v(RANGE) v(BUSY) v(HOLD) v(START) v(RST_N)
 .tran 100n 800u 0 250n
 
 .meas tran t_rst_r   when v(RST_N)={vddl/2} rise=1
@@ -52,6 +54,8 @@ Cl_busy BUSY  0 50f
 .meas tran t_nref_r  when v(NREF)={vddl/2} rise=1
 .meas tran t_nref_f  when v(NREF)={vddl/2} fall=1
 .meas tran t_short_r when v(SHORT)={vddl/2} rise=last
+.meas tran t_hold_r  when v(HOLD)={vddl/2} rise=1
+.meas tran t_hold_f  when v(HOLD)={vddl/2} fall=1
 .meas tran pref_max_early max v(PREF) from=0 to=505u
 .meas tran rng_mid   find v(RANGE) at=577u
 
@@ -63,6 +67,8 @@ Cl_busy BUSY  0 50f
 .meas tran start_cath_us param='(t_pref_r-t_start2)*1e6'
 .meas tran dead_pre_us   param='(t_pref_r-t_short_f)*1e6'
 .meas tran dead_post_us  param='(t_short_r-t_pch_f)*1e6'
+.meas tran hold_lead_us  param='(t_pref_r-t_hold_r)*1e6'
+.meas tran hold_fall_us  param='(t_hold_f-t_short_r)*1e6'
 .meas tran reset_hold_us param='(t_busy_f-t_rst_r)*1e6'
 .meas tran early_start_ignored param='pref_max_early < vddl/2 ? 1 : 0'
 .meas tran range_ok      param='rng_mid > vddl/2 ? 1 : 0'

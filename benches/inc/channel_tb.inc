@@ -45,7 +45,7 @@ RRSEL rsels rsel 1k
 * edge, make this transient 2.5 times longer (docs/failures.md, entry 25). blocks_wdog shows that
 * a running clock never trips it, and the clock_stop benches run the channel with it.
 Xtie clkok vddlg 0 sg13g2_tiehi
-xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
+xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy wake hold stim_seq_drive
 xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood wake stim_channel
 xload 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
 .save v(ch) v(ref) v(e) i(vit) v(short) v(nch) v(pch) v(pref) v(nref) v(vddl) v(vddh) v(rsels) v(busy) v(rst_n) v(wake) i(vddh) i(vddlc)

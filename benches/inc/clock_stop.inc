@@ -44,7 +44,7 @@ RRSEL vddl rsel 1k
 
 * sequencer and channel
 xwdog vddlg 0 clk clkok clki stim_wdog
-xseq vddlg 0 clki rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
+xseq vddlg 0 clki rst_n start rsel vgood clkok pch pref nch nref short range busy wake hold stim_seq_drive
 xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood wake stim_channel
 xload 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
 .save v(clk) v(ch) v(ref) v(e) i(vit) v(short) v(nch) v(pch) v(pref) v(nref) v(busy) v(vddl) v(vddh)

@@ -40,7 +40,7 @@ RRSEL vddl rsel 1k
 
 * sequencer and channel, both on the ramping VDDL
 xwdog vddl 0 clk clkok clki stim_wdog
-xseq vddl 0 clki rst_n start rsel vgood clkok pch pref nch nref short range busy wake stim_seq_drive
+xseq vddl 0 clki rst_n start rsel vgood clkok pch pref nch nref short range busy wake hold stim_seq_drive
 xdut vddh vddl 0 vin ibias range pch pref nch nref short ch ref vgood wake stim_channel
 xload 0 xdut.rng xdut.rngb xdut.pchb xdut.prefb xdut.nchh xdut.nrefh xdut.shb xdut.wakeh xdut.wakeb row_load
 .save v(ch) v(ref) v(e) i(vit) v(vddh) v(vddl) v(vgood) v(busy) v(short) v(nch) v(pref)

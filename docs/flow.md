@@ -20,16 +20,16 @@ are part of both slacks.
 ## Results
 
 `signoff sim signoff/stim.toml flow --corner tt --out build/sim_flow` (the flow runs once; its
-figures are read at the slow and fast corners):
+figures are read at the slow and fast corners), on the sequencer with its hold output:
 
 | figure | value |
 |---|---|
 | route_violations | 0 |
-| slack_slow_ns (hold; setup 798.0 ns) | 0.399 |
-| slack_fast_ns (hold; setup 798.6 ns) | 0.139 |
-| standard cells | 145, of which 25 flops (the state is recoded one-hot) |
-| cell area | 2,415 um2 in a 6,024 um2 core; die 13,250 um2 |
-| run time | 1 min 27 s on one core |
+| slack_slow_ns (hold; setup 797.9 ns) | 0.435 |
+| slack_fast_ns (hold; setup 798.6 ns) | 0.151 |
+| standard cells | 146, of which 27 flops (the state is recoded one-hot), besides fill |
+| cell area | 2,526 um2 in a 6,477 um2 core; die 13,658 um2 |
+| run time | 1 min 55 s on one core, the machine shared |
 
 Hold, not setup, sets both slacks: the clock period is 1000 ns, and the tightest paths are
 flop-to-flop hops of the counter and the synchroniser.
@@ -42,7 +42,9 @@ whose specify blocks Icarus cannot read. flow/cell_models.py writes a run-time c
 to a scratch folder, driving each delayed_X net from its pin, so the cells are zero-delay and the
 co-simulation's 200 ps bridge delay stands for their timing.
 
-Run on the extracted core, `make gate_pulse` (pulse_hi at tt, no mismatch samples):
+Run on the extracted core, `make gate_pulse` (pulse_hi at tt, no mismatch samples), on the
+netlist routed before the sequencer had its hold output; the gate-level pulse and the testbench
+on the netlist have not been rerun since:
 
 | figure | gate level | RTL (whole run) |
 |---|---|---|
