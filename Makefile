@@ -11,8 +11,9 @@
 #   make power_up power-up in both supply orders and a VDDL sag mid-pulse, at the skew corner
 #   make clock_stop  the clock stopped mid-cathodic and mid-anodic and restarted 1 ms later, at
 #                 the typical and skew corners
-#   make array    one row driving eight pixels through one full-scale pulse together, at the
-#                 typical and slow corners (build/array)
+#   make array    one row and 32 pixels (eight whole, 24 reduced to what the row's lines see)
+#                 through one pulse together, bias lines' excursions from WAKE to 30 us into
+#                 shorting, at the typical and slow corners (build/array)
 #   make crossings  each block's shortest bench at the crossings that the four corners miss
 #                 (benches/crossings.toml, the rows that stand at every corner); fails on a missed
 #                 row; docs/crossings.md records the table

@@ -1,18 +1,18 @@
-* array: one row driving eight pixels through one full-scale pulse on the 100 uA range
-* The row's sequencer pulses all eight pixels together. Pixel k holds VIN = k/7 V (pixel 0 at
-* exactly 0) on 2 pF behind 10 kOhm and drives an electrode of its own. Each pixel's VDDH comes
-* through a 0 V probe of its own; the row has its own VDDH. Reset is low until 2.2 us and START
-* comes at 506 us, as in the pulse benches: cathodic from about 528 us, anodic from about 638 us,
-* shorting again from about 739 us.
+* array: one row and 32 pixels switching together through one full-scale pulse, 100 uA range
 .include ../spice/stim_row.spice
 .include ../spice/stim_pixel.spice
 .include inc/seq_drive.inc
 .include inc/electrode_model.inc
+.include inc/array_pixel.inc
 .param vdd=3.3 vddl=1.2
 
+* whole pixels' codes, VIN = code x 1.0 V / 255
+* code_min raises every code to at least its value (--at code_min=255: all eight at full scale).
+.param code0=1 code1=2 code2=4 code3=16 code4=64 code5=128 code6=255 code7=255 code_min=0
+
 * supplies, up in the first microsecond
-* The run starts from the array unpowered, because an operating point of the powered channel
-* with its sequencer's outputs still unknown did not converge.
+* The run starts from the array unpowered, because an operating point of the powered array with
+* its sequencer's outputs still unknown did not converge.
 VDDP vddh 0 PWL(0 0 1u {vdd})
 VDDR vddr 0 PWL(0 0 1u {vdd})
 VDDLC vddl 0 PWL(0 0 1u {vddl})
@@ -40,20 +40,9 @@ xseq vddlg 0 clk rst_n start rsel vgood clkok pch pref nch nref short range busy
 xrow vddr vddl 0 ibias range pch pref nch nref short wake vgood vbp vcp vcn vbps vns
 + rng rngb pchb prefb nchh nrefh shb wakeh wakeb stim_row
 
-* 24 more pixels' gates on the row's lines, 24 times a pixel's devices (blocks/gate_load.sp)
-* Kit devices and not row_load.inc's capacitors: started unpowered, the run converges with them.
-XGRNG 0 rng 0 0 sg13_hv_nmos w=288u l=0.5u ng=48 as=49.5p ad=49.5p ps=672u pd=672u ; force and sense switches
-XGRNGB 0 rngb 0 0 sg13_hv_nmos w=288u l=0.5u ng=48 as=49.5p ad=49.5p ps=672u pd=672u ; as rng
-XGPCH vddh pchb vddh vddh sg13_hv_pmos w=216u l=0.4u ng=48 as=38.7p ad=38.7p ps=533u pd=533u ; P switches
-XGPREF vddh prefb vddh vddh sg13_hv_pmos w=216u l=0.4u ng=48 as=38.7p ad=38.7p ps=533u pd=533u ; as pchb
-XGNCH 0 nchh 0 0 sg13_hv_nmos w=216u l=0.45u ng=48 as=38.7p ad=38.7p ps=533u pd=533u ; N switches
-XGNREF 0 nrefh 0 0 sg13_hv_nmos w=216u l=0.45u ng=48 as=38.7p ad=38.7p ps=533u pd=533u ; as nchh
-XGSH vddh shb vddh vddh sg13_hv_pmos w=432u l=0.4u ng=96 as=77.4p ad=77.4p ps=1065u pd=1065u ; two shorting switches
-XGWAKE vddh wakeh vddh vddh sg13_hv_pmos w=48u l=0.4u ng=48 as=16.3p ad=16.3p ps=128.5u pd=128.5u ; sleep switches
-XGWAKEBP vddh wakeb vddh vddh sg13_hv_pmos w=24u l=0.4u ng=24 as=8.5p ad=8.5p ps=64.3u pd=64.3u ; sleep switches
-XGWAKEBN 0 wakeb 0 0 sg13_hv_nmos w=48u l=0.45u ng=48 as=16.3p ad=16.3p ps=128.5u pd=128.5u ; sleep switches
-
 * wire along 32 pixels, about 5 mm a line
+* The 24 reduced pixels carry the switch gates that kit devices on these lines stood for before,
+* so those devices are gone.
 Cw_rng rng 0 0.8p ; estimate
 Cw_rngb rngb 0 0.8p ; estimate
 Cw_pchb pchb 0 0.8p ; estimate
@@ -64,8 +53,8 @@ Cw_shb shb 0 0.8p ; estimate
 Cw_wake wakeh 0 0.8p ; estimate
 Cw_wakeb wakeb 0 0.8p ; estimate
 
-* pixel 0, VIN = 0
-VP0 p0 0 0
+* pixel 0
+VP0 p0 0 {max(code0,code_min)/255}
 RP0 p0 vin0 10k
 CHOLD0 vin0 0 2p
 Cw_vin0 vin0 0 0.2p ; estimate
@@ -77,7 +66,7 @@ Cw_ch0 ch0 0 1p ; estimate
 Cw_ref0 ref0 0 1p ; estimate
 
 * pixel 1
-VP1 p1 0 {1/7}
+VP1 p1 0 {max(code1,code_min)/255}
 RP1 p1 vin1 10k
 CHOLD1 vin1 0 2p
 Cw_vin1 vin1 0 0.2p ; estimate
@@ -89,7 +78,7 @@ Cw_ch1 ch1 0 1p ; estimate
 Cw_ref1 ref1 0 1p ; estimate
 
 * pixel 2
-VP2 p2 0 {2/7}
+VP2 p2 0 {max(code2,code_min)/255}
 RP2 p2 vin2 10k
 CHOLD2 vin2 0 2p
 Cw_vin2 vin2 0 0.2p ; estimate
@@ -101,7 +90,7 @@ Cw_ch2 ch2 0 1p ; estimate
 Cw_ref2 ref2 0 1p ; estimate
 
 * pixel 3
-VP3 p3 0 {3/7}
+VP3 p3 0 {max(code3,code_min)/255}
 RP3 p3 vin3 10k
 CHOLD3 vin3 0 2p
 Cw_vin3 vin3 0 0.2p ; estimate
@@ -113,7 +102,7 @@ Cw_ch3 ch3 0 1p ; estimate
 Cw_ref3 ref3 0 1p ; estimate
 
 * pixel 4
-VP4 p4 0 {4/7}
+VP4 p4 0 {max(code4,code_min)/255}
 RP4 p4 vin4 10k
 CHOLD4 vin4 0 2p
 Cw_vin4 vin4 0 0.2p ; estimate
@@ -125,7 +114,7 @@ Cw_ch4 ch4 0 1p ; estimate
 Cw_ref4 ref4 0 1p ; estimate
 
 * pixel 5
-VP5 p5 0 {5/7}
+VP5 p5 0 {max(code5,code_min)/255}
 RP5 p5 vin5 10k
 CHOLD5 vin5 0 2p
 Cw_vin5 vin5 0 0.2p ; estimate
@@ -137,7 +126,7 @@ Cw_ch5 ch5 0 1p ; estimate
 Cw_ref5 ref5 0 1p ; estimate
 
 * pixel 6
-VP6 p6 0 {6/7}
+VP6 p6 0 {max(code6,code_min)/255}
 RP6 p6 vin6 10k
 CHOLD6 vin6 0 2p
 Cw_vin6 vin6 0 0.2p ; estimate
@@ -148,8 +137,8 @@ xel6 t6 ref6 e6 electrode_model
 Cw_ch6 ch6 0 1p ; estimate
 Cw_ref6 ref6 0 1p ; estimate
 
-* pixel 7, VIN = 1.0 V
-VP7 p7 0 1.0
+* pixel 7
+VP7 p7 0 {max(code7,code_min)/255}
 RP7 p7 vin7 10k
 CHOLD7 vin7 0 2p
 Cw_vin7 vin7 0 0.2p ; estimate
@@ -160,7 +149,34 @@ xel7 t7 ref7 e7 electrode_model
 Cw_ch7 ch7 0 1p ; estimate
 Cw_ref7 ref7 0 1p ; estimate
 
-.save v(short) v(nch) v(pch) v(vddl) v(vddh) v(rsels) v(wake) v(vbp) v(vcp) v(vcn) i(vddr) i(vddlc)
+* reduced pixels 8 to 31, each at full scale on its own electrode (inc/array_pixel.inc)
+xpix8 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix9 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix10 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix11 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix12 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix13 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix14 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix15 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix16 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix17 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix18 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix19 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix20 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix21 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix22 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix23 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix24 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix25 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix26 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix27 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix28 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix29 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix30 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+xpix31 vddh 0 vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb array_pixel
+
+.save v(short) v(nch) v(pch) v(vddl) v(vddh) v(rsels) v(wake) v(vbp) v(vcp) v(vcn) v(vbps) v(vns)
++ i(vddr) i(vddlc) v(xpix8.ch) v(xpix8.e)
 + v(ch0) v(ref0) v(e0) i(vit0) i(vap0) v(ch1) v(ref1) v(e1) i(vit1) i(vap1)
 + v(ch2) v(ref2) v(e2) i(vit2) i(vap2) v(ch3) v(ref3) v(e3) i(vit3) i(vap3)
 + v(ch4) v(ref4) v(e4) i(vit4) i(vap4) v(ch5) v(ref5) v(e5) i(vit5) i(vap5)
@@ -170,4 +186,11 @@ tran 0.2u 1.26m
 let t_from = 300u
 set array_pixels = ( 0 1 2 3 4 5 6 7 )
 .include inc/array_measure.inc
+
+* one reduced pixel's tissue current 50 us into the cathodic phase, uA
+let v_tissue = v(xpix8.ch) - v(xpix8.e)
+let t_reduced = t_cathodic + 50u
+meas tran v_reduced find v_tissue at=$&t_reduced
+let reduced_ua = 1e6*v_reduced/10k
+print reduced_ua
 .endc

@@ -307,39 +307,47 @@ def test_wake_hold_before_wake_has_no_pin_charge():
     assert figures["vin_err_mv"] == pytest.approx(3.0, rel=1e-3)
 
 
+BIAS_LINES = ("vbp", "vcp", "vcn", "vbps", "vns")
+
+
 def expected_array(name):
-    """Each pixel's charges and the bias lines' excursions by their definitions, from the case's breakpoints."""
+    """Each pixel's figures and the bias lines' excursions by their definitions, from the case's breakpoints."""
     half = 0.6
-    short, nch, pch = (pwl(name, s) for s in ("VSHORT", "VNCH", "VPCH"))
+    short, nch, pch, wake = (pwl(name, s) for s in ("VSHORT", "VNCH", "VPCH", "VWAKE"))
     sh_end, c_start = crossing(short, half, False, 300e-6), crossing(nch, half, True, 300e-6)
     c_end, a_start = crossing(nch, half, False, 300e-6), crossing(pch, half, True, 300e-6)
-    sh_begin = crossing(short, half, True, crossing(pch, half, False, 300e-6))
+    a_end = crossing(pch, half, False, 300e-6)
+    sh_begin = crossing(short, half, True, a_end)
+    t_wake = crossing(wake, half, True, 300e-6)
     mid = (c_end + a_start) / 2
-    want = {}
+    want = {"cathodic_us": 1e6 * (c_start - t_wake), "shorting_us": 1e6 * (sh_begin - t_wake)}
     for k in (1, 2):
         cur = pwl(name, f"ITIS{k}")
         qc, qa = integral(cur, sh_end, mid), integral(cur, mid, sh_begin)
         want[f"imbalance_pct_{k}"] = 100 * abs(qc + qa) / abs(qc)
         want[f"net_pc_{k}"] = 1e12 * (qc + qa)
-    for line in ("vbp", "vcp", "vcn"):
+    for line in BIAS_LINES:
         points = pwl(name, f"V{line.upper()}")
-        level = value(points, c_start - 1e-6)
-        inside = [v for t, v in points if c_start <= t <= sh_begin]
-        want[f"{line}_dev_mv"] = 1000 * max(abs(v - level) for v in inside)
+        level = value(points, t_wake - 1e-6)
+        inside = [(abs(v - level), t) for t, v in points if t_wake <= t <= sh_begin + 30e-6]
+        worst, at = max(inside)
+        want[f"{line}_dev_mv"] = 1000 * worst
+        want[f"{line}_dev_us"] = 1e6 * (at - t_wake)
     return want
 
 
-@pytest.mark.parametrize("name, residual, current", [
-    ("array_a.sp", (1.5, 0.8), (0.3, 0.5)),
-    ("array_b.sp", (0.8, 1.5), (0.5, 0.3)),   # the pixels' records swapped
+@pytest.mark.parametrize("name, residual, current, rise", [
+    ("array_a.sp", (1.5, 0.8), (0.3, 0.5), (1.5, 3.0)),
+    ("array_b.sp", (0.8, 1.5), (0.5, 0.3), (3.0, 1.5)),   # the pixels' records swapped
 ])
-def test_array_known_answers(name, residual, current):
+def test_array_known_answers(name, residual, current, rise):
     figures, _ = run(name)
     for key, answer in expected_array(name).items():
         assert figures[key] == pytest.approx(answer, rel=1e-3), key
     for k in (1, 2):
         assert figures[f"residual_mv_{k}"] == pytest.approx(residual[k - 1], rel=1e-6)
         assert figures[f"pixel_ua_{k}"] == pytest.approx(current[k - 1], rel=1e-3)
+        assert figures[f"rise_us_{k}"] == pytest.approx(rise[k - 1], abs=0.02)
     assert figures["row_ua"] == pytest.approx(15.0, rel=1e-3)
     assert figures["pixels_ua"] == pytest.approx(0.8, rel=1e-3)
 
@@ -347,23 +355,34 @@ def test_array_known_answers(name, residual, current):
 def test_array_worst_in_both_orders():
     a, _ = run("array_a.sp")
     b, _ = run("array_b.sp")
-    # the worst pixel is pixel 1 for the residual and pixel 2 for the current in A, the other
-    # way round in B; each bias line steps the other way in B, by the same largest amount
+    # the worst pixel is pixel 1 for the residual and pixel 2 for the current and the rise in A,
+    # the other way round in B; each bias line's worst step is of the other sign in B, at
+    # another time, by the same amount
     for figures in (a, b):
         assert figures["residual_max_mv"] == pytest.approx(1.5, rel=1e-6)
         assert figures["pixel_max_ua"] == pytest.approx(0.5, rel=1e-3)
-        assert figures["vbp_dev_mv"] == pytest.approx(5.0, rel=1e-3)
+        assert figures["rise_max_us"] == pytest.approx(3.0, abs=0.02)
+        assert figures["vbp_dev_mv"] == pytest.approx(12.0, rel=1e-3)
         assert figures["vcp_dev_mv"] == pytest.approx(7.0, rel=1e-3)
-        assert figures["vcn_dev_mv"] == pytest.approx(1.0, rel=1e-3)
-    assert a["imbalance_pct_1"] == pytest.approx(1.0, rel=1e-2) and a["imbalance_pct_2"] == pytest.approx(2.0, rel=1e-2)
-    assert a["net_pc_1"] < 0 < a["net_pc_2"] and b["net_pc_2"] < 0 < b["net_pc_1"]
+        assert figures["vcn_dev_mv"] == pytest.approx(15.0, rel=1e-3)
+        assert figures["vbps_dev_mv"] == pytest.approx(8.0, rel=1e-3)
+        assert figures["vns_dev_mv"] == pytest.approx(1.0, rel=1e-3)
+    # WAKE crosses half VDDL at 380.005 us
+    assert a["vbp_dev_us"] == pytest.approx(1.995, abs=1e-3) and b["vbp_dev_us"] == pytest.approx(84.995, abs=1e-3)
+    assert a["vcn_dev_us"] == pytest.approx(249.995, abs=1e-3) and b["vcn_dev_us"] == pytest.approx(22.995, abs=1e-3)
+    assert a["net_pc_1"] == pytest.approx(-70.0, rel=1e-3) and a["net_pc_2"] == pytest.approx(67.0, rel=1e-3)
+    assert b["net_pc_2"] == pytest.approx(-70.0, rel=1e-3) and b["net_pc_1"] == pytest.approx(67.0, rel=1e-3)
+    assert a["imbalance_pct_1"] == pytest.approx(0.7021, rel=1e-3) and a["imbalance_pct_2"] == pytest.approx(1.34, rel=1e-3)
 
 
 def test_array_garbled_record_fails():
     figures, log = run("array_c.sp")
     assert "invalid" in log
-    for key in ("imbalance_pct_2", "residual_mv_2", "net_pc_2", "pixel_ua_2",
-                "pixels_ua", "pixel_max_ua", "residual_max_mv"):
+    # pixel 2 has no double layer, and VCN is missing
+    for key in ("imbalance_pct_2", "residual_mv_2", "rise_us_2", "net_pc_2", "pixel_ua_2",
+                "pixels_ua", "pixel_max_ua", "residual_max_mv", "rise_max_us", "vcn_dev_mv", "vcn_dev_us"):
         assert key not in figures
     assert figures["residual_mv_1"] == pytest.approx(1.5, rel=1e-6)
     assert figures["row_ua"] == pytest.approx(15.0, rel=1e-3)
+    assert figures["vbp_dev_mv"] == pytest.approx(12.0, rel=1e-3)
+    assert figures["vns_dev_mv"] == pytest.approx(1.0, rel=1e-3)

@@ -1,15 +1,17 @@
 * array_c: two pixels pulsed together for benches/inc/array_measure.inc (test case C). Written
-* for the project's measurement tests; no circuit. As case A without pixel 2's double layer: a
-* garbled record, whose pixel must print no residual and leave no figure over the pixels.
+* for the project's measurement tests; no circuit. As case A without pixel 2's double layer and
+* without VCN: garbled records, whose pixel must print no residual and leave no figure over the
+* pixels, and whose bias line must print no excursion.
 VDDH vddh 0 3.3
 VDDL vddl 0 1.2
 VRSEL rsels 0 1.2
 VSHORT short 0 PWL(0 1.2 400u 1.2 400.01u 0 612u 0 612.01u 1.2)
 VNCH nch 0 PWL(0 0 401u 0 401.01u 1.2 501u 1.2 501.01u 0)
 VPCH pch 0 PWL(0 0 511u 0 511.01u 1.2 611u 1.2 611.01u 0)
+VWAKE wake 0 PWL(0 0 380u 0 380.01u 1.2 612u 1.2 612.01u 0)
 
 * pixel 1
-ITIS1 0 ch1 PWL(0 0 401u 0 401.01u -100u 501u -100u 501.01u 0 511u 0 511.01u 99u 611u 99u 611.01u 0)
+ITIS1 0 ch1 PWL(0 0 401u 0 401.01u -80u 402.5u -80u 402.51u -100u 501u -100u 501.01u 0 511u 0 511.01u 99u 611u 99u 611.01u 0)
 VIT1 ch1 chx1 0
 RL1 chx1 vddh 1
 VE1 e1 ref1 1.5m
@@ -18,7 +20,7 @@ IAP1 0 ap1 0.3u
 VAP1 ap1 0 0
 
 * pixel 2
-ITIS2 0 ch2 PWL(0 0 401u 0 401.01u -50u 501u -50u 501.01u 0 511u 0 511.01u 51u 611u 51u 611.01u 0)
+ITIS2 0 ch2 PWL(0 0 401u 0 401.01u -50u 501u -50u 501.01u 0 511u 0 511.01u 40u 514u 40u 514.01u 51u 611u 51u 611.01u 0)
 VIT2 ch2 chx2 0
 RL2 chx2 vddh 1
 VREF2 ref2 vddh 0
@@ -30,9 +32,10 @@ IR vr 0 12u
 VDDR vr 0 0
 IRL vrl 0 3u
 VDDLC vrl 0 0
-VVBP vbp 0 PWL(0 2.0 300u 2.0 300.01u 2.05 350u 2.05 350.01u 2.0 450u 2.0 450.01u 2.005 460u 2.005 460.01u 1.997 470u 1.997 470.01u 2.0 700u 2.0 700.01u 2.05 710u 2.05 710.01u 2.0)
-VVCP vcp 0 PWL(0 1.5 300u 1.5 300.01u 1.45 350u 1.45 350.01u 1.5 520u 1.5 520.01u 1.502 530u 1.502 530.01u 1.493 540u 1.493 540.01u 1.5 700u 1.5 700.01u 1.45 710u 1.45 710.01u 1.5)
-VVCN vcn 0 PWL(0 1.0 480u 1.0 480.01u 1.001 490u 1.001 490.01u 1.0 700u 1.0 700.01u 0.95 710u 0.95 710.01u 1.0)
+VVBP vbp 0 PWL(0 2 300u 2 300.01u 2.05 350u 2.05 350.01u 2 380u 2 382u 2.012 384u 2 463u 2 465u 1.997 467u 2 703u 2 705u 2.05 707u 2)
+VVCP vcp 0 PWL(0 1.5 300u 1.5 300.01u 1.45 350u 1.45 350.01u 1.5 523u 1.5 525u 1.502 527u 1.5 533u 1.5 535u 1.493 537u 1.5)
+VVBPS vbps 0 PWL(0 2.5 381u 2.5 383u 2.492 385u 2.5 613u 2.5 615u 2.502 617u 2.5)
+VVNS vns 0 PWL(0 0.8 381u 0.8 383u 0.801 385u 0.8 613u 0.8 615u 0.7995 617u 0.8)
 .control
 tran 0.1u 1.2m
 let t_from = 300u
