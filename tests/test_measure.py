@@ -247,18 +247,31 @@ def test_clock_stop_without_shorting_fails():
         assert key not in figures
 
 
-def expected_wake(name):
+def vin_move(points, start, stop):
+    """Largest move of a piecewise-linear record from its value at start, over start to stop."""
+    times = [start, stop, *(t for t, _ in points if start < t < stop)]
+    return max(abs(value(points, t) - value(points, start)) for t in times)
+
+
+def expected_wake(name, t_h=4e-6):
     """Worst woken-pulse figures by their definitions, from the case's breakpoints."""
-    t_w, t_c = 1.5e-6, 7e-6
-    worst = {"wake_margin": 0.0, "wake_deficit_pc": 0.0, "vin_charge_pc": 0.0}
+    t_w, t_c, t_a = 1.5e-6, 7e-6, 25e-6
+    t_s = t_h + 100e-9
+    worst = {"wake_margin": 0.0, "wake_deficit_pc": 0.0, "vin_err_mv": 0.0, "vin_inject_mv": 0.0}
+    if t_h > t_w:
+        worst["vin_charge_pc"] = 0.0
     for k in ("X1", "X2"):
         woken, awake = pwl(name, f"ITW{k}"), pwl(name, f"ITA{k}")
         deficit = 1e12 * (abs(integral(awake, t_c, t_c + 20e-6)) - abs(integral(woken, t_c, t_c + 20e-6)))
         limit = max(1e12 * 0.005 * abs(value(awake, t_c + 19e-6)) * 100e-6, 0.5)
-        pin = 1e12 * abs(integral(pwl(name, f"IP{k}"), t_w, t_c))
+        vin = pwl(name, f"VVW{k}")
         worst["wake_margin"] = max(worst["wake_margin"], abs(deficit) / limit)
         worst["wake_deficit_pc"] = max(worst["wake_deficit_pc"], abs(deficit))
-        worst["vin_charge_pc"] = max(worst["vin_charge_pc"], pin)
+        worst["vin_err_mv"] = max(worst["vin_err_mv"], 1e3 * vin_move(vin, t_s, t_a))
+        worst["vin_inject_mv"] = max(worst["vin_inject_mv"], 1e3 * abs(value(vin, t_s) - value(vin, t_h)))
+        if t_h > t_w:
+            pin = 1e12 * abs(integral(pwl(name, f"IP{k}"), t_w, t_h))
+            worst["vin_charge_pc"] = max(worst["vin_charge_pc"], pin)
     return worst
 
 
@@ -267,17 +280,31 @@ def test_wake_known_answers_in_either_order(name):
     figures, _ = run(name)
     for key, answer in expected_wake(name).items():
         assert figures[key] == pytest.approx(answer, rel=1e-3), key
-    assert figures["vin_err_mv"] == pytest.approx(0.5, rel=1e-6)
-    # the worst margin is the small case's, the worst deficit the large case's
+    # each worst comes from a different case: margin and VIN's move from x2, the deficit and the
+    # switch's step from x1; VIN's move leaves out the step, the move before HOLD and after 25 us
     assert figures["wake_margin"] == pytest.approx(0.5, rel=1e-3)
     assert figures["wake_deficit_pc"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["vin_charge_pc"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["vin_err_mv"] == pytest.approx(0.7, rel=1e-3)
+    assert figures["vin_inject_mv"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["err_x1"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["err_awake_x1"] == pytest.approx(0.1, rel=1e-3)
 
 
 def test_wake_garbled_input_fails():
     figures, log = run("wake_c.sp")
-    for key in ("wake_margin", "wake_deficit_pc", "vin_charge_pc", "vin_err_mv"):
+    for key in ("wake_margin", "wake_deficit_pc", "vin_charge_pc", "vin_err_mv", "vin_inject_mv"):
         assert key not in figures
     assert "margin_x1" in figures
+
+
+def test_wake_hold_before_wake_has_no_pin_charge():
+    figures, log = run("wake_d.sp")
+    assert "vin_charge_pc" not in figures
+    assert "no pin charge" in log
+    for key, answer in expected_wake("wake_d.sp", t_h=1e-6).items():
+        assert figures[key] == pytest.approx(answer, abs=1e-6), key
+    assert figures["vin_err_mv"] == pytest.approx(3.0, rel=1e-3)
 
 
 def expected_array(name):

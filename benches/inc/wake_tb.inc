@@ -1,38 +1,49 @@
 * wake_tb: a row's pixels woken from a long sleep, each against one awake throughout
-* Included by wake_hi.sp and wake_lo.sp, which set rsel (1: 100 uA range). One row with pixels at
-* codes 1, 2, 4, 16 and 255 of the 256-step range (VIN = code x 1.0 V / 255). Each code has a
-* woken pixel (w) on the row's WAKE line and an awake one (a) whose sleep switches are tied to the
-* rails; each has its own electrode and its own VIN, 10 kOhm onto a 2 pF hold. The channel powers
-* up in the first microsecond and sleeps until tw, as the sequencer would leave it after a pulse;
-* WAKE rises there, shorting ends 20 us later and the cathodic phase starts after one all-off
-* cycle. The row's shifters carry the gates of a row of pixels (benches/inc/row_load.inc).
+* Included by wake_hi.sp and wake_lo.sp, which set rsel (1: 100 uA range). Codes 1, 2, 4, 16 and
+* 255 (VIN = code x 1.0 V / 255) each have a woken pixel (w) on the row's WAKE line and an awake
+* one (a) with its sleep switches tied to the rails, each with its own electrode and its own held
+* VIN (benches/inc/pixel_hold.inc). The row's shifters carry the gates of a row of pixels.
+* Each VIN tracks its source through 10 kOhm and a closed sample switch until HOLD rises (thold,
+* the sampling instant); from then on the switch is off, with its gates at the rails, and VIN
+* stands on its 2.2 pF with no source behind it. thold set before tw puts the whole wake's charge
+* on the hold, as a pixel sampling at START would.
 * An operating point of the powered row asleep did not converge, so the run starts unpowered.
 .include ../../spice/stim_row.spice
 .include ../../spice/stim_pixel.spice
 .include logic_drive.inc
+.include pixel_hold.inc
 .include row_load.inc
 .include electrode_model.inc
 .param vdd=3.3 vddl=1.2 cw=1p
 .param tw=500u
-.csparam tstop={tw+42u}
-.csparam tcheck={tw+41.9u}
+.param thold={tw+19u}
+.csparam tstop={tw+234u}
+.csparam tcheck={tw+233.9u}
 
-* supplies, up in the first microsecond
-VDDH vddh 0 PWL(0 0 1u {vdd})
-VDDLC vddl 0 PWL(0 0 1u {vddl})
-VDDLG vddlg 0 PWL(0 0 1u {vddl})
-IB vddh ib 5u
+* supplies and IBIAS, up in the first 2 us
+* With 1 us ramps wake_lo stopped at skew at 0.77 us (timestep too small at IBIAS).
+VDDH vddh 0 PWL(0 0 2u {vdd})
+VDDLC vddl 0 PWL(0 0 2u {vddl})
+VDDLG vddlg 0 PWL(0 0 2u {vddl})
+IB vddh ib PWL(0 0 2u 5u)
 RIB vddh ib 10meg
 
-* logic: WAKE, shorting off 20 us later, cathodic after one all-off cycle
+* logic, timed as the sequencer times a pulse from WAKE
+* The pixels sleep from power-up until tw, as the sequencer leaves them after a pulse. HOLD rises
+* 19 us after WAKE, shorting ends 20 us after it, and one all-off cycle leads the cathodic phase;
+* after the anodic phase one all-off cycle leads shorting, where WAKE and HOLD fall.
 VRNG lrng 0 {rsel*vddl}
-VPCH lpch 0 0
-VPREF lpref 0 PWL(0 0 {tw+21u} 0 {tw+21.005u} {vddl})
-VNCH lnch 0 PWL(0 0 {tw+21u} 0 {tw+21.005u} {vddl})
-VNREF lnref 0 0
-VSH lsh 0 PWL(0 {vddl} {tw+20u} {vddl} {tw+20.005u} 0)
-VWAKE lwake 0 PWL(0 0 {tw} 0 {tw+0.005u} {vddl})
+VPREF lpref 0 PWL(0 0 {tw+21u} 0 {tw+21.005u} {vddl} {tw+131u} {vddl} {tw+131.005u} 0)
+VNCH lnch 0 PWL(0 0 {tw+21u} 0 {tw+21.005u} {vddl} {tw+121u} {vddl} {tw+121.005u} 0)
+VPCH lpch 0 PWL(0 0 {tw+131u} 0 {tw+131.005u} {vddl} {tw+231u} {vddl} {tw+231.005u} 0)
+VNREF lnref 0 PWL(0 0 {tw+131u} 0 {tw+131.005u} {vddl} {tw+231u} {vddl} {tw+231.005u} 0)
+VSH lsh 0 PWL(0 {vddl} {tw+20u} {vddl} {tw+20.005u} 0 {tw+232u} 0 {tw+232.005u} {vddl})
+VWAKE lwake 0 PWL(0 0 {tw} 0 {tw+0.005u} {vddl} {tw+232u} {vddl} {tw+232.005u} 0)
+VHOLD lhold 0 PWL(0 0 {thold} 0 {thold+0.005u} {vddl} {tw+232u} {vddl} {tw+232.005u} 0)
 xlog vddlg 0 lrng lpch lpref lnch lnref lsh lwake range pch pref nch nref short wake logic_drive
+RHOLD lhold bhold 1k
+XBHOLD hold bhold vddlg 0 sg13g2_buf_2 ; as the sequencer's hold output
+Cw_hold hold 0 0.1p ; estimate: the hold line along ten pixels
 
 * the row
 xrow vddh vddl 0 ib range pch pref nch nref short wake vgood vbp vcp vcn vbps vns
@@ -41,12 +52,11 @@ xload 0 rng rngb pchb prefb ngch ngref shb wk wkb row_load
 
 * code 1
 VP1 p1 0 0.0039216
-RPW1 p1 hw1 10k
-CHW1 hw1 0 2p
+xhw1 vddlg 0 p1 hold hw1 pixel_hold
 VPINW1 hw1 vinw1 0
 CWW1 vinw1 0 0.2p
-RPA1 p1 vina1 10k
-CHA1 vina1 0 2p
+xha1 vddlg 0 p1 hold vina1 pixel_hold
+CWA1 vina1 0 0.2p
 xw1 vddh 0 vinw1 vbp vcp vcn vbps vns rng rngb pchb prefb ngch ngref shb wk wkb chw1 refw1 stim_pixel
 xa1 vddh 0 vina1 vbp vcp vcn vbps vns rng rngb pchb prefb ngch ngref shb vddh 0 cha1 refa1 stim_pixel
 VITW1 chw1 tw1 0
@@ -60,12 +70,11 @@ CWRA1 refa1 0 {cw}
 
 * code 2
 VP2 p2 0 0.0078431
-RPW2 p2 hw2 10k
-CHW2 hw2 0 2p
+xhw2 vddlg 0 p2 hold hw2 pixel_hold
 VPINW2 hw2 vinw2 0
 CWW2 vinw2 0 0.2p
-RPA2 p2 vina2 10k
-CHA2 vina2 0 2p
+xha2 vddlg 0 p2 hold vina2 pixel_hold
+CWA2 vina2 0 0.2p
 xw2 vddh 0 vinw2 vbp vcp vcn vbps vns rng rngb pchb prefb ngch ngref shb wk wkb chw2 refw2 stim_pixel
 xa2 vddh 0 vina2 vbp vcp vcn vbps vns rng rngb pchb prefb ngch ngref shb vddh 0 cha2 refa2 stim_pixel
 VITW2 chw2 tw2 0
@@ -79,12 +88,11 @@ CWRA2 refa2 0 {cw}
 
 * code 4
 VP3 p3 0 0.0156863
-RPW3 p3 hw3 10k
-CHW3 hw3 0 2p
+xhw3 vddlg 0 p3 hold hw3 pixel_hold
 VPINW3 hw3 vinw3 0
 CWW3 vinw3 0 0.2p
-RPA3 p3 vina3 10k
-CHA3 vina3 0 2p
+xha3 vddlg 0 p3 hold vina3 pixel_hold
+CWA3 vina3 0 0.2p
 xw3 vddh 0 vinw3 vbp vcp vcn vbps vns rng rngb pchb prefb ngch ngref shb wk wkb chw3 refw3 stim_pixel
 xa3 vddh 0 vina3 vbp vcp vcn vbps vns rng rngb pchb prefb ngch ngref shb vddh 0 cha3 refa3 stim_pixel
 VITW3 chw3 tw3 0
@@ -98,12 +106,11 @@ CWRA3 refa3 0 {cw}
 
 * code 16
 VP4 p4 0 0.0627451
-RPW4 p4 hw4 10k
-CHW4 hw4 0 2p
+xhw4 vddlg 0 p4 hold hw4 pixel_hold
 VPINW4 hw4 vinw4 0
 CWW4 vinw4 0 0.2p
-RPA4 p4 vina4 10k
-CHA4 vina4 0 2p
+xha4 vddlg 0 p4 hold vina4 pixel_hold
+CWA4 vina4 0 0.2p
 xw4 vddh 0 vinw4 vbp vcp vcn vbps vns rng rngb pchb prefb ngch ngref shb wk wkb chw4 refw4 stim_pixel
 xa4 vddh 0 vina4 vbp vcp vcn vbps vns rng rngb pchb prefb ngch ngref shb vddh 0 cha4 refa4 stim_pixel
 VITW4 chw4 tw4 0
@@ -117,12 +124,11 @@ CWRA4 refa4 0 {cw}
 
 * code 255
 VP5 p5 0 1.0000000
-RPW5 p5 hw5 10k
-CHW5 hw5 0 2p
+xhw5 vddlg 0 p5 hold hw5 pixel_hold
 VPINW5 hw5 vinw5 0
 CWW5 vinw5 0 0.2p
-RPA5 p5 vina5 10k
-CHA5 vina5 0 2p
+xha5 vddlg 0 p5 hold vina5 pixel_hold
+CWA5 vina5 0 0.2p
 xw5 vddh 0 vinw5 vbp vcp vcn vbps vns rng rngb pchb prefb ngch ngref shb wk wkb chw5 refw5 stim_pixel
 xa5 vddh 0 vina5 vbp vcp vcn vbps vns rng rngb pchb prefb ngch ngref shb vddh 0 cha5 refa5 stim_pixel
 VITW5 chw5 tw5 0
@@ -134,7 +140,7 @@ xea5 ta5 refa5 ea5 electrode_model
 CWCA5 cha5 0 {cw}
 CWRA5 refa5 0 {cw}
 
-.save v(vddl) v(wake) v(nch) v(wk) i(vitw1) i(vita1) i(vpinw1) v(vinw1) v(vina1) i(vitw2) i(vita2) i(vpinw2) v(vinw2) v(vina2) i(vitw3) i(vita3) i(vpinw3) v(vinw3) v(vina3) i(vitw4) i(vita4) i(vpinw4) v(vinw4) v(vina4) i(vitw5) i(vita5) i(vpinw5) v(vinw5) v(vina5)
+.save v(vddl) v(wake) v(hold) v(nch) v(pch) v(wk) i(vitw1) i(vita1) i(vpinw1) v(vinw1) v(vina1) i(vitw2) i(vita2) i(vpinw2) v(vinw2) v(vina2) i(vitw3) i(vita3) i(vpinw3) v(vinw3) v(vina3) i(vitw4) i(vita4) i(vpinw4) v(vinw4) v(vina4) i(vitw5) i(vita5) i(vpinw5) v(vinw5) v(vina5)
 .control
 tran 5u $&tstop
 * a run cut short leaves no figure
@@ -145,7 +151,9 @@ if t_last < tcheck
 end
 let vh = v(vddl)[length(v(vddl))-1]/2
 meas tran t_w when v(wake)=$&vh rise=1
+meas tran t_h when v(hold)=$&vh rise=1
 meas tran t_c when v(nch)=$&vh rise=1
+meas tran t_a when v(pch)=$&vh fall=1
 * every pixel on the WAKE line asleep just before the wake
 let t_before = t_w - 1u
 meas tran wk_before find v(wk) at=$&t_before
