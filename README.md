@@ -11,8 +11,10 @@ shifters, the VDDL-absent detector) and one electrode's circuit (stim_pixel: the
 the shorting switch); stim_channel is one row and one pixel. The pixel sleeps between pulses on
 the sequencer's new wake output: asleep it draws 0.070 to 0.085 uA from VDDH at any VIN, and the
 channel between pulses 20.1 uA at tt where it drew 56.4 uA (VIN = 0) and 256.6 uA (VIN = 1.0 V,
-100 uA range) awake. Pulses woken from a long sleep at codes 1 to 255 lose at most 0.014 of
-their budget (wake benches). The watchdog now sees the clock through one Schmitt receiver, which
+100 uA range) awake. The sequencer's hold output marks the sampling instant of VIN, 2 us before
+the cathodic edge, after the wake's transient: pulses woken from a long sleep at codes 1 to 255,
+on VINs held passively from there, lose at most 0.017 of their budget, and the held VIN moves by
+at most 0.58 mV (wake benches). The watchdog now sees the clock through one Schmitt receiver, which
 also clocks the sequencer. The core with its sleep devices is drawn by a Magic script, passes
 DRC and LVS, and every bench that uses it simulates its extraction. docs/design.md holds the
 arithmetic, docs/datasheet.md the datasheet, docs/array.md a row of eight pixels pulsing
@@ -38,7 +40,7 @@ together. What is not met or not built stands in `signoff/pending`.
    VDDL -> stim_vddl_det (VDDH domain) -> FRC FRCB (every shifter's output gates), VGOOD
  stim_channel = stim_row + one stim_pixel (the benches' channel)
  CLK -> stim_wdog (VDDL domain, beside the sequencer): Schmitt receiver -> CLKI, timers -> CLKOK
- CLKI RST_N START RANGE_SEL VGOOD CLKOK -> stim_seq (SystemVerilog, 1 MHz) -> PCH PREF NCH NREF SHORT RANGE WAKE BUSY
+ CLKI RST_N START RANGE_SEL VGOOD CLKOK -> stim_seq (SystemVerilog, 1 MHz) -> PCH PREF NCH NREF SHORT RANGE WAKE BUSY HOLD
 ```
 
 Iref = VIN / R: the OTA holds the top of the selected range leg (10 kOhm or 40 kOhm, from four
@@ -177,8 +179,8 @@ only, in a venv of its own), and the IHP SG13G2 kit under $PDK_ROOT.
   and model/ (the model bench: block runs, fit, the model and a transistor pulse);
   range_change, reset_mid_pulse, vin_drift (design review); edge_charge* (phase edges);
   power_up_* (supply orders, ramps and a VDDL sag); blocks/ (block benches); inc/ (the test
-  bench of the channel, the electrode model, the logic drivers, and the measurements, which
-  tests/ checks); crossings.toml (the crossings' corners, outside signoff/ so CI does not run it).
+  bench of the channel, the electrode model, the logic drivers, the imaging pixel's sample
+  switch and hold, and the measurements, which tests/ checks); crossings.toml (the crossings' corners, outside signoff/ so CI does not run it).
 - flow/: config.mk, stim_seq.sdc, pdn.tcl, make_tracks.tcl, fastroute.tcl (the sequencer's
   settings for the stock flow), run.sh (the flow bench), slack.tcl and figures.py (its figures),
   cell_models.py (the kit's cell models in a form Icarus reads, for the gate-level pulse).
@@ -207,6 +209,12 @@ The datasheet (docs/datasheet.md) states them in full.
   clk_ok; both are ANDed with RST_N into its asynchronous reset. VGOOD needs VDDH as well as VDDL: with VDDL up first it stays low until
   VDDH reaches 1.28 V (power_up_l10u and power_up_l1m, skew).
 - WAKE (the sequencer's wake, through the row's seventh shifter) must reach every pixel of the
-  row; a wake draws at most 0.061 pC from VIN through a 10 kOhm, 2 pF hold (wake_hi, wake_lo).
-- VIN must hold still from START to the end of the anodic phase: a drift of 45 V/s moves the
-  charge balance by 0.49 % (vin_drift, tt, extracted core), about 0.011 % per V/s.
+  row.
+- HOLD (the sequencer's hold) must reach every imaging pixel of the row: its rising edge, at the
+  clock edge that begins the last settle cycle (19 us after WAKE, 2 us before the cathodic edge),
+  is the sampling instant of VIN. Until then the imaging pixel drives VIN through its output
+  impedance and supplies the charge a wake draws, at most 0.059 pC; from then to the end of the
+  anodic phase it holds VIN on its own capacitance, which the channel moves by at most 0.58 mV on
+  2 pF (wake_hi, wake_lo, four corners). HOLD falls as shorting begins.
+- VIN must hold still from the sampling instant to the end of the anodic phase: a drift of 45 V/s
+  moves the charge balance by 0.49 % (vin_drift, tt, extracted core), about 0.011 % per V/s.

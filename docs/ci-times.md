@@ -46,9 +46,19 @@ clock_stop_cath 631 s (tt) and 555 s (skew), clock_stop_anod 661 s (tt) and 590 
 clock_stop`, minutes = 20); blocks_seq 85 s.
 
 Benches of the pixel and its row, timed by hand while the machine was shared: wake_hi and wake_lo
-(ten extracted pixels each, power-up, 500 us asleep, wake and 20 us of the cathodic phase) 3 min
-44 s for wake_lo at slow alone and about 12 min each when run beside other simulations
-(`minutes` = 10 with the tool's patience); idle (the channel, two more rows and four pixels) 88 s
+(ten extracted pixels each on held VINs, power-up, 500 us asleep, then the whole pulse from WAKE
+to the first microsecond of shorting) from `signoff sim signoff/stim.toml wake_hi wake_lo
+--corner tt,slow,fast,skew -j 2`, two runs at once beside other workers' simulations (load 4 to
+7), 25 min 15 s in all:
+
+| bench | tt | slow | fast | skew |
+|---|---|---|---|---|
+| wake_hi | 5 min 1 s | 9 min 8 s | 5 min 8 s | 6 min 31 s |
+| wake_lo | 5 min 6 s | 8 min 44 s | 4 min 30 s | 5 min 4 s |
+
+Their `minutes` is 18, twice the slowest. Before the held VIN they stopped 20 us into the cathodic
+phase and took 3 min 44 s for wake_lo at slow alone. blocks_pixel_hold takes under a second a
+corner. idle (the channel, two more rows and four pixels) 88 s
 at tt; blocks_gate_load under a second. The array bench (`make array`, outside CI) took 1670 s
 at tt and 2597 s at slow, run together (docs/array.md). The clean-clone CI time of this change is
 in its closing note.

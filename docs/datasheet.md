@@ -28,7 +28,7 @@ flow/), and a real-number SystemVerilog model for array simulation (model/).
  PCH PREF NCH NREF SHORT RANGE (VDDL) -> stim_lvlshift x6 -> VDDH gates
  VDDL -> stim_vddl_det (VDDH domain) -> forces every shifter's output, VGOOD
  CLK -> stim_wdog (VDDL domain) -> CLKOK
- CLK RST_N START RANGE_SEL VGOOD CLKOK -> stim_seq -> PCH PREF NCH NREF SHORT RANGE BUSY
+ CLK RST_N START RANGE_SEL VGOOD CLKOK -> stim_seq -> PCH PREF NCH NREF SHORT RANGE WAKE BUSY HOLD
 ```
 
 The OTA holds the top of the selected rppd range leg (10 kOhm or 40 kOhm) at VIN through a
@@ -69,6 +69,8 @@ stim_seq (RTL, VDDL domain) and stim_wdog (schematic, VDDL domain):
 | range_sel | input | range for the next pulse, latched with start |
 | pch, pref, nch, nref, shrt, range_q | output | to the channel's PCH, PREF, NCH, NREF, SHORT, RANGE |
 | busy | output | from start to the end of the shorting interval |
+| wake | output | to the channel's WAKE: high from the cycle after start until shorting begins |
+| hold | output | to the imaging pixels' sample switches: high from the last settle cycle, 2 us before the cathodic edge, until shorting begins; its rising edge is the sampling instant of VIN |
 | stim_wdog CLK, CLKOK | input, output | clock in; clock good, low when no clock edge came for a few cycles |
 
 ## Operating conditions
@@ -114,7 +116,8 @@ estimated wire loads. Full scale is VIN = 1.000 V.
 | supply current between pulses | VIN = 0, VDDH and VDDL, clock watchdog included, pixel asleep | 19.3 | 20.1 | 21.0 | uA | idle |
 | pixel asleep | from VDDH, VIN = 0 and 1.0 V, both ranges | 0.070 | 0.075 | 0.085 | uA | idle |
 | row between pulses | bias, seven shifters, detector, IBIAS included | 18.1 | 18.95 | 19.9 | uA | idle |
-| charge a wake draws from VIN | 10 kOhm onto a 2 pF hold, codes 1 to 255 | | 0.04 | 0.061 | pC | wake_hi, wake_lo |
+| charge a wake draws from VIN | WAKE to the sampling instant, through 10 kOhm and a sample switch, codes 1 to 255 | 0.049 | 0.054 | 0.059 | pC | wake_hi, wake_lo |
+| VIN moved after the sampling instant | 2 pF passive hold, to the end of the anodic phase, codes 1 to 255 | 0.017 | 0.032 | 0.578 | mV | wake_hi, wake_lo |
 | full-scale sigma / mean | 30 mismatch samples, 100 / 25 uA | | 0.20 / 0.31 | | % | mc (tt) |
 | range ratio under mismatch | 30 samples | 3.9854 | | 4.0119 | | mc (tt) |
 | imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0002 / 0.0033 | | 0.0015 / 0.0038 | % | pulse_hi, pulse_lo (tt) |
@@ -170,6 +173,8 @@ The sequencer counts clock cycles from the first rising edge that sees START in 
  clk    _|‾|_|‾|_ ... _|‾|_|‾|_ ... _|‾|_ ... _|‾|_ ... _|‾|_|‾|_ ... _|‾|_
  start  _|‾‾‾|______________________________________________________________
  busy   ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_
+ wake   ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________
+ hold   ________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________
  shrt   ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
  pref   ___________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_______________________________
  nch    ___________________|‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________________________
@@ -178,15 +183,28 @@ The sequencer counts clock cycles from the first rising edge that sees START in 
                settle 20  dead  cathodic 100  gap 10  anodic 100  dead  shorting 500
 ```
 
-A whole pulse lasts 732 cycles from START to the fall of busy. One full-scale pulse on the
-100 uA range at tt (pulse_hi, extracted core): tissue current and double-layer voltage.
+wake rises with busy, and hold at the edge that begins the last settle cycle, 19 cycles later;
+both fall as shorting begins. A whole pulse lasts 732 cycles from START to the fall of busy. One
+full-scale pulse on the 100 uA range at tt (pulse_hi, extracted core): tissue current and
+double-layer voltage.
 
 ![Full-scale pulse](pulse.png)
 
 ## Interface requirements
 
-- VIN must be held from START to the end of the anodic phase. A slope of 45 V/s during the
-  pulse moves the balance by 0.49 % (vin_drift bench, tt, extracted core).
+- VIN is sampled at the rising edge of the sequencer's hold, the clock edge that begins the last
+  settle cycle (19 us after WAKE, 2 us before the cathodic edge). Until then the imaging pixel
+  must drive VIN through its output impedance: a wake draws up to 0.059 pC through the pin, which
+  10 kOhm onto 2.2 pF (a 22 ns time constant) returns long before the sampling instant. From the sampling instant to the end of the
+  anodic phase the pixel holds VIN on its own capacitance, and the channel moves a 2 pF hold by at
+  most 0.58 mV at codes 1 to 255 (wake_hi, wake_lo, four corners; the worst at slow, full
+  scale, where the pin draws a few pA). hold falls as shorting begins, when the pixel may track
+  again. A pixel that samples at START instead takes the wake's charge on its hold: at tt its VIN
+  stood 16.0 mV higher at the cathodic edge at code 1 and 22.7 mV at full scale, and a code-1
+  pulse carried 4.9 times its charge over the first 20 us of the cathodic phase (wake_hi with the
+  hold moved to 1 us before WAKE, by hand).
+- VIN must not drift while it is held. A slope of 45 V/s during the pulse moves the balance by
+  0.49 % (vin_drift bench, tt, extracted core).
 - IBIAS: 5 uA into the pin. Every bias of the channel is derived from it; there is no
   self-biased loop and no start-up circuit.
 - The clock: 1 MHz, any duty cycle from 40 to 60 %. start and range_sel are sampled on the rising
@@ -232,7 +250,7 @@ its clk_ok.
 |---|---|---|
 | model/stim_channel.sv | real-number model of a channel and its electrode; parameters fitted at each corner from block runs of the channel (docs/model.md) | phase charge within 0.0055 % of the transistors at full scale on both ranges at every corner (model bench); 256-step sweep INL at most 0.43 LSB (0.167 % FS), DNL at most 0.017 LSB; a 32 x 32 frame runs in 200 to 290 s of Icarus |
 | rtl/stim_seq.sv | the sequencer | self-checking testbench around the model: 0 failures; Icarus reset test: 0 unknown outputs (seq bench, docs/seq.md) |
-| flow/ | the sequencer through the kit's stock OpenROAD flow | 0 route violations; worst slack 0.399 ns (slow) and 0.139 ns (fast), both hold, 5 % derate; 145 cells, die 13,250 um2 (flow bench, docs/flow.md) |
+| flow/ | the sequencer through the kit's stock OpenROAD flow | 0 route violations; worst slack 0.435 ns (slow) and 0.151 ns (fast), both hold, 5 % derate; 146 cells, die 13,658 um2 (flow bench, docs/flow.md) |
 
 ## Layout
 

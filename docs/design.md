@@ -298,9 +298,39 @@ well under a microsecond. The 20 settling cycles therefore stay as they were. Th
 throughout, over the cathodic phase's first 20 us.
 
 Asleep, INN sits at VSS (M_SET is off), so the input pair is unbalanced and INP's device is
-off: a wake turns it back on, and its gate charge is drawn from VIN. With the tail at 20 nA
-rather than floating, TAIL starts near its working level, and the wake benches print 0.04 to
-0.06 pC drawn through the VIN pin against a budget of 0.1 pC.
+off: a wake turns it back on, and its channel and gate charge land on VIN. With the tail at 20 nA
+rather than floating, TAIL starts near its working level, and the net charge drawn through the
+VIN pin is 0.034 to 0.059 pC over the codes and corners, against a budget of 0.1 pC. On a
+passive hold of 2.2 pF that is 15 to 27 mV, which at code 1 (3.9 mV) multiplies the current by
+about five. Holding the pair at its working level asleep would need its gate charge to follow a
+tail of 5 uA with tens of nA, so the sequencer times the sampling instant instead.
+
+### Sampling instant
+
+The sequencer's hold rises at the clock edge that begins the last settle cycle, 19 us after wake
+and 2 us before the cathodic edge, and falls with wake as shorting begins. Until hold rises the
+imaging pixel drives VIN through its output impedance, so the wake's charge flows back from the
+pixel: through 10 kOhm onto 2.2 pF the time constant is 22 ns, and the loop has settled long
+before the sampling instant. From that edge to the end of the anodic phase VIN stands on the
+pixel's hold, and the channel draws only what its phase edges couple in.
+
+The wake benches (wake_hi, wake_lo) hold each pixel's VIN on 2 pF (two cap_cmim units and
+0.2 pF of wire) behind a kit transmission gate of minimum devices, opened by hold through kit
+inverters (benches/inc/pixel_hold.inc), and run the whole pulse. At every corner the woken and
+the awake pixel's VIN move alike after the sampling instant, so the wake leaves nothing on the
+held VIN. What moves it:
+
+| cause | move over the window | where |
+|---|---|---|
+| the phase edges, through the input pair's capacitances, and the switch's leakage below 85 C | 0.009 to 0.036 mV | wake benches, tt, skew, and slow below full scale |
+| the bench switch's off-state leakage (its pMOS, gate at VDDL over a drain near VSS), 85 C | 0.18 mV at codes 1 to 16 | wake benches, fast; 0.198 mV in blocks_pixel_hold alone |
+| a few pA drawn by the VIN pin, slow, full scale | 0.58 mV, falling | wake benches, slow |
+| the bench switch's charge as it opens | -0.052 to +0.011 mV, in the first 100 ns, left out of the window | wake benches, vin_inject_mv |
+
+At slow, full scale, the VIN pin drew 3 to 4 pA awake and 9.5 pA asleep (read by hand from the
+pin's meter, in wake_hi's deck at slow with its waveforms written out). A lone input device at
+the same bias draws no gate current in an operating point and leaves a held gate still in a
+transient, so the path was not found. The budget of 1 mV holds with 0.42 mV to spare there.
 
 ## Pulse sequence and the phase edges
 

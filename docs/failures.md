@@ -337,3 +337,36 @@ from the schematic unless said otherwise.
   iterations) and 0.5 um channels. Tried and dropped: timer A's capacitors to VDDL (3 % fewer
   iterations), weaker clearing devices (1 %), 1 um receiver channels (3 to 6 % more). The pulse
   benches keep CLKOK tied high (signoff/pending, R11).
+
+## 33. A wake moved the pixel's held VIN
+- Seen: wake_hi and wake_lo at tt with VIN held passively from 1 us before WAKE (the decks that
+  `signoff sim` wrote, hold moved by hand): VIN 16.0 mV higher at the cathodic edge at code 1
+  and 22.7 mV at full scale, 135 mV at its peak 0.24 us after WAKE; the first 20 us of a code-1
+  pulse carried 40.5 pC against 8.3 pC awake (wake margin 64.5 on the 100 uA range, 16.2 on the
+  25 uA range).
+- Cause: asleep, INN is at VSS and the input device on VIN is off; at WAKE it turns on and its
+  charge lands on VIN. The wake benches had refilled the hold from an ideal source behind
+  10 kOhm, so they read no error.
+- Fix: the sequencer's hold output sets the sampling instant at the last settle cycle, after the
+  wake's transient; the imaging pixel drives VIN until then. The wake benches hold VIN behind a
+  sample switch from that instant to the end of the anodic phase: at most 0.58 mV, wake margin
+  at most 0.017, at the four corners.
+
+## 34. The bench's sample switch leaked into the hold at 85 C
+- Seen: first run of the held-VIN wake benches at fast, with a 0.3 um nMOS and a 0.6 um pMOS in
+  the sample switch: VIN at codes 1 to 16 rose 0.78 mV over the window, the woken and the awake
+  pixel alike.
+- Cause: the off pMOS, its gate at VDDL over a drain and source near VSS, leaks about 9.5 pA
+  into the hold at ff, 85 C. In operating points by hand the leakage follows the width alone:
+  half the width gave half of it, and neither the junction areas nor a longer channel moved it.
+- Fix: both devices at the minimum width of 0.15 um: 0.18 mV over the window at fast (0.198 mV
+  for the switch alone, blocks_pixel_hold).
+
+## 35. wake_lo stopped at skew during power-up
+- Seen: with the switch resized (entry 34), wake_lo at skew stopped at 0.77 us, "timestep too
+  small", trouble at IBIAS, in two runs of `signoff sim`; the same deck run by hand from another
+  start-up file passed, as did every small change of the power-up tried.
+- Cause: not found beyond the step sequence of the supplies' 1 us ramp; the run starts with the
+  row unpowered (entry 28), on the edge of convergence.
+- Fix: the supplies and IBIAS ramp over 2 us. The first 40 s of each of the eight runs were
+  checked by hand before the whole set was rerun, and all eight finished.

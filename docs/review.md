@@ -1,7 +1,7 @@
 # The design review's findings, and what shows each handled
 
 Each finding of the design review (R1 to R12 before any circuit, R13 to R22 after the first
-channel, R23 to R31 on the signed-off channel and the pixel-and-row plan) is restated here in the project's words, with the run that shows it handled, or 'open'
+channel, R23 to R31 on the signed-off channel and the pixel-and-row plan, R32 on the pixel and its row) is restated here in the project's words, with the run that shows it handled, or 'open'
 with the reason. "Whole run" is `signoff run signoff/stim.toml` (all four corners, the core
 extracted); a bench name with a corner is `signoff sim signoff/stim.toml BENCH --corner C`, also
 on the extracted core unless the bench includes the block schematics itself (the blocks_*
@@ -37,9 +37,10 @@ benches). The crossings are in docs/crossings.md.
 | R26 | The model's low-code charge is unverified, and no model figure moves under the range-bank fault. | The model bench prints model_ratio, a row of 4.00 within 1 % at every corner, and the range-bank fault's failing row is model_ratio. | model, tt: model_ratio 3.9995; with tests/faults/range_leg_parallel.patch 1.9999. | handled in part: transistor pulses at low codes in the model bench open (signoff/pending) |
 | R27 | The reset timing was measured at the sequencer's logic pins. | reset_mid_pulse measures at the switch gates' half swing. | reset_mid_pulse, tt: N_CH's gate falls 6.7 ns, P_REF's gate rises 2.4 ns and SHB falls 6.9 ns after RST_N falls; busy held 501 us. | handled |
 | R28 | Waking at the lowest codes, the mirror's and sink's gates start from the rails and the cathodic phase loses charge. | Both gates parked near their thresholds by 10 nA while asleep; 20 settling cycles kept. | wake_hi, wake_lo: woken pulses at codes 1, 2, 4, 16 and 255 against pixels awake throughout; worst margin 0.014 of the budget (25 uA range, code 1, slow), 0.011 at fast, 0.005 at tt. | handled; the model's wake term open (signoff/pending) |
-| R29 | A sleeping OTA with its tail cut draws its pair's gate charge from VIN at each wake. | The tail and fold keep about 10 nA a unit asleep; the wake benches hold VIN on 2 pF behind 10 kOhm. | wake_hi, wake_lo: 0.034 to 0.061 pC drawn through the VIN pin (limit 0.1 pC); VIN at the cathodic edge within 0.001 mV of the awake pixel's (limit 1 mV). | handled |
+| R29 | A sleeping OTA with its tail cut draws its pair's gate charge from VIN at each wake. | The tail and fold keep about 10 nA a unit asleep. | wake_hi, wake_lo: 0.034 to 0.061 pC drawn through the VIN pin (limit 0.1 pC). VIN there came from a source behind 10 kOhm that refilled the hold, so its figure of VIN at the cathodic edge said nothing (R32). | handled in part; the held VIN is R32 |
 | R30 | A 16,900 um2 tile at today's device areas would cost the range ratio's margin. | - | - | open: the pixel tile is order of work 5 (signoff/pending) |
 | R31 | A compliance flag armed through a whole phase trips at every phase end. | - | - | open: the modes and the compliance flag are order of work 6 (signoff/pending) |
+| R32 | Asleep, the OTA's input device on VIN is off, and a wake pushes its charge into VIN; on a passive 2 pF hold that moves VIN by about 17 mV, and the wake benches refilled the hold from an ideal source. | The sequencer's hold output: the imaging pixel drives VIN until hold rises at the last settle cycle, 19 us after WAKE and 2 us before the cathodic edge, and holds it passively from there. The wake benches hold each pixel's VIN on 2 pF behind a kit transmission gate opened at that instant, through to the end of the anodic phase. | wake_hi, wake_lo, four corners: VIN's largest move from 100 ns after the sampling instant to the end of the anodic phase at most 0.58 mV at slow, full scale, and 0.017 to 0.18 mV at the other corners (limit 1 mV), the woken and the awake pixels alike; charge drawn from WAKE to the sampling instant 0.034 to 0.059 pC (limit 0.1 pC); wake margin at most 0.017. Before, the decks that `signoff sim` wrote at tt with the hold moved to 1 us before WAKE (by hand): VIN at the cathodic edge 16.0, 16.5 and 22.7 mV above its level at WAKE at codes 1, 16 and 255 (a peak of 135 mV 0.24 us after WAKE), the first 20 us of a code-1 pulse 40.5 against 8.3 pC on the 100 uA range, wake margin 64.5 (100 uA) and 16.2 (25 uA), vin_err_mv 135 and 158. | handled |
 
 The imbalance figures have a resolution of about 1e-5 %, because ngspice keeps a measure's
 result to about seven significant digits; pulse_hi at skew reads 0 for that reason.

@@ -98,4 +98,9 @@ current source whose charges are known (-10.0000 and 10.0000 nC, -2.5000 and 2.5
 balanced scales): 0.4 % of imbalance either way is read as 0.4000 % and passes, 0.8 % fails
 every pulse, half the charge fails every pulse, and swapped signs fail every pulse.
 
-The routed netlist of the standard-cell flow also passes the testbench (docs/flow.md).
+Through the co-simulation with its kit receivers and buffers (`signoff sim signoff/stim.toml
+blocks_seq --corner tt`), HOLD rises 2.00 us before PREF and NCH (hold_lead_us) and falls 7.5 ps
+before SHORT rises (hold_fall_us).
+
+The routed netlist of the standard-cell flow, before the hold output was added, also passed the
+testbench (docs/flow.md).
