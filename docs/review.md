@@ -36,7 +36,7 @@ benches). The crossings are in docs/crossings.md.
 | R25 | The range legs are Kelvin-sensed at their tops only and return through one narrow VSS column. | - | - | open: the redraw of the legs belongs to the drawn pixel (order of work 5, signoff/pending) |
 | R26 | The model's low-code charge is unverified, and no model figure moves under the range-bank fault. | The model bench prints model_ratio, a row of 4.00 within 1 % at every corner, and the range-bank fault's failing row is model_ratio. | model, tt: model_ratio 3.9995; with tests/faults/range_leg_parallel.patch 1.9999. | handled in part: transistor pulses at low codes in the model bench open (signoff/pending) |
 | R27 | The reset timing was measured at the sequencer's logic pins. | reset_mid_pulse measures at the switch gates' half swing. | reset_mid_pulse, tt: N_CH's gate falls 6.7 ns, P_REF's gate rises 2.4 ns and SHB falls 6.9 ns after RST_N falls; busy held 501 us. | handled |
-| R28 | Waking at the lowest codes, the mirror's and sink's gates start from the rails and the cathodic phase loses charge. | Both gates parked near their thresholds by 10 nA while asleep; 20 settling cycles kept. | wake_hi, wake_lo: woken pulses at codes 1, 2, 4, 16 and 255 against pixels awake throughout; worst margin 0.014 of the budget (25 uA range, code 1, slow), 0.011 at fast, 0.005 at tt. | handled; the model's wake term open (signoff/pending) |
+| R28 | Waking at the lowest codes, the mirror's and sink's gates start from the rails and the cathodic phase loses charge. | Both gates parked near their thresholds by 10 nA while asleep; 20 settling cycles kept. | wake_hi, wake_lo: woken pulses at codes 1, 2, 4, 16 and 255 against pixels awake throughout; worst margin 0.017 of the budget (25 uA range, code 1, slow), 0.0092 at fast, 0.014 at tt, 0.0066 at skew, on VINs held from the sampling instant (R32). | handled; the model's wake term open (signoff/pending) |
 | R29 | A sleeping OTA with its tail cut draws its pair's gate charge from VIN at each wake. | The tail and fold keep about 10 nA a unit asleep. | wake_hi, wake_lo: 0.034 to 0.061 pC drawn through the VIN pin (limit 0.1 pC). VIN there came from a source behind 10 kOhm that refilled the hold, so its figure of VIN at the cathodic edge said nothing (R32). | handled in part; the held VIN is R32 |
 | R30 | A 16,900 um2 tile at today's device areas would cost the range ratio's margin. | - | - | open: the pixel tile is order of work 5 (signoff/pending) |
 | R31 | A compliance flag armed through a whole phase trips at every phase end. | - | - | open: the modes and the compliance flag are order of work 6 (signoff/pending) |
