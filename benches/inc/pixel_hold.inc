@@ -2,8 +2,9 @@
 * switch and the 2 pF hold. Bench load, not part of the IP.
 * While HOLD is low the switch is closed and the source tracks the hold through 10 kOhm. From
 * HOLD's rising edge both devices are off, their gates at the rails, and VIN is left on the hold
-* alone: the source stays behind the open switch at about the held level, so the switch carries
-* no more than its leakage at a drain-source voltage near zero.
+* alone: the source stays behind the open switch at about the held level, and what the switch
+* still carries is the pMOS's leakage to its well, about 0.2 mV over a pulse at codes 1 to 16 at
+* 85 C (benches/blocks/pixel_hold.sp).
 .subckt pixel_hold VDDL VSS SRC HOLD VIN
 
 * output impedance

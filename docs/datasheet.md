@@ -199,7 +199,10 @@ double-layer voltage.
   anodic phase the pixel holds VIN on its own capacitance, and the channel moves a 2 pF hold by at
   most 0.58 mV at codes 1 to 255 (wake_hi, wake_lo, four corners; the worst at slow, full
   scale, where the pin draws a few pA). hold falls as shorting begins, when the pixel may track
-  again. A pixel that samples at START instead takes the wake's charge on its hold: @BEFORE_DS@
+  again. A pixel that samples at START instead takes the wake's charge on its hold: at tt its VIN
+  stood 16.0 mV higher at the cathodic edge at code 1 and 22.7 mV at full scale, and a code-1
+  pulse carried 4.9 times its charge over the first 20 us of the cathodic phase (wake_hi with the
+  hold moved to 1 us before WAKE, by hand).
 - VIN must not drift while it is held. A slope of 45 V/s during the pulse moves the balance by
   0.49 % (vin_drift bench, tt, extracted core).
 - IBIAS: 5 uA into the pin. Every bias of the channel is derived from it; there is no
@@ -247,7 +250,7 @@ its clk_ok.
 |---|---|---|
 | model/stim_channel.sv | real-number model of a channel and its electrode; parameters fitted at each corner from block runs of the channel (docs/model.md) | phase charge within 0.0055 % of the transistors at full scale on both ranges at every corner (model bench); 256-step sweep INL at most 0.43 LSB (0.167 % FS), DNL at most 0.017 LSB; a 32 x 32 frame runs in 200 to 290 s of Icarus |
 | rtl/stim_seq.sv | the sequencer | self-checking testbench around the model: 0 failures; Icarus reset test: 0 unknown outputs (seq bench, docs/seq.md) |
-| flow/ | the sequencer through the kit's stock OpenROAD flow | 0 route violations; worst slack 0.399 ns (slow) and 0.139 ns (fast), both hold, 5 % derate; 145 cells, die 13,250 um2 (flow bench, docs/flow.md) |
+| flow/ | the sequencer through the kit's stock OpenROAD flow | 0 route violations; worst slack 0.435 ns (slow) and 0.151 ns (fast), both hold, 5 % derate; 146 cells, die 13,658 um2 (flow bench, docs/flow.md) |
 
 ## Layout
 
