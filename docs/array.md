@@ -67,3 +67,46 @@ cathodic charge is larger. The limit on the bias lines (own, not locked) is 50 m
 and VCN with 32 pixels switching at full scale, at tt and slow.
 
 ## Figures
+
+Each figure below is from `signoff sim signoff/stim.toml array --corner tt --samples 0` (the
+run folder's run.log), with stim_core's extraction in the whole pixels and the other blocks'
+schematics. "Before" is the same deck on the channel before the bias repair (80u/1u and 40u/1u
+cascodes, no decoupling in the pixel); "after" is the channel with the 20u/0.5u cascodes and
+each pixel's 1.36, 1.36 and 2.04 pF on VBP, VCP and VCN, the reduced pixels carrying the same
+capacitors. Both at tt, the eight whole pixels at codes 1, 2, 4, 16, 64, 128, 255 and 255.
+
+| bias line, largest move from WAKE to 30 us into shorting | before, tt | after, tt | limit |
+|---|---|---|---|
+| VBP, mV (vbp_dev_mv) | 313.7, at the sleep | 26.6, 23 ns after WAKE | 50 |
+| VCP, mV (vcp_dev_mv) | 225.3, 15 ns after WAKE | 12.6, 13 ns after WAKE | 50 |
+| VCN, mV (vcn_dev_mv) | 587.4, at the anodic edge | 21.3, 49 ns after WAKE | 50 |
+
+| pixel | code | imbalance, %, before / after | net charge, pC, before / after | rise, us, before / after |
+|---|---|---|---|---|
+| 0 | 1 | 0.642 / 0.427 | -0.258 / -0.171 | 1.839 / 0.851 |
+| 1 | 2 | 0.332 / 0.226 | -0.265 / -0.180 | 0.426 / 0.524 |
+| 2 | 4 | 0.174 / 0.123 | -0.276 / -0.195 | 0.324 / 0.321 |
+| 3 | 16 | 0.0514 / 0.0403 | -0.324 / -0.254 | 0.162 / 0.130 |
+| 4 | 64 | 0.0175 / 0.0152 | -0.440 / -0.381 | 0.074 / 0.068 |
+| 5 | 128 | 0.0109 / 0.0099 | -0.549 / -0.496 | 0.054 / 0.051 |
+| 6, 7 | 255 | 0.0052 / 0.0025 | -0.520 / -0.250 | 0.041 / 0.038 |
+
+After the repair the full-scale pixels give the figures of pulse_hi alone at tt (0.0025 %, -0.25
+pC, 0.039 us), so 32 pixels switching together no longer move them. The low codes' imbalance is
+their net charge of about -0.17 to -0.25 pC over a small phase charge (docs/design.md, net charge
+of a pulse); the specification's imbalance rows are at full scale. The largest residual of the
+eight is 0.027 mV, the row draws 18.95 uA between pulses and each pixel asleep 0.0746 uA.
+The reduced pixels carry 103 uA in the cathodic phase (reduced_ua).
+
+The eight-pixel bench before it (8 whole pixels, the switch gates of 24 more as kit devices,
+measured from the cathodic edge) gave 1.00, 8.79 and 305 mV on VBP, VCP and VCN at tt.
+
+## Not run
+
+The slow corner of the 32-pixel bench after the repair had not finished when this page was
+written, nor the one before it, which was stopped after nearly three hours to free the machine.
+With all eight whole pixels at full scale (`--at code_min=255`, tt, before the repair) the lines
+moved 301.1, 225.3 and 612.5 mV, close to the run at mixed codes; that run was not repeated after
+the repair. Fast and skew, the 25 uA range, mismatch samples and the core's
+schematic were not run. The clock watchdog is left out, as in the pulse benches.
+

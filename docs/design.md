@@ -315,6 +315,45 @@ passive hold of 2.2 pF that is 15 to 27 mV, which at code 1 (3.9 mV) multiplies 
 about five. Holding the pair at its working level asleep would need its gate charge to follow a
 tail of 5 uA with tens of nA, so the sequencer times the sampling instant instead.
 
+### Bias lines of a row
+
+Every pixel of a row wakes, switches and sleeps at the same instants, so the row's bias lines
+take 32 pixels' charge at once. Three kinds of charge land on them:
+- at WAKE each OTA's VBPX node moves from VBPS to VBP and shares its charge with VBP;
+- the mirror's and sink's cascodes go from the 10 nA park to the programmed current, and their
+  gate charge grows on VCP and VCN (and shrinks again at sleep);
+- at each phase edge the sink's output cascode moves between triode (SNK near VSS between phases)
+  and saturation, on VCN.
+
+The row's diodes run at 5 and 2.5 uA and conduct tens of microsiemens, so they return such
+charge only over microseconds. With N pixels that each put a charge q on a line of C_row at the
+row, and each hold C on the line themselves, the line moves by about N q / (C_row + N C), which
+for a full row tends to q / C. Two changes keep q / C within the 50 mV budget:
+- the cascodes of both mirrors are 20u/0.5u (from 80u/1u and 40u/1u), a quarter to an eighth of
+  the gate charge (mirror and sink, above);
+- each pixel holds its own bias lines: 1.36 pF on VBP and on VCP (to VDDH) and 2.04 pF on VCN (to
+  VSS), about 3,150 um2 of cap_cmim, which the drawn tile stacks over its devices.
+
+The array bench (`make array`, 32 pixels on every row line, docs/array.md) gives:
+
+| line | before, tt | after, tt | limit |
+|---|---|---|---|
+| VBP, mV | 313.7 | 26.6 | 50 |
+| VCP, mV | 225.3 | 12.6 | 50 |
+| VCN, mV | 587.4 | 21.3 | 50 |
+
+Before is the channel with the earlier cascodes and no decoupling in the pixel. The run at slow
+was not finished when these figures were written (docs/array.md). After the change every line's
+largest move comes within 50 ns of WAKE (vbp_dev_us, vcp_dev_us, vcn_dev_us), where before VBP's
+came at the sleep and VCN's at the anodic edge. At power-up the row's 2.5 uA diodes charge 32 x
+2 pF on VCN and 32 x 1.36 pF on VCP in about 40 us (hand calculation), inside the 500 cycles of
+busy after reset.
+
+At tt on the extracted core, dc gives an INL of 0.023 and 0.062 % FS (0.021 and 0.059 before),
+loop a phase margin of 88.6 and 87.9 deg (88.7 and 88.0), and idle 20.22 uA as before. The
+shorter output cascode doubles the droop, to 0.009 % at tt and 0.014 % at slow (pulse_hi),
+against 1 %, and halves the imbalance at full scale (net charge of a pulse, below).
+
 ### Sampling instant
 
 The sequencer's hold rises at the clock edge that begins the last settle cycle, 19 us after wake
