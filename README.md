@@ -61,52 +61,48 @@ latch, so it trips while every shifter can still flip; it releases 40 to 80 mV h
 
 ## Results
 
-The table below is from the last whole run before the channel was split into row and pixel and
-the pixel made to sleep (SIGNOFF PASS on both configurations). After the split the first
-clean-clone run met every one of these rows at every corner, with the imbalance at most 0.0066 %
-(100 uA) and 0.0202 % (25 uA) at skew; the new rows and their figures are in docs/review.md (R23
-to R29) and docs/design.md.
+The table below is from a clean-clone run of `.ci/run` (`signoff run signoff/stim.toml`, the
+whole sign-off, all four corners, 30 mismatch samples at tt where a row asks), read from
+build/signoff/stim/spec/values.csv, after the bias repair and the hold strobe: spec 41 of 41
+items passed. The core is simulated from its extraction (capacitance only), the other blocks
+from their schematics with estimated wire loads; the tool labels every row 'schematic'
+(signoff/pending, tool row). Corners: tt (tt, 3.3 V, 27 C, VDDL 1.2 V); slow (ss, 3.0 V, 0 C,
+rppd bcs, VDDL 1.08 V); fast (ff, 3.6 V, 85 C, rppd wcs, VDDL 1.32 V); skew (sf, 3.6 V, 0 C,
+VDDL 1.08 V). Every row is met.
 
-Extracted figures are from `signoff run signoff/stim.toml` (the whole sign-off, all four
-corners, 30 mismatch samples at tt where a row asks), read from
-build/signoff/stim/spec/values.csv: the core is simulated from its extraction (capacitance
-only), the other blocks from their schematics with estimated wire loads. Schematic figures are
-from `signoff sim signoff/stim.toml pulse_hi pulse_lo dc loop idle --schematic --samples 0`, the
-same benches on the core's schematics, which carry junction areas but, once drawn, no wire
-estimates, and were run before the sequencer's CLKOK input was tied high through a kit cell in
-the pulse benches (not rerun since). The tool labels both 'schematic' (signoff/pending, tool row). Corners: tt (tt,
-3.3 V, 27 C, VDDL 1.2 V); slow (ss, 3.0 V, 0 C, rppd bcs, VDDL 1.08 V); fast (ff, 3.6 V, 85 C,
-rppd wcs, VDDL 1.32 V); skew (sf, 3.6 V, 0 C, VDDL 1.08 V). Each cell gives extracted /
-schematic.
+| row | limit | bench | tt | slow | fast | skew |
+|---|---|---|---|---|---|---|
+| charge imbalance, 100 uA range, % | <= 0.5 | pulse_hi | 0.0025 | 0.0018 | 0.0040 | 0.0041 |
+| charge imbalance, 25 uA range, % | <= 0.5 | pulse_lo | 0.0141 | 0.0134 | 0.0146 | 0.0171 |
+| imbalance in 4 mismatch samples, 100 / 25 uA, % (own rows) | <= 0.5 | pulse_hi, pulse_lo | 0.0012 to 0.0027 / 0.0126 to 0.0143 | | | |
+| residual double-layer voltage, 100 uA range, mV | <= 2 | pulse_hi | 0.0271 | 0.0351 | 0.0228 | 0.0252 |
+| residual double-layer voltage, 25 uA range, mV | <= 2 | pulse_lo | 0.0053 | 0.0064 | 0.0045 | 0.0047 |
+| droop over a 100 uA phase, % | <= 1 | pulse_hi | 0.0090 | 0.0143 | 0.0060 | 0.0084 |
+| rise, stretch, 100 uA range, us | <= 2 | pulse_hi | 0.039 | 0.038 | 0.042 | 0.036 |
+| rise, stretch, 25 uA range, us | <= 2 | pulse_lo | 0.067 | 0.063 | 0.077 | 0.062 |
+| cathodic charge at full scale, 100 uA range (function_typ), nC | 10 +- 5 %, tt | pulse_hi | 10.006 | | | |
+| pulse function (function_ok) | = 1 | pulse_hi | 1 | 1 | 1 | 1 |
+| INL, 100 uA range, % FS | <= 1 | dc | 0.023 | 0.005 | 0.096 | 0.040 |
+| INL, 25 uA range, % FS | <= 1 | dc | 0.062 | 0.017 | 0.169 | 0.084 |
+| range ratio | 4.00 +- 1 % | dc | 3.9993 | 3.9997 | 3.9935 | 3.9996 |
+| range ratio in 30 mismatch samples | 4.00 +- 1 % | mc | 3.9882 to 4.0112 | | | |
+| supply current between pulses, VIN = 0, clock watchdog included, uA | <= 100, tt | idle | 20.22 | | | |
+| loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V), deg | >= 60 | loop | 88.9 | 89.8 | 87.8 | 88.9 |
+| loop phase margin, 25 uA range, deg | >= 60 | loop | 88.8 | 89.8 | 87.6 | 88.8 |
+| model phase charge against transistors, 100 uA range, % | <= 2 | model | 0.0043 | 0.0054 | 0.0049 | 0.0047 |
+| model phase charge against transistors, 25 uA range, % | <= 2 | model | 0.0052 | 0.0052 | 0.0052 | 0.0055 |
+| model range ratio (own row) | 4.00 +- 1 % | model | 3.9993 | 3.9998 | 3.9935 | 3.9996 |
+| pixel asleep, uA (own row) | <= 0.5 | idle | 0.0748 | 0.0697 | 0.0847 | 0.0731 |
+| row between pulses, uA (own row) | <= 20, tt | idle | 18.95 | | | |
+| woken pulse margin, 100 / 25 uA (own rows) | <= 1 | wake_hi, wake_lo | 4e-06 / 0.0087 | 4e-06 / 0.011 | 0 / 0.0057 | 0.00017 / 0.0032 |
+| held VIN move, 100 / 25 uA, mV (own rows) | <= 1 | wake_hi, wake_lo | 0.009 / 0.009 | 0.578 / 0.578 | 0.178 / 0.178 | 0.010 / 0.010 |
+| VIN charge to the sampling instant, 100 / 25 uA, pC (own rows) | <= 0.1 | wake_hi, wake_lo | 0.053 / 0.053 | 0.049 / 0.049 | 0.059 / 0.059 | 0.054 / 0.054 |
 
-| row (specification) | limit | bench | tt | slow | fast | skew | status |
-|---|---|---|---|---|---|---|---|
-| charge imbalance, 100 uA range, % | <= 0.5 | pulse_hi | 0.0014 / 0.0017 | 0.0014 / 0.0020 | 0.0000 / 0.0011 | 0.0000 / 0.0013 | met (extracted) |
-| charge imbalance, 25 uA range, % | <= 0.5 | pulse_lo | 0.0040 / 0.0039 | 0.0029 / 0.0020 | 0.0019 / 0.0030 | 0.0037 / 0.0026 | met (extracted) |
-| imbalance, stretch, both ranges, % | <= 0.1 | pulse_hi, pulse_lo | as above | | | | met (extracted) |
-| imbalance in 4 mismatch samples, 100 / 25 uA, % (own rows) | <= 0.5 | pulse_hi, pulse_lo | 0.0002 to 0.0015 / 0.0033 to 0.0038 | | | | met (extracted) |
-| residual double-layer voltage, 100 uA range, mV | <= 2 | pulse_hi | 0.028 / 0.027 | 0.035 / 0.035 | 0.025 / 0.024 | 0.027 / 0.028 | met (extracted) |
-| residual double-layer voltage, 25 uA range, mV | <= 2 | pulse_lo | 0.0066 / 0.0066 | 0.0081 / 0.0082 | 0.0060 / 0.0058 | 0.0064 / 0.0065 | met (extracted) |
-| droop over a 100 uA phase, % | <= 1 | pulse_hi | 0.0043 / 0.0043 | 0.0073 / 0.0073 | 0.0031 / 0.0030 | 0.0042 / 0.0041 | met (extracted) |
-| rise, stretch, 100 uA range, us | <= 2 | pulse_hi | 0.040 / 0.034 | 0.036 / 0.034 | 0.044 / 0.038 | 0.038 / 0.034 | met (extracted) |
-| rise, stretch, 25 uA range, us | <= 2 | pulse_lo | 0.068 / 0.058 | 0.059 / 0.052 | 0.074 / 0.068 | 0.059 / 0.059 | met (extracted) |
-| cathodic charge at full scale, 100 uA range (function_typ), nC | 10 +- 5 %, tt | pulse_hi | 10.003 / 10.003 | (11.16) | (9.00) | (10.05) | met (extracted) |
-| pulse function (function_ok) | = 1 | pulse_hi | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | met (extracted) |
-| INL, 100 uA range, % FS | <= 1 | dc | 0.021 / 0.021 | 0.005 / 0.005 | 0.093 / 0.093 | 0.039 / 0.039 | met (extracted) |
-| INL, 25 uA range, % FS | <= 1 | dc | 0.059 / 0.059 | 0.016 / 0.016 | 0.168 / 0.168 | 0.081 / 0.081 | met (extracted) |
-| range ratio | 4.00 +- 1 % | dc | 3.9995 / 3.9995 | 3.9997 / 3.9997 | 3.9941 / 3.9941 | 3.9997 / 3.9997 | met (extracted) |
-| range ratio in 30 mismatch samples | 4.00 +- 1 % | mc | 3.9854 to 4.0119 | | | | met (extracted) |
-| full-scale sigma/mean, 100 uA range, 30 samples, % | <= 2 | mc | 0.20 | | | | met (extracted) |
-| full-scale sigma/mean, 25 uA range, 30 samples, % | <= 2 | mc | 0.31 | | | | met (extracted) |
-| supply current between pulses, VIN = 0, clock watchdog included, uA | <= 100, tt | idle | 56.4 | | | | met (extracted) |
-| loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V), deg | >= 60 | loop | 88.7 / 89.9 | 89.4 / 90.5 | 87.8 / 89.1 | 88.6 / 89.8 | met (extracted) |
-| loop phase margin, 25 uA range, deg | >= 60 | loop | 88.0 / 89.6 | 88.9 / 90.3 | 87.1 / 88.8 | 87.9 / 89.5 | met (extracted) |
-| model phase charge against transistors, 100 uA range, % (`make model`, extracted core only) | <= 2 | model | 0.0049 | 0.0055 | 0.0051 | 0.0052 | met (extracted) |
-| model phase charge against transistors, 25 uA range, % (`make model`, extracted core only) | <= 2 | model | 0.0052 | 0.0052 | 0.0052 | 0.0055 | met (extracted) |
-| sequencer testbench failures; reset test unknown outputs | 0; 0 | seq | 0; 0 | | | | met (logic) |
-| route violations; worst slack at slow and fast, 5 % derate, ns | 0; >= 0 | flow | 0; 0.399 (slow), 0.139 (fast) | | | | met (flow) |
-| clock watchdog trip after the last edge, stopped high / low, us (own rows) | <= 10 | blocks_wdog | 5.87 / 5.48 | 5.91 / 5.33 | 5.64 / 5.76 | 5.59 / 5.78 | met (schematic) |
-| clock watchdog never tripped by a running clock (own rows: 2 falls, timer peak % VDDL) | 2; <= 25 | blocks_wdog | 2; 7.0 | 2; 7.1 | 2; 6.9 | 2; 7.0 | met (schematic) |
+The same run gives: full-scale sigma/mean 0.19 % (100 uA) and 0.28 % (25 uA) over 30 samples;
+seq_bench 0 failures, seq_reset 0 unknown outputs; flow 0 route violations, slack 0.435 ns
+(slow) and 0.151 ns (fast); watchdog trips 5.33 to 5.91 us (stopped high or low) and 4.83 to
+5.29 us (held at VDDL/2); rppd unit sigma/mean 0.087 %, OTA offset sigma 1.02 mV. The older
+schematic-core figures and the full-scale currents below predate the split and were not rerun.
 
 Full-scale currents (dc, extracted): 100.02 / 25.008 uA at tt, 111.57 / 27.895 at slow, 89.95 /
 22.52 at fast, 100.45 / 25.115 at skew. The absolute amplitude follows rppd's sheet resistance;
