@@ -73,8 +73,8 @@ channel model (model/stim_channel.sv) and the model bench's fit at tt on the ext
 | failures | 0 |
 | reset_unknown | 0 |
 | pulses complete / cut by a reset | 23 / 31 |
-| charge, 100 uA range, cathodic / anodic | -10.0035 / 10.0035 nC, imbalance 0.0004 to 0.0005 % |
-| charge, 25 uA range, cathodic / anodic | -2.5018 / 2.5017 nC, imbalance 0.0030 % |
+| charge, 100 uA range, cathodic / anodic | -10.0058 / 10.0057 nC, imbalance 0.0004 to 0.0005 % |
+| charge, 25 uA range, cathodic / anodic | -2.5024 / 2.5021 nC, imbalance 0.0124 % |
 | run time | about 1 s |
 
 The planted fault tests/faults/seq_dead_cycle_dropped.patch (the all-off cycle after the anodic
