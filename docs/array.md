@@ -75,21 +75,31 @@ cascodes, no decoupling in the pixel); "after" is the channel with the 20u/0.5u 
 each pixel's 1.36, 1.36 and 2.04 pF on VBP, VCP and VCN, the reduced pixels carrying the same
 capacitors. Both at tt, the eight whole pixels at codes 1, 2, 4, 16, 64, 128, 255 and 255.
 
-| bias line, largest move from WAKE to 30 us into shorting | before, tt | after, tt | limit |
-|---|---|---|---|
-| VBP, mV (vbp_dev_mv) | 313.7, at the sleep | 26.6, 23 ns after WAKE | 50 |
-| VCP, mV (vcp_dev_mv) | 225.3, 15 ns after WAKE | 12.6, 13 ns after WAKE | 50 |
-| VCN, mV (vcn_dev_mv) | 587.4, at the anodic edge | 21.3, 49 ns after WAKE | 50 |
-
-| pixel | code | imbalance, %, before / after | net charge, pC, before / after | rise, us, before / after |
+| bias line, largest move from WAKE to 30 us into shorting | before, tt | after, tt | after, slow | limit |
 |---|---|---|---|---|
-| 0 | 1 | 0.642 / 0.427 | -0.258 / -0.171 | 1.839 / 0.851 |
-| 1 | 2 | 0.332 / 0.226 | -0.265 / -0.180 | 0.426 / 0.524 |
-| 2 | 4 | 0.174 / 0.123 | -0.276 / -0.195 | 0.324 / 0.321 |
-| 3 | 16 | 0.0514 / 0.0403 | -0.324 / -0.254 | 0.162 / 0.130 |
-| 4 | 64 | 0.0175 / 0.0152 | -0.440 / -0.381 | 0.074 / 0.068 |
-| 5 | 128 | 0.0109 / 0.0099 | -0.549 / -0.496 | 0.054 / 0.051 |
-| 6, 7 | 255 | 0.0052 / 0.0025 | -0.520 / -0.250 | 0.041 / 0.038 |
+| VBP, mV (vbp_dev_mv) | 313.7, at the sleep | 26.6, 23 ns after WAKE | 22.3, 26 ns after WAKE | 50 |
+| VCP, mV (vcp_dev_mv) | 225.3, 15 ns after WAKE | 12.6, 13 ns after WAKE | 9.4, 13 ns after WAKE | 50 |
+| VCN, mV (vcn_dev_mv) | 587.4, at the anodic edge | 21.3, 49 ns after WAKE | 17.6, 48 ns after WAKE | 50 |
+
+| pixel | code | imbalance, %, before / after (tt) | net charge, pC, before / after (tt) | rise, us, before / after (tt) | imbalance, %, after (slow) | net charge, pC, after (slow) | rise, us, after (slow) |
+|---|---|---|---|---|---|---|---|
+| 0 | 1 | 0.642 / 0.427 | -0.258 / -0.171 | 1.839 / 0.851 | 0.382 | -0.169 | 0.713 |
+| 1 | 2 | 0.332 / 0.226 | -0.265 / -0.180 | 0.426 / 0.524 | 0.204 | -0.180 | 0.442 |
+| 2 | 4 | 0.174 / 0.123 | -0.276 / -0.195 | 0.324 / 0.321 | 0.111 | -0.196 | 0.274 |
+| 3 | 16 | 0.0514 / 0.0403 | -0.324 / -0.254 | 0.162 / 0.130 | 0.0370 | -0.259 | 0.128 |
+| 4 | 64 | 0.0175 / 0.0152 | -0.440 / -0.381 | 0.074 / 0.068 | 0.0144 | -0.403 | 0.065 |
+| 5 | 128 | 0.0109 / 0.0099 | -0.549 / -0.496 | 0.054 / 0.051 | 0.0096 | -0.537 | 0.047 |
+| 6, 7 | 255 | 0.0052 / 0.0025 | -0.520 / -0.250 | 0.041 / 0.038 | 0.0013 | +0.150 | 0.039 |
+
+The slow run is `signoff sim signoff/stim.toml array --corner slow --samples 0 -j 1 --out
+build/array` on the channel of this page (extracted core in the whole pixels), read from its
+run.log. It took 2 h 43 min of one core (00:01 to 02:44), the last 35 minutes beside a
+clean-clone CI run. At slow the two full-scale pixels give 0.0013 % and +0.15 pC, where pulse_hi
+alone at slow gives 0.0018 % in the whole run; the largest residual of the eight is 0.035 mV, the
+largest droop 0.027 % (code 1), the row draws 18.11 uA between pulses and each pixel asleep
+0.0695 uA, and the reduced pixels carry 95.7 uA in the cathodic phase. The lines' largest moves
+come at WAKE as at tt. The bench's own function_ok reads 1 for the two full-scale pixels and 0 for
+the six below, since it asks for a phase charge within 15 % of full scale's.
 
 After the repair the full-scale pixels give the figures of pulse_hi alone at tt (0.0025 %, -0.25
 pC, 0.039 us), so 32 pixels switching together no longer move them. The low codes' imbalance is
@@ -103,8 +113,8 @@ measured from the cathodic edge) gave 1.00, 8.79 and 305 mV on VBP, VCP and VCN 
 
 ## Not run
 
-The slow corner of the 32-pixel bench after the repair had not finished when this page was
-written, nor the one before it, which was stopped after nearly three hours to free the machine.
+The slow corner of the 32-pixel bench before the repair was stopped after nearly three hours to
+free the machine and not run again; the one after the repair is above.
 With all eight whole pixels at full scale (`--at code_min=255`, tt, before the repair) the lines
 moved 301.1, 225.3 and 612.5 mV, close to the run at mixed codes; that run was not repeated after
 the repair. Fast and skew, the 25 uA range, mismatch samples and the core's

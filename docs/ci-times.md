@@ -59,7 +59,8 @@ to the first microsecond of shorting) from `signoff sim signoff/stim.toml wake_h
 Their `minutes` is 18, twice the slowest. Before the held VIN they stopped 20 us into the cathodic
 phase and took 3 min 44 s for wake_lo at slow alone. blocks_pixel_hold takes under a second a
 corner. idle (the channel, two more rows and four pixels) 88 s
-at tt; blocks_gate_load under a second. The array bench (`make array`, outside CI) took 1670 s
-at tt and 2597 s at slow, run together (docs/array.md). The clean-clone CI time of this change is
+at tt; blocks_gate_load under a second. The array bench (`make array`, outside CI) with 32 pixels
+took 2 h 43 min at slow on one core, the last 35 minutes beside a clean-clone CI run (docs/array.md);
+its eight-pixel form before it took 1670 s at tt and 2597 s at slow, run together. The clean-clone CI time of this change is
 in its closing note.
 

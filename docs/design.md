@@ -336,14 +336,14 @@ for a full row tends to q / C. Two changes keep q / C within the 50 mV budget:
 
 The array bench (`make array`, 32 pixels on every row line, docs/array.md) gives:
 
-| line | before, tt | after, tt | limit |
-|---|---|---|---|
-| VBP, mV | 313.7 | 26.6 | 50 |
-| VCP, mV | 225.3 | 12.6 | 50 |
-| VCN, mV | 587.4 | 21.3 | 50 |
+| line | before, tt | after, tt | after, slow | limit |
+|---|---|---|---|---|
+| VBP, mV | 313.7 | 26.6 | 22.3 | 50 |
+| VCP, mV | 225.3 | 12.6 | 9.4 | 50 |
+| VCN, mV | 587.4 | 21.3 | 17.6 | 50 |
 
-Before is the channel with the earlier cascodes and no decoupling in the pixel. The run at slow
-was not finished when these figures were written (docs/array.md). After the change every line's
+Before is the channel with the earlier cascodes and no decoupling in the pixel; it was not run
+at slow (docs/array.md). After the change every line's
 largest move comes within 50 ns of WAKE (vbp_dev_us, vcp_dev_us, vcn_dev_us), where before VBP's
 came at the sleep and VCN's at the anodic edge. At power-up the row's 2.5 uA diodes charge 32 x
 2 pF on VCN and 32 x 1.36 pF on VCP in about 40 us (hand calculation), inside the 500 cycles of

@@ -41,7 +41,7 @@ benches). The crossings are in docs/crossings.md.
 | R30 | A 16,900 um2 tile at today's device areas would cost the range ratio's margin. | - | - | open: the pixel tile is order of work 5 (signoff/pending) |
 | R31 | A compliance flag armed through a whole phase trips at every phase end. | - | - | open: the modes and the compliance flag are order of work 6 (signoff/pending) |
 | R32 | Asleep, the OTA's input device on VIN is off, and a wake pushes its charge into VIN; on a passive 2 pF hold that moves VIN by about 17 mV, and the wake benches refilled the hold from an ideal source. | The sequencer's hold output: the imaging pixel drives VIN until hold rises at the last settle cycle, 19 us after WAKE and 2 us before the cathodic edge, and holds it passively from there. The wake benches hold each pixel's VIN on 2 pF behind a kit transmission gate opened at that instant, through to the end of the anodic phase. | wake_hi, wake_lo, four corners: VIN's largest move from 100 ns after the sampling instant to the end of the anodic phase at most 0.58 mV at slow, full scale, and 0.017 to 0.18 mV at the other corners (limit 1 mV), the woken and the awake pixels alike; charge drawn from WAKE to the sampling instant 0.034 to 0.059 pC (limit 0.1 pC); wake margin at most 0.017. Before, the decks that `signoff sim` wrote at tt with the hold moved to 1 us before WAKE (by hand): VIN at the cathodic edge 16.0, 16.5 and 22.7 mV above its level at WAKE at codes 1, 16 and 255 (a peak of 135 mV 0.24 us after WAKE), the first 20 us of a code-1 pulse 40.5 against 8.3 pC on the 100 uA range, wake margin 64.5 (100 uA) and 16.2 (25 uA), vin_err_mv 135 and 158. | handled |
-| R33 | The row's bias lines never carried 32 pixels, and the eight-pixel bench measured from the cathodic edge, missing the wake: with 32 pixels every pixel's cascodes, OTA bias node and sink output move VBP, VCP and VCN at once. | Mirror and sink cascodes cut to 20u/0.5u, and each pixel decouples VBP, VCP and VCN (1.36, 1.36 and 2.04 pF of cap_cmim); docs/design.md, bias lines of a row. | array, tt (32 pixels on every row line, 24 of them reduced; window from WAKE to 30 us into shorting): VBP 26.6 mV, VCP 12.6 mV, VCN 21.3 mV against 50 mV (313.7, 225.3 and 587.4 mV before); full-scale pixels 0.0025 % and -0.25 pC, as pulse_hi alone; docs/array.md. | handled at tt; slow not finished (docs/array.md) |
+| R33 | The row's bias lines never carried 32 pixels, and the eight-pixel bench measured from the cathodic edge, missing the wake: with 32 pixels every pixel's cascodes, OTA bias node and sink output move VBP, VCP and VCN at once. | Mirror and sink cascodes cut to 20u/0.5u, and each pixel decouples VBP, VCP and VCN (1.36, 1.36 and 2.04 pF of cap_cmim); docs/design.md, bias lines of a row. | array, tt (32 pixels on every row line, 24 of them reduced; window from WAKE to 30 us into shorting): VBP 26.6 mV, VCP 12.6 mV, VCN 21.3 mV against 50 mV (313.7, 225.3 and 587.4 mV before); full-scale pixels 0.0025 % and -0.25 pC, as pulse_hi alone; docs/array.md. array, slow (`--corner slow --samples 0 -j 1`): VBP 22.3 mV, VCP 9.4 mV, VCN 17.6 mV; full-scale pixels 0.0013 % and +0.15 pC. | handled at tt and slow |
 
 The imbalance figures have a resolution of about 1e-5 %, because ngspice keeps a measure's
 result to about seven significant digits; pulse_hi at skew reads 0 for that reason.
