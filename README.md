@@ -61,8 +61,8 @@ latch, so it trips while every shifter can still flip; it releases 40 to 80 mV h
 
 ## Results
 
-The table below is from a clean-clone run of `.ci/run` (`signoff run signoff/stim.toml`, the
-whole sign-off, all four corners, 30 mismatch samples at tt where a row asks), read from
+The table below is from a clean-clone run of `.ci/run` on commit 49a09ef (`signoff run
+signoff/stim.toml`, the whole sign-off, all four corners, 30 mismatch samples at tt where a row asks), read from
 build/signoff/stim/spec/values.csv, after the bias repair and the hold strobe: spec 41 of 41
 items passed. The core is simulated from its extraction (capacitance only), the other blocks
 from their schematics with estimated wire loads; the tool labels every row 'schematic'
@@ -87,8 +87,8 @@ VDDL 1.08 V). Every row is met.
 | range ratio | 4.00 +- 1 % | dc | 3.9993 | 3.9997 | 3.9935 | 3.9996 |
 | range ratio in 30 mismatch samples | 4.00 +- 1 % | mc | 3.9882 to 4.0112 | | | |
 | supply current between pulses, VIN = 0, clock watchdog included, uA | <= 100, tt | idle | 20.22 | | | |
-| loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V), deg | >= 60 | loop | 88.9 | 89.8 | 87.8 | 88.9 |
-| loop phase margin, 25 uA range, deg | >= 60 | loop | 88.8 | 89.8 | 87.6 | 88.8 |
+| loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V), deg | >= 60 | loop | 88.6 | 89.3 | 87.7 | 88.5 |
+| loop phase margin, 25 uA range, deg | >= 60 | loop | 87.9 | 88.8 | 87.0 | 87.8 |
 | model phase charge against transistors, 100 uA range, % | <= 2 | model | 0.0043 | 0.0054 | 0.0049 | 0.0047 |
 | model phase charge against transistors, 25 uA range, % | <= 2 | model | 0.0052 | 0.0052 | 0.0052 | 0.0055 |
 | model range ratio (own row) | 4.00 +- 1 % | model | 3.9993 | 3.9998 | 3.9935 | 3.9996 |
@@ -102,10 +102,10 @@ The same run gives: full-scale sigma/mean 0.19 % (100 uA) and 0.28 % (25 uA) ove
 seq_bench 0 failures, seq_reset 0 unknown outputs; flow 0 route violations, slack 0.435 ns
 (slow) and 0.151 ns (fast); watchdog trips 5.33 to 5.91 us (stopped high or low) and 4.83 to
 5.29 us (held at VDDL/2); rppd unit sigma/mean 0.087 %, OTA offset sigma 1.02 mV. The older
-schematic-core figures and the full-scale currents below predate the split and were not rerun.
+schematic-core figures below predate the split and were not rerun.
 
-Full-scale currents (dc, extracted): 100.02 / 25.008 uA at tt, 111.57 / 27.895 at slow, 89.95 /
-22.52 at fast, 100.45 / 25.115 at skew. The absolute amplitude follows rppd's sheet resistance;
+Full-scale currents (dc, extracted, the clean-clone whole run of commit 49a09ef): 100.04 / 25.015
+uA at tt, 111.60 / 27.90 at slow, 89.98 / 22.53 at fast, 100.48 / 25.12 at skew. The absolute amplitude follows rppd's sheet resistance;
 the specification sets no absolute accuracy, and the charges in brackets are not held to the
 typical row. At VIN = 0 the channel carries 0.70 nA (tt) to 3.0 nA (fast) on the 100 uA range.
 Rows of the project's own in the same run: rppd unit sigma/mean 0.087 % (budget 0.1 %) and OTA

@@ -93,39 +93,45 @@ The four corners of the characterisation are tt (tt devices, 3.3 V, 27 C, VDDL 1
 ## Electrical characteristics
 
 Minimum, typical (tt) and maximum over the four corners. Unless a row says otherwise, each
-figure is from the whole sign-off run, `signoff run signoff/stim.toml`, with stim_core simulated
+figure is from the whole sign-off run of a clean clone's `.ci/run` (`signoff run
+signoff/stim.toml`, commit 49a09ef, its run folders and values.csv), with stim_core simulated
 from its extracted layout (capacitance only) and the other cells from their schematics with
 estimated wire loads. Full scale is VIN = 1.000 V.
 
 | parameter | condition | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| full-scale current | 100 uA range | 89.95 | 100.02 | 111.57 | uA | dc |
-| full-scale current | 25 uA range | 22.52 | 25.008 | 27.895 | uA | dc |
-| range ratio | | 3.9941 | 3.9995 | 3.9997 | | dc |
-| INL | 100 uA range | 0.005 | 0.021 | 0.093 | % FS | dc |
-| INL | 25 uA range | 0.016 | 0.059 | 0.168 | % FS | dc |
-| current at VIN = 0 | 100 uA range | 0.48 | 0.70 | 2.96 | nA | model (fit of the dc grid) |
-| charge imbalance | 100 uA range, full scale | 0.0000 | 0.0014 | 0.0014 | % | pulse_hi |
-| charge imbalance | 25 uA range, full scale | 0.0019 | 0.0040 | 0.0040 | % | pulse_lo |
-| cathodic phase charge | 100 uA range, full scale | 9.00 | 10.003 | 11.16 | nC | pulse_hi |
-| residual double-layer voltage | 500 us after shorting begins, 100 / 25 uA | 0.025 / 0.0060 | 0.028 / 0.0066 | 0.035 / 0.0081 | mV | pulse_hi, pulse_lo |
-| droop over a phase | 100 uA range | 0.0031 | 0.0043 | 0.0073 | % | pulse_hi |
-| rise to 90 % and settled | 100 / 25 uA range | 0.036 / 0.059 | 0.040 / 0.068 | 0.044 / 0.074 | us | pulse_hi, pulse_lo |
-| loop phase margin | 100 / 25 uA, VIN 0.05 to 1.0 V | 87.8 / 87.1 | 88.7 / 88.0 | 89.4 / 88.9 | deg | loop |
+| full-scale current | 100 uA range | 89.98 | 100.04 | 111.60 | uA | dc |
+| full-scale current | 25 uA range | 22.53 | 25.015 | 27.90 | uA | dc |
+| range ratio | | 3.9935 | 3.9993 | 3.9997 | | dc |
+| INL | 100 uA range | 0.005 | 0.023 | 0.096 | % FS | dc |
+| INL | 25 uA range | 0.017 | 0.062 | 0.169 | % FS | dc |
+| current at VIN = 0 | 100 / 25 uA range | 0.48 / 0.12 | 0.70 / 0.18 | 2.96 / 0.88 | nA | dc |
+| charge imbalance | 100 uA range, full scale | 0.0018 | 0.0025 | 0.0041 | % | pulse_hi |
+| charge imbalance | 25 uA range, full scale | 0.0134 | 0.0141 | 0.0171 | % | pulse_lo |
+| cathodic phase charge | 100 uA range, full scale | 9.00 | 10.006 | 11.16 | nC | pulse_hi |
+| residual double-layer voltage | 500 us after shorting begins, 100 / 25 uA | 0.023 / 0.0045 | 0.027 / 0.0053 | 0.035 / 0.0064 | mV | pulse_hi, pulse_lo |
+| droop over a phase | 100 uA range | 0.0060 | 0.0090 | 0.0143 | % | pulse_hi |
+| rise to 90 % and settled | 100 / 25 uA range | 0.036 / 0.062 | 0.039 / 0.067 | 0.042 / 0.077 | us | pulse_hi, pulse_lo |
+| loop phase margin | 100 / 25 uA, VIN 0.05 to 1.0 V | 87.7 / 87.0 | 88.6 / 87.9 | 89.8 / 89.8 | deg | loop |
 | shorting switch resistance | each | 404 | 511 | 688 | Ohm | model (fit of the dc grid) |
-| supply current between pulses | VIN = 0, VDDH and VDDL, clock watchdog included, pixel asleep | 19.3 | 20.1 | 21.0 | uA | idle |
-| pixel asleep | from VDDH, VIN = 0 and 1.0 V, both ranges | 0.070 | 0.075 | 0.085 | uA | idle |
-| row between pulses | bias, seven shifters, detector, IBIAS included | 18.1 | 18.95 | 19.9 | uA | idle |
-| charge a wake draws from VIN | WAKE to the sampling instant, through 10 kOhm and a sample switch, codes 1 to 255 | 0.049 | 0.054 | 0.059 | pC | wake_hi, wake_lo |
-| VIN moved after the sampling instant | 2 pF passive hold, to the end of the anodic phase, codes 1 to 255 | 0.017 | 0.032 | 0.578 | mV | wake_hi, wake_lo |
-| full-scale sigma / mean | 30 mismatch samples, 100 / 25 uA | | 0.20 / 0.31 | | % | mc (tt) |
-| range ratio under mismatch | 30 samples | 3.9854 | | 4.0119 | | mc (tt) |
-| imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0002 / 0.0033 | | 0.0015 / 0.0038 | % | pulse_hi, pulse_lo (tt) |
+| supply current between pulses | VIN = 0, VDDH and VDDL, clock watchdog included, pixel asleep | 19.34 | 20.22 | 21.05 | uA | idle |
+| pixel asleep | from VDDH, VIN = 0 and 1.0 V, both ranges | 0.069 | 0.075 | 0.085 | uA | idle |
+| row between pulses | bias, seven shifters, detector, IBIAS included | 18.11 | 18.95 | 19.88 | uA | idle |
+| charge a wake draws from VIN | WAKE to the sampling instant, through 10 kOhm and a sample switch, codes 1 to 255 | 0.049 | 0.053 | 0.059 | pC | wake_hi, wake_lo |
+| VIN moved after the sampling instant | 2 pF passive hold, to the end of the anodic phase, codes 1 to 255 | 0.0092 | 0.0092 | 0.578 | mV | wake_hi, wake_lo |
+| full-scale sigma / mean | 30 mismatch samples, 100 / 25 uA | | 0.19 / 0.28 | | % | mc (tt) |
+| range ratio under mismatch | 30 samples | 3.9882 | | 4.0112 | | mc (tt) |
+| imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0012 / 0.0126 | | 0.0027 / 0.0143 | % | pulse_hi, pulse_lo (tt) |
 | VDDL-absent threshold | VDDL falling | 0.629 | 0.753 | 0.843 | V | blocks_vddl_det (schematic) |
 | VDDL-absent threshold | VDDL rising | 0.712 | 0.812 | 0.892 | V | blocks_vddl_det (schematic) |
-| clock-loss trip | after the last clock edge, clock stopped high / low | 5.59 / 5.33 | 5.87 / 5.48 | 5.91 / 5.78 | us | blocks_wdog (schematic) |
-| clock watchdog current | clock running | 0.75 | 0.83 | 0.85 | uA | blocks_wdog (schematic) |
-| model against transistors | phase charge at full scale, 100 / 25 uA | 0.0049 / 0.0052 | 0.0049 / 0.0052 | 0.0055 / 0.0055 | % | model |
+| clock-loss trip | after the last clock edge, clock stopped high / low | 5.59 / 5.33 | 5.88 / 5.48 | 5.91 / 5.79 | us | blocks_wdog (schematic) |
+| clock watchdog current | clock running | 0.80 | 0.90 | 0.95 | uA | blocks_wdog (schematic) |
+| model against transistors | phase charge at full scale, 100 / 25 uA | 0.0043 / 0.0052 | 0.0043 / 0.0052 | 0.0054 / 0.0055 | % | model |
+
+The VDDL-absent thresholds are from `signoff sim signoff/stim.toml blocks_vddl_det --corner
+tt,slow,fast,skew` (not part of the whole run); the rest are from the whole run. The wake rows'
+VIN move is largest at slow (0.578 mV, signoff/pending, the VIN pin's current at slow) and
+0.178 mV at fast.
 
 Imbalance figures below about 0.002 % lie at the level of the transient's own numerical error:
 tying the sequencer's CLKOK high through a kit cell in place of a direct connection moved the
@@ -275,10 +281,10 @@ capacitance. The other cells are not drawn.
 - Electrodes other than the specification's three-element model, and pulse widths other than
   100 us.
 - Temperatures outside 0 to 85 C, ESD, latch-up and ageing.
-- The mirrors' copy error at low amplitude: 0.65 % at 2 % of full scale at tt and 1.68 % at fast
+- The mirrors' copy error at low amplitude: 0.69 % at 2 % of full scale at tt and 1.73 % at fast
   on the 100 uA range (dc), against an aim of 0.2 % from 5 % of full scale (signoff/pending).
-- The phase edges' charge difference is 0.50 pC at tt and 0.51 pC at skew on the 100 uA range,
-  against a design budget of 0.5 pC; the imbalance it causes is at most 0.0014 %.
+- The net charge of a pulse at low codes, about -0.15 to -0.17 pC, the difference of the two
+  phase starts (docs/design.md, net charge of a pulse; signoff/pending).
 
 The plots of this datasheet are made by docs/plot_datasheet.py (`make plots`) and
 layout/plot.py.

@@ -391,8 +391,12 @@ and their wiring charge spreads across the tissue until CH and REF sit either si
 layer's voltage (2.11 V and 2.61 V at tt), so the anodic phase started from levels the cathodic
 phase never sees, and its edge carried 1.22 pC more charge. With REF held at VDDH, CH settles to
 VDDH less the double layer's voltage within the cathodic window, and the edge difference falls
-to 0.45 to 0.54 pC at the four corners (docs/failures.md, entry 9). What remains is about the
+to 0.45 to 0.54 pC at the four corners (docs/failures.md, entry 9). What remained was about the
 electrode node's capacitance times the double layer's voltage at the end of the cathodic phase.
+Since the pixel and row split and the bias repair the two starts differ by -0.146 to 0.075 pC on
+the 100 uA range and 0.141 to 0.248 pC on the 25 uA range over the four corners (edge_diff_pc,
+pulse_hi and pulse_lo in the clean-clone whole run of commit 49a09ef), within the 0.5 pC budget;
+the net charge below gives the terms behind it.
 
 ### Net charge of a pulse
 

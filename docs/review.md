@@ -9,22 +9,22 @@ benches). The crossings are in docs/crossings.md.
 
 | # | finding | handled by | shown by | status |
 |---|---|---|---|---|
-| R1 | The mirrors carry 100 uA on one range and 25 uA on the other, so their Vth mismatch moves the range ratio instead of cancelling. | rppd units of 309 um2; mirror main devices of 960 um2 (pMOS) and 1600 um2 (nMOS), Vth terms 0.08 % and 0.11 % at 111 uA by hand calculation (docs/design.md). | mc, tt, 30 samples (whole run): range ratio 3.9854 to 4.0119 in every sample; full-scale sigma/mean 0.20 % (100 uA) and 0.31 % (25 uA). blocks_rppd_unit, tt, 30 samples (whole run, row rppd_unit_sigma): unit sigma/mean 0.087 %, budget 0.1 %. | handled |
+| R1 | The mirrors carry 100 uA on one range and 25 uA on the other, so their Vth mismatch moves the range ratio instead of cancelling. | rppd units of 309 um2; mirror main devices of 960 um2 (pMOS) and 1600 um2 (nMOS), Vth terms 0.08 % and 0.11 % at 111 uA by hand calculation (docs/design.md). | mc, tt, 30 samples (whole run): range ratio 3.9882 to 4.0112 in every sample; full-scale sigma/mean 0.19 % (100 uA) and 0.28 % (25 uA). blocks_rppd_unit, tt, 30 samples (whole run, row rppd_unit_sigma): unit sigma/mean 0.087 %, budget 0.1 %. | handled |
 | R2 | A balanced pulse leaves almost nothing on the double layer, so the residual row cannot see a dead shorting switch. | function_ok also needs CH and REF within 10 mV of VDDH 2 us after shorting begins; shorting Ron at most 1 kOhm. | pulse_hi, every corner (whole run): function 1, CH and REF within 0.019 mV of VDDH. blocks_switches: shorting Ron at most 880 Ohm at ss, 3.0 V, 85 C (crossings). A stuck-open shorting switch is not planted as a fault: only pulse_hi could catch it, at four corners. | handled, fault not planted |
-| R3 | Once the core is drawn, a loop bench needs a place to break the loop. | stim_core brings INN and SENSE out apart; stim_channel joins them. | loop, every corner, on the extracted core (whole run and `signoff run signoff/stim_core.toml`): phase margin at least 87.8 deg (100 uA) and 87.1 deg (25 uA). | handled |
-| R4 | Shorted to VSS, the cathodic phase would start from 0 V and carry a wiring charge the anodic phase does not. | Shorting ties CH and REF to VDDH; the phase windows run from shorting's end to shorting's start. | pulse_hi and pulse_lo, every corner (whole run): imbalance at most 0.0014 % (100 uA) and 0.0040 % (25 uA). | handled |
+| R3 | Once the core is drawn, a loop bench needs a place to break the loop. | stim_core brings INN and SENSE out apart; stim_channel joins them. | loop, every corner, on the extracted core (whole run and `signoff run signoff/stim_core.toml`): phase margin at least 87.7 deg (100 uA) and 87.0 deg (25 uA). | handled |
+| R4 | Shorted to VSS, the cathodic phase would start from 0 V and carry a wiring charge the anodic phase does not. | Shorting ties CH and REF to VDDH; the phase windows run from shorting's end to shorting's start. | pulse_hi and pulse_lo, every corner (whole run): imbalance at most 0.0041 % (100 uA) and 0.0171 % (25 uA). | handled |
 | R5 | A range change just before the cathodic phase would leave the loop's settling tail in that phase alone. | The sequencer latches RANGE_SEL at START and waits 20 cycles with shorting on. | range_change, tt: a 100 uA pulse, then RANGE_SEL falls 2 us before the next START: imbalance 0.0014 % then 0.0043 %, both functions 1. | handled at tt |
 | R6 | With VDDH up before VDDL the level shifters settle by mismatch and could turn the bridge on. | The VDDL-absent detector (see R15, R18, R21). | power_up_h10u, power_up_l10u, power_up_h1m, power_up_l1m, skew: see R15. | handled |
 | R7 | VDDL and VDDH move independently; the level shifters' worst case is low VDDL with high VDDH, slow nMOS, fast pMOS, cold. | The locked skew corner; shifters sized for it. | Every row at skew (whole run), all met; blocks_switches, skew: worst flip 4.70 ns (limit 50 ns). | handled |
 | R8 | Reset mid-phase leaves charge on the double layer and allowed an immediate restart; a stopped clock holds a phase. | Reset turns the bridge off and shorting on and holds busy for 500 cycles; the clock watchdog stim_wdog asserts that reset when the clock stops at either level. | reset_mid_pulse, tt: bridge off and shorting on 0.6 ns after reset's edge, double layer -247.5 mV then -25.6 mV 500 us later, busy held 501.5 us after release, a START 100 us after reset ignored (restart_ignored = 1). clock_stop_cath and clock_stop_anod, tt and skew: the clock stopped high mid-cathodic or low mid-anodic reaches the safe state 5.5 to 5.9 us after its last edge; see R20. blocks_wdog, four corners: trips 5.3 to 5.9 us after the last edge at either level, never while a 40 to 60 % duty clock runs. | handled (reset at tt; clock loss at tt and skew) |
-| R9 | Without dead time a late P switch could overlap shorting. | One all-off cycle before the cathodic and after the anodic phase; shorting to VDDH, so every path to VSS runs through the sink. | pulse benches, every corner (whole run): shorting begins 0.99 us after the anodic current ends; peak VDDH current 1.6 to 1.9 mA (100 uA range) and 0.87 to 1.7 mA (25 uA), edge currents that the sink limits to its own current in DC; their width is not measured. | handled; peak width not measured |
+| R9 | Without dead time a late P switch could overlap shorting. | One all-off cycle before the cathodic and after the anodic phase; shorting to VDDH, so every path to VSS runs through the sink. | pulse benches, every corner (whole run): shorting begins 0.99 us after the anodic current ends; peak VDDH current 4.4 to 8.5 mA (100 uA range) and 4.3 to 8.4 mA (25 uA), against 1.6 to 1.9 and 0.87 to 1.7 mA before the bias repair; they are edge currents that the sink limits to its own current in DC, and neither their width nor the edge that carries them is measured. | handled; peak width and its rise since the bias repair not examined |
 | R10 | The amplitudes match only if VIN holds still through the pulse. | An interface requirement on the pixel. | vin_drift, tt: 45 V/s of drift gives 0.49 % imbalance (function 1). Stated in README.md. | handled at tt |
 | R11 | CI time had no budget. | A time per bench in docs/ci-times.md; minutes set from it; faults aimed at dc and loop. | docs/ci-times.md. | handled; the watchdog is kept out of the pulse benches for their time (signoff/pending) |
-| R12 | A first-crossing rise would measure the wiring spike. | rise_us is the settling time into +-10 % of the value 50 us into the phase; the sink's own rise is printed beside it. | pulse benches, every corner (whole run): rise 0.036 to 0.044 us (100 uA) and 0.059 to 0.074 us (25 uA); sink_rise_us 0.041 to 0.088 us. | handled |
-| R13 | The mirrors' cascode gates are set for 111 uA, so at small currents the input cascodes leave saturation and the copy gain moves with amplitude. | Printed; no bias change made (see R22). | dc, every corner (whole run): copy error at 2, 10 and 100 % of full scale, 100 uA range: 0.65, 0.22, 0.018 % (tt), 0.23, 0.042, 0.011 % (slow), 1.68, 0.91, 0.026 % (fast), 0.98, 0.41, 0.021 % (skew); 25 uA range: 0.80, 0.53, 0.031 % (tt), 0.37, 0.18, 0.018 % (slow), 1.92, 1.40, 0.17 % (fast), 1.25, 0.76, 0.029 % (skew). INL at most 0.17 % FS. | printed; the aim (0.2 % from 5 % of full scale) is open (signoff/pending) |
-| R14 | At the hot corners the OTA's output could not go low enough, so the loop stopped regulating at VIN = 0 and M_SET leaked up to 130 nA. | A class-A output stage on the OTA that reaches VSS (docs/failures.md, entry 10). | dc, every corner (whole run): current at VIN = 0 of 0.70, 0.48, 2.99, 2.28 nA (100 uA range) and 0.18, 0.12, 0.89, 0.57 nA (25 uA) at tt, slow, fast, skew; at most 3.6 nA at the crossings. | handled |
+| R12 | A first-crossing rise would measure the wiring spike. | rise_us is the settling time into +-10 % of the value 50 us into the phase; the sink's own rise is printed beside it. | pulse benches, every corner (whole run): rise 0.036 to 0.042 us (100 uA) and 0.062 to 0.077 us (25 uA); sink_rise_us 0.044 to 0.079 us. | handled |
+| R13 | The mirrors' cascode gates are set for 111 uA, so at small currents the input cascodes leave saturation and the copy gain moves with amplitude. | Printed; no bias change made (see R22). | dc, every corner (whole run): copy error at 2, 10 and 100 % of full scale, 100 uA range: 0.69, 0.26, 0.042 % (tt), 0.25, 0.066, 0.030 % (slow), 1.73, 0.96, 0.056 % (fast), 1.03, 0.44, 0.050 % (skew); 25 uA range: 0.84, 0.57, 0.059 % (tt), 0.39, 0.20, 0.037 % (slow), 1.96, 1.44, 0.22 % (fast), 1.29, 0.80, 0.060 % (skew). INL at most 0.17 % FS. | printed; the aim (0.2 % from 5 % of full scale) is open (signoff/pending) |
+| R14 | At the hot corners the OTA's output could not go low enough, so the loop stopped regulating at VIN = 0 and M_SET leaked up to 130 nA. | A class-A output stage on the OTA that reaches VSS (docs/failures.md, entry 10). | dc, every corner (whole run): current at VIN = 0 of 0.70, 0.48, 2.96, 2.28 nA (100 uA range) and 0.18, 0.12, 0.88, 0.57 nA (25 uA) at tt, slow, fast, skew; at most 3.6 nA at the crossings. | handled |
 | R15 | With VDDH up and VDDL at 0 V, the shifters' latches float near 2.2 V, their output stages draw 170 to 200 uA, and only chance keeps the bridge off. | The VDDL-absent detector, stim_vddl_det, forces every shifter's output gates to the safe state, and its VGOOD holds the sequencer in reset. | power_up_h10u, power_up_l10u, power_up_h1m, power_up_l1m (both supply orders, 10 us and 1 ms ramps), skew: largest tissue current 7.3 pA, double layer within 0.2 nV of 0 1 ms after the supplies settle, N gates at most 58 mV, P gate drive at most 0.42 V; VDDH current with VDDL absent 104.4 uA (VIN = 1.0 V on the forced 25 uA range); shorting on at the end and busy held 501.0 to 515.3 us after the sequencer's release. With VDDL up first, VGOOD waits for VDDH to reach 1.28 V. blocks_vddl_det: forced shifters draw 1.6 pA each with VDDL at 0 V at skew. | handled |
-| R16 | After the all-off gap CH floats near 2.1 V, so P_CH steps it about 1.1 V and the anodic edge carries 1.0 to 1.4 pC more charge than the cathodic one, more with more capacitance on CH and REF. | P_REF held on through the gap (docs/failures.md, entry 9, with three attempts). | pulse_hi, every corner (whole run): edge difference 0.50, 0.48, 0.42, 0.51 pC at tt, slow, fast, skew (was 1.06 to 1.42). edge_charge_5pf, tt: 2.46 pC and imbalance 0.0026 % with 5 pF on each of CH and REF (5.36 pC and 0.056 % before, schematic). edge_charge_10pct, tt: edge difference 0.014 pC and imbalance 0.0057 % at 10 % of full scale. | improved; 0.50 and 0.51 pC at tt and skew against 0.5 pC (signoff/pending) |
+| R16 | After the all-off gap CH floats near 2.1 V, so P_CH steps it about 1.1 V and the anodic edge carries 1.0 to 1.4 pC more charge than the cathodic one, more with more capacitance on CH and REF. | P_REF held on through the gap (docs/failures.md, entry 9, with three attempts). | pulse_hi, every corner (whole run): edge difference 0.50, 0.48, 0.42, 0.51 pC at tt, slow, fast, skew (was 1.06 to 1.42); after the pixel and row split and the bias repair -0.146, -0.128, -0.092 and 0.075 pC (100 uA) and 0.141, 0.157, 0.160 and 0.248 pC (25 uA) (edge_diff_pc, clean-clone whole run of commit 49a09ef). edge_charge_5pf, tt: 2.46 pC and imbalance 0.0026 % with 5 pF on each of CH and REF (5.36 pC and 0.056 % before, schematic). edge_charge_10pct, tt: edge difference 0.014 pC and imbalance 0.0057 % at 10 % of full scale. | handled: within 0.5 pC at every corner since the bias repair |
 | R17 | The N switch dropped 0.124 V at ss, 3.0 V, 85 C with rppd wcs, against 0.10 V, and its comment claimed a resistance measured at a lower SNK. | N switches widened from 5 um to 9 um (two fingers); the comment now names SNK at 1.5 V. | blocks_switches at the crossings: N switch at most 797 Ohm with SNK at 1.5 V at ss, 3.0 V, 85 C (limit 900). | handled |
 | R18 | A pull-down on a latch node cannot override a driven input, so forcing the latch leaves an N switch on while VDDL is present. | FRC gates each shifter's output stage, never its latch. | power_up_sag, skew: with every input driven, VDDL falling to 0.7 V mid-cathodic reaches the safe state 11.1 ns after VDDL crosses the 0.833 V threshold (FRC 9.9 ns); the double layer -246.9 mV at the sag, -24.4 mV 500 us later. | handled |
 | R19 | A clock-loss watchdog inside stim_channel would sit timed out in every DC analysis and force the bridge off. | The watchdog stim_wdog is a leaf beside the sequencer in the VDDL domain, acting through its reset; stim_channel holds none. | dc and mc include stim_channel only, so they read as before. The clock_stop, power_up and blocks_seq benches put the watchdog on the sequencer's clock pin, and the idle row counts its current. The pulse, review and edge benches leave it out and tie CLKOK high through a kit cell, because it makes them 2.5 times longer (docs/failures.md, entry 25); the blocks_wdog rows hold it untripped by a running clock at every corner. | handled; the pulse benches run without the watchdog (signoff/pending) |
