@@ -287,4 +287,6 @@ capacitance. The other cells are not drawn.
   phase starts (docs/design.md, net charge of a pulse; signoff/pending).
 
 The plots of this datasheet are made by docs/plot_datasheet.py (`make plots`) and
-layout/plot.py.
+layout/plot.py. The transfer, pulse and imbalance plots now shown were made by docs/plot_datasheet.py from the
+run folders and values.csv of the clean-clone whole run of commit 49a09ef (dc and pulse_hi at tt,
+every corner for the imbalance).
