@@ -64,3 +64,33 @@ took 2 h 43 min at slow on one core, the last 35 minutes beside a clean-clone CI
 its eight-pixel form before it took 1670 s at tt and 2597 s at slow, run together. The clean-clone CI time of this change is
 in its closing note.
 
+## Clean-clone CI of commit 49a09ef
+
+`.ci/run` on a fresh clone of commit 49a09ef (empty HOME, eight cores) took 31 min 27 s of wall
+time and ended SIGNOFF PASS on both configurations: the spec check 1593 s, the faults 238 s,
+stim_core.toml about 45 s, the flow's synthesis and routing 104 s inside the spec check. It ran
+beside the 32-pixel array bench at slow, which held one core for the whole run. Each bench's
+wall time a run, from the run folders' command and log times:
+
+| bench | runs | s a run | minutes |
+|---|---|---|---|
+| pulse_hi | 4 corners, 4 samples at tt | 360 to 390 | 15 |
+| pulse_lo | 4 corners, 4 samples at tt | 346 to 397 | 15 |
+| wake_hi | 4 corners | 225 (fast) to 481 (slow) | 18 |
+| wake_lo | 4 corners | 217 (fast) to 467 (slow) | 18 |
+| idle | 4 corners | 411 (tt) to 536 (fast) | 15 |
+| model | 4 corners | 110 to 131 | 8 |
+| flow | once | 104 | 5 |
+| loop | 4 corners | 22 to 29 | 2 |
+| dc | 4 corners | 11 to 13 | 2 |
+| mc | 30 samples at tt | 7 to 10 | 2 |
+| blocks_wdog | 4 corners | 9 to 10 | 2 |
+| seq, blocks_rppd_unit, blocks_ota_offset | once, 30, 30 | 1 or less | 2, 1, 1 |
+| faults: range_leg_parallel (model, 4 corners), ota_comp_cap_small (loop), seq_dead_cycle_dropped | | 235, 56, 1 | - |
+
+The spec check's runs start in the order of its rows, the locked ones first, so the eight
+mismatch samples of the pulse benches (own rows) start last, 985 to 1244 s in, and end the check
+at 1591 s. The idle bench, 100 us of five extracted channels' worth of devices (9,366 circuit
+equations), took 334 s alone at tt on an idle machine after this run (11,228 time points, 3.4
+Newton iterations a point, two thirds of the time in the devices' load), against the 88 s recorded
+above for an earlier form of it; what made it slower was not found.
