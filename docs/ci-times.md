@@ -94,3 +94,15 @@ at 1591 s. The idle bench, 100 us of five extracted channels' worth of devices (
 equations), took 334 s alone at tt on an idle machine after this run (11,228 time points, 3.4
 Newton iterations a point, two thirds of the time in the devices' load), against the 88 s recorded
 above for an earlier form of it; what made it slower was not found.
+
+## Clean-clone CI of commit c29ec3a, idle machine
+
+`.ci/run` on a fresh clone of commit c29ec3a (the documents of this page's section above and
+nothing else changed since 49a09ef), with nothing else running on the eight cores, took 28 min 20 s
+(1700 s) and ended SIGNOFF PASS on both configurations, with values.csv the same to the digit as
+the run of 49a09ef: pytest 11 s, the spec check 1372 s, the faults 277 s, stim_core.toml about
+40 s. Each bench's wall time a run: pulse_hi 286 to 325 s, pulse_lo 280 to 317 s, wake_hi 191 to
+436 s and wake_lo 185 to 415 s (slow the longest), idle 362 to 475 s, model 97 to 121 s, flow 74
+s, loop 18 to 23 s, dc 9 to 11 s, mc 6 to 9 s, blocks_wdog 8 to 9 s, seq and the two 30-sample
+block benches 1 s or less; faults: range_leg_parallel 275 s (the model bench at four corners),
+ota_comp_cap_small 64 s, seq_dead_cycle_dropped 1 s.
