@@ -97,8 +97,8 @@ above for an earlier form of it; what made it slower was not found.
 
 ## Clean-clone CI of commit c29ec3a, idle machine
 
-`.ci/run` on a fresh clone of commit c29ec3a (the documents of this page's section above and
-nothing else changed since 49a09ef), with nothing else running on the eight cores, took 28 min 20 s
+`.ci/run` on a fresh clone of commit c29ec3a (only documents, plots and signoff/pending's text
+changed since 49a09ef), with nothing else running on the eight cores, took 28 min 20 s
 (1700 s) and ended SIGNOFF PASS on both configurations, with values.csv the same to the digit as
 the run of 49a09ef: pytest 11 s, the spec check 1372 s, the faults 277 s, stim_core.toml about
 40 s. Each bench's wall time a run: pulse_hi 286 to 325 s, pulse_lo 280 to 317 s, wake_hi 191 to
