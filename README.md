@@ -17,10 +17,10 @@ on VINs held passively from there, lose at most 0.017 of their budget, and the h
 at most 0.58 mV (wake benches). The watchdog now sees the clock through one Schmitt receiver, which
 also clocks the sequencer. All 32 pixels of a row wake and switch together, so each pixel
 holds its own bias lines (1.36, 1.36 and 2.04 pF on VBP, VCP and VCN) and the mirrors' cascodes
-are small: with 32 pixels on the row's lines the bias lines move at most 26.6 mV at tt and 22.3 mV
-at slow, where they moved up to 587 mV before at tt (array bench, extracted core). The core with its sleep devices is drawn by a
-Magic script, passes DRC and LVS, and every bench that uses it simulates its extraction; the
-pixel's decoupling capacitors are not drawn yet. docs/design.md holds the arithmetic,
+are small: with 32 pixels on the row's lines the bias lines move at most 26.6 mV at tt and
+22.3 mV at slow, where they moved up to 587 mV before at tt (array bench, extracted core). The
+core with its sleep devices is drawn by a Magic script, passes DRC and LVS, and every bench
+that uses it simulates its extraction; the pixel's decoupling capacitors are not drawn yet. docs/design.md holds the arithmetic,
 docs/datasheet.md the datasheet, docs/array.md a row of 32 pixels pulsing together. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram
@@ -62,8 +62,8 @@ latch, so it trips while every shifter can still flip; it releases 40 to 80 mV h
 ## Results
 
 The table below is from a clean-clone run of `.ci/run` on commit 49a09ef (`signoff run
-signoff/stim.toml`, the whole sign-off, all four corners, 30 mismatch samples at tt where a row asks), read from
-build/signoff/stim/spec/values.csv, after the bias repair and the hold strobe: spec 41 of 41
+signoff/stim.toml`, the whole sign-off, all four corners, 30 mismatch samples at tt where a row
+asks), read from build/signoff/stim/spec/values.csv, after the bias repair and the hold strobe: spec 41 of 41
 items passed. The core is simulated from its extraction (capacitance only), the other blocks
 from their schematics with estimated wire loads; the tool labels every row 'schematic'
 (signoff/pending, tool row). Corners: tt (tt, 3.3 V, 27 C, VDDL 1.2 V); slow (ss, 3.0 V, 0 C,
@@ -105,8 +105,8 @@ seq_bench 0 failures, seq_reset 0 unknown outputs; flow 0 route violations, slac
 schematic-core figures below predate the split and were not rerun.
 
 Full-scale currents (dc, extracted, the clean-clone whole run of commit 49a09ef): 100.04 / 25.015
-uA at tt, 111.60 / 27.90 at slow, 89.98 / 22.53 at fast, 100.48 / 25.12 at skew. The absolute amplitude follows rppd's sheet resistance;
-the specification sets no absolute accuracy, and the charges in brackets are not held to the
+uA at tt, 111.60 / 27.90 at slow, 89.98 / 22.53 at fast, 100.48 / 25.12 at skew. The absolute
+amplitude follows rppd's sheet resistance; the specification sets no absolute accuracy, and the charges in brackets are not held to the
 typical row. At VIN = 0 the channel carries 0.70 nA (tt) to 3.0 nA (fast) on the 100 uA range.
 Rows of the project's own in the same run: rppd unit sigma/mean 0.087 % (budget 0.1 %) and OTA
 offset sigma 1.02 mV (budget 3 mV), 30 samples each, on the blocks' schematics.

@@ -59,50 +59,39 @@ to the first microsecond of shorting) from `signoff sim signoff/stim.toml wake_h
 Their `minutes` is 18, twice the slowest. Before the held VIN they stopped 20 us into the cathodic
 phase and took 3 min 44 s for wake_lo at slow alone. blocks_pixel_hold takes under a second a
 corner. idle (the channel, two more rows and four pixels) 88 s
-at tt; blocks_gate_load under a second. The array bench (`make array`, outside CI) with 32 pixels
-took 2 h 43 min at slow on one core, the last 35 minutes beside a clean-clone CI run (docs/array.md);
-its eight-pixel form before it took 1670 s at tt and 2597 s at slow, run together. The clean-clone CI time of this change is
-in its closing note.
+at tt; blocks_gate_load under a second. The array bench (`make array`, outside CI) with 32
+pixels took 2 h 43 min at slow on one core, the last 35 minutes beside a clean-clone CI run
+(docs/array.md). Its eight-pixel form before it took 1670 s at tt and 2597 s at slow, run
+together.
 
-## Clean-clone CI of commit 49a09ef
+## Clean-clone CI
 
-`.ci/run` on a fresh clone of commit 49a09ef (empty HOME, eight cores) took 31 min 27 s of wall
-time and ended SIGNOFF PASS on both configurations: the spec check 1593 s, the faults 238 s,
-stim_core.toml about 45 s, the flow's synthesis and routing 104 s inside the spec check. It ran
-beside the 32-pixel array bench at slow, which held one core for the whole run. Each bench's
-wall time a run, from the run folders' command and log times:
+`.ci/run` on a fresh clone of commit c29ec3a, with nothing else running on the eight cores, took
+28 min 20 s (1700 s) and ended SIGNOFF PASS on both configurations: pytest 11 s, the spec check
+1372 s, the faults 277 s and stim_core.toml about 40 s. The same run of commit 49a09ef (only
+documents, plots and signoff/pending's text differ) took 31 min 27 s beside the 32-pixel array
+bench at slow, which held one core throughout, with values.csv the same to the digit. Each
+bench's wall time a run in the idle-machine run, from the run folders' command and log times:
 
 | bench | runs | s a run | minutes |
 |---|---|---|---|
-| pulse_hi | 4 corners, 4 samples at tt | 360 to 390 | 15 |
-| pulse_lo | 4 corners, 4 samples at tt | 346 to 397 | 15 |
-| wake_hi | 4 corners | 225 (fast) to 481 (slow) | 18 |
-| wake_lo | 4 corners | 217 (fast) to 467 (slow) | 18 |
-| idle | 4 corners | 411 (tt) to 536 (fast) | 15 |
-| model | 4 corners | 110 to 131 | 8 |
-| flow | once | 104 | 5 |
-| loop | 4 corners | 22 to 29 | 2 |
-| dc | 4 corners | 11 to 13 | 2 |
-| mc | 30 samples at tt | 7 to 10 | 2 |
-| blocks_wdog | 4 corners | 9 to 10 | 2 |
+| pulse_hi | 4 corners, 4 samples at tt | 286 to 325 | 15 |
+| pulse_lo | 4 corners, 4 samples at tt | 280 to 317 | 15 |
+| wake_hi | 4 corners | 191 (fast) to 436 (slow) | 18 |
+| wake_lo | 4 corners | 185 (fast) to 415 (slow) | 18 |
+| idle | 4 corners | 362 to 475 | 15 |
+| model | 4 corners | 97 to 121 | 8 |
+| flow | once | 74 | 5 |
+| loop | 4 corners | 18 to 23 | 2 |
+| dc | 4 corners | 9 to 11 | 2 |
+| mc | 30 samples at tt | 6 to 9 | 2 |
+| blocks_wdog | 4 corners | 8 to 9 | 2 |
 | seq, blocks_rppd_unit, blocks_ota_offset | once, 30, 30 | 1 or less | 2, 1, 1 |
-| faults: range_leg_parallel (model, 4 corners), ota_comp_cap_small (loop), seq_dead_cycle_dropped | | 235, 56, 1 | - |
+| faults: range_leg_parallel (model, 4 corners), ota_comp_cap_small (loop), seq_dead_cycle_dropped | | 275, 64, 1 | - |
 
-The spec check's runs start in the order of its rows, the locked ones first, so the eight
-mismatch samples of the pulse benches (own rows) start last, 985 to 1244 s in, and end the check
-at 1591 s. The idle bench, 100 us of five extracted channels' worth of devices (9,366 circuit
-equations), took 334 s alone at tt on an idle machine after this run (11,228 time points, 3.4
-Newton iterations a point, two thirds of the time in the devices' load), against the 88 s recorded
-above for an earlier form of it; what made it slower was not found.
-
-## Clean-clone CI of commit c29ec3a, idle machine
-
-`.ci/run` on a fresh clone of commit c29ec3a (only documents, plots and signoff/pending's text
-changed since 49a09ef), with nothing else running on the eight cores, took 28 min 20 s
-(1700 s) and ended SIGNOFF PASS on both configurations, with values.csv the same to the digit as
-the run of 49a09ef: pytest 11 s, the spec check 1372 s, the faults 277 s, stim_core.toml about
-40 s. Each bench's wall time a run: pulse_hi 286 to 325 s, pulse_lo 280 to 317 s, wake_hi 191 to
-436 s and wake_lo 185 to 415 s (slow the longest), idle 362 to 475 s, model 97 to 121 s, flow 74
-s, loop 18 to 23 s, dc 9 to 11 s, mc 6 to 9 s, blocks_wdog 8 to 9 s, seq and the two 30-sample
-block benches 1 s or less; faults: range_leg_parallel 275 s (the model bench at four corners),
-ota_comp_cap_small 64 s, seq_dead_cycle_dropped 1 s.
+The spec check starts its runs in the order of its rows, the locked ones first, so the eight
+mismatch samples of the pulse benches (own rows) start last and end the check. The idle bench,
+100 us of five extracted channels' worth of devices (9,366 circuit equations), took 334 s alone at
+tt on an idle machine (11,228 time points, 3.4 Newton iterations a point, two thirds of the time
+in the devices' load), against the 88 s recorded above for an earlier form of it. What made it
+slower was not found.
