@@ -17,8 +17,9 @@
 #   make crossings  each block's shortest bench at the crossings that the four corners miss
 #                 (benches/crossings.toml, the rows that stand at every corner); fails on a missed
 #                 row; docs/crossings.md records the table
-#   make layout   stim_core drawn by Magic from the kit's generators, EXTBlock added by KLayout:
-#                 build/layout/stim_core.gds, which signoff/stim_core.toml and signoff/stim.toml read
+#   make layout   the pixel tile drawn by Magic from the kit's generators, with its LEF, and the
+#                 strip of four tiles; EXTBlock added by KLayout: build/layout/stim_pixel.gds and
+#                 stim_strip.gds, which signoff/stim_pixel.toml and signoff/stim.toml read
 #   make seq      the sequencer's testbench around the channel model and its reset test, in
 #                 Icarus (tb/run_seq.sh), the same run as the seq bench of signoff/stim.toml
 #   make model    the model bench at the four corners: block runs, parameter fit, the model's pulse
@@ -86,15 +87,22 @@ gate_pulse: cosim layout flow
 seq:
 	SIGNOFF_DIR=$(BUILD)/seq tb/run_seq.sh
 
-layout: $(BUILD)/layout/stim_core.gds
+layout: $(BUILD)/layout/stim_pixel.gds $(BUILD)/layout/stim_strip.gds
 
-# Magic writes stim_core_magic.gds; the KLayout step adds EXTBlock over the rppd bodies.
-$(BUILD)/layout/stim_core.gds: layout/stim_core.tcl layout/extblock.py
+# Magic writes stim_pixel_magic.gds and the LEF; the KLayout step adds EXTBlock over the rppd bodies.
+$(BUILD)/layout/stim_pixel.gds: layout/stim_pixel.tcl layout/prims.tcl layout/extblock.py
 	@mkdir -p $(@D)
-	rm -f $(@D)/stim_core_magic.gds $@
-	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stim_core.tcl < /dev/null > magic.log 2>&1
-	@test -s $(@D)/stim_core_magic.gds || { echo "layout: Magic wrote no GDS; see $(@D)/magic.log" >&2; exit 1; }
-	$(PYTHON_EXE) layout/extblock.py $(@D)/stim_core_magic.gds $@
+	rm -f $(@D)/stim_pixel_magic.gds $(@D)/stim_pixel.lef $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stim_pixel.tcl < /dev/null > magic.log 2>&1
+	@test -s $(@D)/stim_pixel_magic.gds || { echo "layout: Magic wrote no GDS; see $(@D)/magic.log" >&2; exit 1; }
+	@test -s $(@D)/stim_pixel.lef || { echo "layout: Magic wrote no LEF; see $(@D)/magic.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(@D)/stim_pixel_magic.gds $@
+
+$(BUILD)/layout/stim_strip.gds: layout/stim_strip.tcl $(BUILD)/layout/stim_pixel.gds
+	rm -f $(@D)/stim_strip_magic.gds $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/stim_strip.tcl < /dev/null > strip.log 2>&1
+	@test -s $(@D)/stim_strip_magic.gds || { echo "layout: Magic wrote no GDS; see $(@D)/strip.log" >&2; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(@D)/stim_strip_magic.gds $@
 
 test: cosim unit layout signoff
 
@@ -113,7 +121,7 @@ signoff: cosim layout
 	  tail -n 1 $(BUILD)/$$(basename $$config .toml).signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
 	done; \
 	grep -q 'pre_layout=0' $(BUILD)/signoff/stim/spec/pulse_hi/tt/cells.spice \
-	  || { echo "== pulse_hi at tt did not simulate stim_core's extraction" >&2; status=1; }; \
+	  || { echo "== pulse_hi at tt did not simulate stim_pixel's extraction" >&2; status=1; }; \
 	echo "== signoff/pending: rows not met or not built yet, each with its reason"; \
 	cat signoff/pending; \
 	exit $$status
@@ -153,7 +161,7 @@ plots: cosim layout $(BUILD)/plotenv/bin/python
 	@test -s $(BUILD)/signoff/stim/spec/values.csv || { echo "plots: run signoff run signoff/stim.toml first" >&2; exit 1; }
 	signoff sim signoff/stim.toml dc pulse_hi --corner tt --samples 0 -j 2 --out $(BUILD)/plots
 	$(BUILD)/plotenv/bin/python docs/plot_datasheet.py $(BUILD)/plots $(BUILD)/signoff/stim/spec/values.csv docs
-	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/stim_core.gds docs/layout.png
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/stim_pixel.gds $(BUILD)/layout/stim_strip.gds docs/layout.png
 
 MODEL_RUNS   := $(BUILD)/sim_model/spec/model
 MODEL_SV     := model/stim_channel.sv model/phase_charge.sv rtl/stim_seq.sv

@@ -12,6 +12,6 @@ xshort VDDH CH REF SHB stim_short
 * charge in time: each pixel holds its own.
 XCBP VDDH VBP cap_cmim w=30u l=30u   ; 1.36 pF against the wake's VBPX charge sharing
 XCCP VDDH VCP cap_cmim w=30u l=30u   ; 1.36 pF against the mirror cascodes' wake charge
-XCCN1 VCN VSS cap_cmim w=26u l=26u   ; 1.02 pF a unit; VCN also takes the output cascode's edge kicks
-XCCN2 VCN VSS cap_cmim w=26u l=26u   ; second unit
+XCCN1 VSS VCN cap_cmim w=26u l=26u   ; 1.02 pF a unit; VCN also takes the output cascode's edge kicks
+XCCN2 VSS VCN cap_cmim w=26u l=26u   ; second unit
 .ends stim_pixel
