@@ -18,7 +18,7 @@
 #                 (benches/crossings.toml, the rows that stand at every corner); fails on a missed
 #                 row; docs/crossings.md records the table
 #   make layout   stim_core drawn by Magic from the kit's generators, EXTBlock added by KLayout:
-#                 build/layout/stim_core.gds, which signoff/stim_core.toml and signoff/stim.toml read
+#                 build/layout/stim_core.gds, which signoff/stim.toml reads
 #   make seq      the sequencer's testbench around the channel model and its reset test, in
 #                 Icarus (tb/run_seq.sh), the same run as the seq bench of signoff/stim.toml
 #   make model    the model bench at the four corners: block runs, parameter fit, the model's pulse

@@ -1,23 +1,27 @@
-* loop: stability of the current-setting loop, on the same stim_core as the channel
-* The loop is broken between SENSE and INN, which stim_core brings out apart: a 1 GH choke
-* closes it at DC and opens it at AC, and 1 F couples the AC test signal onto INN, a gate.
-* Loop gain T = -v(sense)/v(inn); phase margin = 180 + phase(T) where |T| = 1, printed for
-* VIN = 0.05, 0.5 and 1.0 V on each range (the sign-off row takes the worst printed value).
-* The core's gates come from the row's level shifters, fed by kit buffers and loaded by a row of
-* pixels as in the channel; cathodic state, awake, with the dc bench's load.
+* loop: stability of the current-setting loop, closed inside stim_pixel
+* The pixel joins INN to SENSE inside itself, so the loop is measured closed. The AC signal
+* enters on VIN through the pixel's source resistance, and with unity feedback the loop gain is
+* T = v(sense)/(v(vin) - v(sense)), read at the pixel's VIN pin and its inner SENSE net.
+* Cathodic state, awake, with the dc bench's load.
 .include ../spice/stim_row.spice
-.include ../spice/stim_core.spice
+.include ../spice/stim_pixel.spice
 .include inc/logic_drive.inc
 .include inc/row_load.inc
 .param vdd=3.3 vddl=1.2
+
+* supplies and bias
 VDDH vddh 0 {vdd}
 VDDLC vddl 0 {vddl}
 VDDLG vddlg 0 {vddl}
 IB vddh ibias 5u
 RIB vddh ibias 10meg
-VPIX pix 0 0.05
+
+* input through the pixel's source
+VPIX pix 0 dc 0.05 ac 1
 RPIX pix vin 10k
 CWVIN vin 0 0.2p
+
+* logic levels
 VRNG lrng 0 {vddl}
 VPCH lpch 0 0
 VPREF lpref 0 {vddl}
@@ -26,19 +30,21 @@ VNREF lnref 0 0
 VSH lsh 0 0
 VWAKE lwake 0 {vddl}
 xlog vddlg 0 lrng lpch lpref lnch lnref lsh lwake range pch pref nch nref short wake logic_drive
+
+* row and pixel
 xrow vddh vddl 0 ibias range pch pref nch nref short wake vgood vbp vcp vcn vbps vns
 + rng rngb pchb prefb nchh nrefh shb wakeh wakeb stim_row
 xload 0 rng rngb pchb prefb nchh nrefh shb wakeh wakeb row_load
-xcore vddh 0 vin inn sense vbp vcp vcn rng rngb pchb prefb nchh nrefh ch ref wakeh wakeb vbps vns stim_core
-LBRK sense inn 1g
-CBRK inn inj 1
-VINJ inj 0 dc 0 ac 1
+xpix vddh 0 vin vbp vcp vcn vbps vns rng rngb pchb prefb nchh nrefh shb wakeh wakeb ch ref stim_pixel
+
+* electrode load
 VIT ch chx 0
 RT chx e 10k
 VDL ref e 0.25
 CWCH ch 0 1p
 CWREF ref 0 1p
-.save v(sense) v(inn) v(vddl)
+
+.save v(vin) v(xpix.sense) v(vddl)
 .control
 op
 let vl = v(vddl)
@@ -51,6 +57,9 @@ foreach r 1 0
   foreach v 0.05 0.5 1.0
     alter vpix dc=$v
     ac dec 20 10 1g
+    let applied = v(vin)
+    * An extracted pixel keeps the schematic's net names, so SENSE stays xpix.sense.
+    let returned = v(xpix.sense)
     .include inc/loop_measure.inc
     if $r = 1
       let pm_hi_deg = pm

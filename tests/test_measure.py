@@ -125,6 +125,7 @@ def test_inl_garbled_input_fails():
 
 
 def test_loop_known_margin():
+    # a factor of 2 in T moves ugf by more than 40 %, a swapped sign moves pm by 180 deg
     figures, _ = run("loop_a.sp")
     p1, p2, a0 = 100.0, 1e6, 1e4
     f = 1e5
@@ -139,6 +140,12 @@ def test_loop_known_margin():
 def test_loop_without_crossover_fails():
     figures, log = run("loop_b.sp")
     assert "pm" not in figures and "failed" in log
+
+
+def test_loop_missing_node_fails():
+    figures, log = run("loop_c.sp")
+    assert "pm" not in figures and "ugf" not in figures
+    assert "xpix.sense" in log and "failed" in log
 
 
 def test_copy_known_answers():

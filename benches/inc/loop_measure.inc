@@ -1,9 +1,8 @@
-* loop_measure: phase margin and unity-gain frequency of a loop broken at INN, from an AC run.
-* Expects v(sense) (the returned signal) and v(inn) (the injected one); the loop gain is
-* T = -v(sense)/v(inn), positive at low frequency for this negative-feedback loop. Gives pm
-* (180 + phase of T where |T| first falls through 1, deg) and ugf (that frequency, MHz).
-* Included inside a .control section; tested by tests/test_measure.py (tests/cases/loop_*.sp).
-let lg = -v(sense)/v(inn)
+* loop_measure: phase margin and unity-gain frequency of a loop closed with unity feedback
+* Set the vectors applied (the input, the amplifier's + side) and returned (the node fed back to
+* its - side) from the AC run first. Gives pm in degrees and ugf in MHz, where |T| first falls
+* through 1.
+let lg = returned/(applied - returned)
 let lgdb = db(lg)
 let lgph = 180*cph(lg)/pi
 meas ac fu when lgdb=0 fall=1

@@ -35,7 +35,7 @@ docs/datasheet.md the datasheet, docs/array.md a row of 32 pixels pulsing togeth
    M_SET -> force sw -> rppd    stim_sink      +----- SNK ----+
    GATE     SENSE (Kelvin sw)   (nMOS 1:1 wide-swing cascode: the one current source)
      ^        |
- VIN -> stim_ota (+), (-) <- INN == SENSE (joined in stim_channel; apart in stim_core)
+ VIN -> stim_ota (+), (-) <- INN == SENSE (joined in stim_pixel; apart in stim_core)
  stim_pixel (one an electrode): stim_core above, with its sleep devices on WAKE/WAKEB, and stim_short
  stim_row (one a row of pixels):
    IBIAS -> stim_bias -> VBP VCP VCN, and VBPS VNS (the pixels' sleep bias)
@@ -111,9 +111,10 @@ typical row. At VIN = 0 the channel carries 0.70 nA (tt) to 3.0 nA (fast) on the
 Rows of the project's own in the same run: rppd unit sigma/mean 0.087 % (budget 0.1 %) and OTA
 offset sigma 1.02 mV (budget 3 mV), 30 samples each, on the blocks' schematics.
 
-`signoff run signoff/stim_core.toml` passes DRC, LVS and the loop's phase margin (87.8 deg worst)
-on the drawn core. The core measures 201.2 x 252.2 um (50,755 um2), and its extraction carries
-2,594 fF of wiring capacitance in place of the schematics' estimates.
+`signoff run signoff/stim_pixel.toml` checks DRC, LVS and the loop's phase margin on the drawn
+pixel, the core with its shorting switch and bias decoupling as one tile. The core measures
+201.2 x 252.2 um (50,755 um2), and its extraction carries 2,594 fF of wiring capacitance in place
+of the schematics' estimates.
 
 ![stim_core](docs/layout.png)
 
@@ -186,7 +187,7 @@ only, in a venv of its own), and the IHP SG13G2 kit under $PDK_ROOT.
   cell_models.py (the kit's cell models in a form Icarus reads, for the gate-level pulse).
 - layout/: stim_core.tcl (the Magic script of the core), extblock.py, plot.py.
 - signoff/: stim.limits.toml (the locked limits, an exact copy), stim.toml (cells, benches,
-  faults), stim_core.toml (DRC, LVS and the loop's phase margin on the drawn core, and its
+  faults), stim_pixel.toml (DRC, LVS and the loop's phase margin on the drawn pixel, and its
   layout fault), pending (what is not met or not built, with reasons).
 - tests/: test_measure.py, test_seq.py (the sequencer testbench's charge measurement and its
   failures on missing or broken inputs), test_model.py, test_flow.py, test_plots.py,

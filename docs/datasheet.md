@@ -262,9 +262,10 @@ its clk_ok.
 
 stim_core measures 201.2 x 252.2 um (50,755 um2). Its sink and mirror are drawn as common-
 centroid arrays with dummies, its range legs as interdigitated rppd units between dummies, its
-OTA input pair in common centroid, and its sense taps on their own tracks. `signoff run
-signoff/stim_core.toml` passes DRC and LVS on it, and its extraction carries 2,594 fF of wiring
-capacitance. The other cells are not drawn.
+OTA input pair in common centroid, and its sense taps on their own tracks. It passed DRC and
+LVS as a cell of its own, and its extraction carries 2,594 fF of wiring capacitance.
+`signoff run signoff/stim_pixel.toml` checks both on the pixel tile that holds it. The other
+cells are not drawn.
 
 ![stim_core](layout.png)
 

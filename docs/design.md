@@ -123,7 +123,9 @@ units, about 3.8 pF; the kit's generator stops at 30 um) returns from OUT to the
 the low-impedance source of the output cascode, so no feed-forward path and no right-half-plane
 zero appear, and no nulling resistor is needed. M_SET's source-follower gain gm R / (1 + gm R)
 sets the loop's crossover at 0.8 to 2.1 MHz (loop, every corner and crossing), with a phase
-margin of 88 to 91 deg.
+margin of 86 to 90 deg. The loop bench measures the loop closed, because stim_pixel joins INN to
+SENSE inside the tile. The AC signal enters on VIN through the pixel's source resistance, and with
+unity feedback the loop gain is v(sense) / (v(vin) - v(sense)).
 
 | OTA supply current at tt | uA |
 |---|---|
@@ -465,6 +467,6 @@ Every other device has its own guard ring, so a substrate tie lies within 20 um 
 The CH and REF tracks sit symmetrically between their own gate tracks: CH and REF see 4.2 and
 3.5 fF to their N gates and 4.9 and 5.1 fF to their P gates in the extraction.
 
-The core measures 201.2 um x 252.2 um (50,755 um2, `signoff run signoff/stim_core.toml`:
-stim_core.area_um2) and its extraction carries 2,594 fF of wiring capacitance
+The core measures 201.2 um x 252.2 um (50,755 um2, stim_core.area_um2 from LVS of the core
+alone) and its extraction carries 2,594 fF of wiring capacitance
 (stim_core.wiring_fF), in place of the estimates the schematics carried.

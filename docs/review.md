@@ -11,7 +11,7 @@ benches). The crossings are in docs/crossings.md.
 |---|---|---|---|---|
 | R1 | The mirrors carry 100 uA on one range and 25 uA on the other, so their Vth mismatch moves the range ratio instead of cancelling. | rppd units of 309 um2; mirror main devices of 960 um2 (pMOS) and 1600 um2 (nMOS), Vth terms 0.08 % and 0.11 % at 111 uA by hand calculation (docs/design.md). | mc, tt, 30 samples (whole run): range ratio 3.9882 to 4.0112 in every sample; full-scale sigma/mean 0.19 % (100 uA) and 0.28 % (25 uA). blocks_rppd_unit, tt, 30 samples (whole run, row rppd_unit_sigma): unit sigma/mean 0.087 %, budget 0.1 %. | handled |
 | R2 | A balanced pulse leaves almost nothing on the double layer, so the residual row cannot see a dead shorting switch. | function_ok also needs CH and REF within 10 mV of VDDH 2 us after shorting begins; shorting Ron at most 1 kOhm. | pulse_hi, every corner (whole run): function 1, CH and REF within 0.019 mV of VDDH. blocks_switches: shorting Ron at most 880 Ohm at ss, 3.0 V, 85 C (crossings). A stuck-open shorting switch is not planted as a fault: only pulse_hi could catch it, at four corners. | handled, fault not planted |
-| R3 | Once the core is drawn, a loop bench needs a place to break the loop. | stim_core brings INN and SENSE out apart; stim_channel joins them. | loop, every corner, on the extracted core (whole run and `signoff run signoff/stim_core.toml`): phase margin at least 87.7 deg (100 uA) and 87.0 deg (25 uA). | handled |
+| R3 | Once the core is drawn, a loop bench needs a place to break the loop. | The loop is measured closed inside stim_pixel, which joins INN to SENSE. The AC signal enters on VIN through the pixel's source resistance, and with unity feedback the loop gain is v(sense)/(v(vin) - v(sense)). | loop, every corner (`signoff sim signoff/stim.toml loop`), on the extracted core inside the pixel: phase margin at least 87.9 deg (100 uA) and 86.3 deg (25 uA). signoff/stim_pixel.toml runs the same bench on the drawn pixel. | handled |
 | R4 | Shorted to VSS, the cathodic phase would start from 0 V and carry a wiring charge the anodic phase does not. | Shorting ties CH and REF to VDDH; the phase windows run from shorting's end to shorting's start. | pulse_hi and pulse_lo, every corner (whole run): imbalance at most 0.0041 % (100 uA) and 0.0171 % (25 uA). | handled |
 | R5 | A range change just before the cathodic phase would leave the loop's settling tail in that phase alone. | The sequencer latches RANGE_SEL at START and waits 20 cycles with shorting on. | range_change, tt: a 100 uA pulse, then RANGE_SEL falls 2 us before the next START: imbalance 0.0014 % then 0.0043 %, both functions 1. | handled at tt |
 | R6 | With VDDH up before VDDL the level shifters settle by mismatch and could turn the bridge on. | The VDDL-absent detector (see R15, R18, R21). | power_up_h10u, power_up_l10u, power_up_h1m, power_up_l1m, skew: see R15. | handled |
