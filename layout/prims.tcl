@@ -270,8 +270,8 @@ proc fingers {name type w l x0 y0 pitch patterns nets taps} {
 
 # MIM array of nx x ny units of u x u centred at x y, both plates barred at one end (side top
 # or bottom): the bottom plate (metal5) next to the array, the top plate (metal6) beyond it.
-# Returns the two bars' y, bottom plate first.
-proc mim {name u nx ny x y side} {
+# The bars reach at least from x1 to x2. Returns the two bars' y, bottom plate first.
+proc mim {name u nx ny x y side {x1 ""} {x2 ""}} {
     place [magic::gencell_makecell sg13g2::cap_cmim w $u l $u nx $nx ny $ny] $name $x $y
     set pitch [expr {$u + 1.8}]
     set hx [expr {$nx * $pitch / 2.0 - 0.3}]
@@ -286,8 +286,12 @@ proc mim {name u nx ny x y side} {
         # the top plate's tab reaches into the plate, which ends short of the array's edge
         rect metal6 [expr {$xt - 0.82}] [expr {$yedge - $s * 2.0}] [expr {$xt + 0.82}] $y6
     }
-    rect metal5 [expr {$x - $hx}] [expr {$y5 - 0.6}] [expr {$x + $hx}] [expr {$y5 + 0.6}]
-    rect metal6 [expr {$x - $hx}] [expr {$y6 - 0.9}] [expr {$x + $hx}] [expr {$y6 + 0.9}]
+    if {$x1 eq ""} { set x1 [expr {$x - $hx}] }
+    if {$x2 eq ""} { set x2 [expr {$x + $hx}] }
+    set x1 [expr {min($x1, $x - $hx)}]
+    set x2 [expr {max($x2, $x + $hx)}]
+    rect metal5 $x1 [expr {$y5 - 0.6}] $x2 [expr {$y5 + 0.6}]
+    rect metal6 $x1 [expr {$y6 - 0.9}] $x2 [expr {$y6 + 0.9}]
     return [list $y5 $y6]
 }
 

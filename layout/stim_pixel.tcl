@@ -61,11 +61,23 @@ foreach yt [list $ylow $yhigh] {
     hook $low [tap VSS x [expr {$xl - 0.3}] [expr {$xr + 0.3}] $yt [expr {$xr + 1.3}]]
     rect metal1 [expr {$xl - 0.3}] [expr {$yt - 0.15}] [expr {$xr + 0.3}] [expr {$yt + 0.15}]
 }
+# heads: left net, right net, the sensed side; lanes: each net's riser, out from its head
+set heads {
+    {VSS  VSS  {}}
+    {TOPH VSS  left}
+    {MIDL TOPL right}
+    {MIDL VSS  {}}
+    {TOPH VSS  left}
+    {VSS  VSS  {}}
+}
+set lanes {left {TOPH 2.1 TOPL 1.3} right {VSS 1.3 TOPL 2.1}}
+set midl {}
 set k 0
-foreach h {VSS TOPH MIDL MIDL TOPH VSS} {
+foreach h $heads {
+    lassign $h left right sensed
     set yb [expr {$yunit + $rpitch * $k}]
     place $res RU$k $xc $yb 90
-    if {$h eq "VSS"} {
+    if {$left eq "VSS" && $right eq "VSS"} {
         set yt [expr {$k == 0 ? $ylow : $yhigh}]
         foreach xh [list $xl $xr] {
             rect metal1 [expr {$xh - 0.15}] [expr {min($yb, $yt)}] [expr {$xh + 0.15}] [expr {max($yb, $yt)}]
@@ -73,25 +85,22 @@ foreach h {VSS TOPH MIDL MIDL TOPH VSS} {
         incr k
         continue
     }
-    set right [dict get {TOPH VSS MIDL VSS} $h]
-    if {$k == 2} { set right TOPL }
-    foreach xh [list $xl $xr] net [list $h $right] side {-1 1} {
+    foreach xh [list $xl $xr] net [list $left $right] side {left right} {
+        set s [expr {$side eq "left" ? -1 : 1}]
         rect via2 [expr {$xh - 0.12}] [expr {$yb - 0.85}] [expr {$xh + 0.12}] [expr {$yb + 0.1}]
-        set ym [expr {$yb - 0.375}]
+        set yf [expr {$yb - 0.375}]
         if {$net eq "MIDL"} {
-            # U3 and U4 joined at their heads
             rect metal3 [expr {$xh - 0.8}] [expr {$yb - 0.85}] [expr {$xh + 0.2}] [expr {$yb + 0.1}]
-            if {$k == 2} { rect metal3 [expr {$xh - 0.8}] $ym [expr {$xh - 0.4}] [expr {$ym + $rpitch}] }
+            lappend midl $yf
             continue
         }
-        # force lane, then the sense lane beyond it
-        set xs [expr {$xh + $side * ($net eq "VSS" ? 1.3 : 2.1)}]
+        set xs [expr {$xh + $s * [dict get $lanes $side $net]}]
         rect metal3 [expr {min($xh, $xs) - 0.3}] [expr {$yb - 0.85}] [expr {max($xh, $xs) + 0.3}] [expr {$yb + 0.1}]
         rect via3 [expr {$xs - 0.12}] [expr {$yb - 0.8}] [expr {$xs + 0.12}] [expr {$yb + 0.05}]
         rect metal4 [expr {$xs - 0.22}] [expr {$yb - 0.85}] [expr {$xs + 0.22}] [expr {$yb + 0.1}]
-        hook $low [list [list $net $xs $ym]]
-        if {$net ne "VSS"} {
-            set xt [expr {$xh + $side * 2.9}]
+        hook $low [list [list $net $xs $yf]]
+        if {$side eq $sensed} {
+            set xt [expr {$xh + $s * 2.9}]
             cut via2 $xh [expr {$yb + 0.6}]
             rect metal3 [expr {min($xh, $xt) - 0.15}] [expr {$yb + 0.45}] [expr {max($xh, $xt) + 0.15}] [expr {$yb + 0.75}]
             cut via3 $xt [expr {$yb + 0.6}]
@@ -99,6 +108,11 @@ foreach h {VSS TOPH MIDL MIDL TOPH VSS} {
         }
     }
     incr k
+}
+
+# U3 and U4 joined at their heads
+if {[llength $midl] > 1} {
+    rect metal3 [expr {$xl - 0.8}] [tcl::mathfunc::min {*}$midl] [expr {$xl - 0.4}] [tcl::mathfunc::max {*}$midl]
 }
 
 # range set, parking, sink cascodes and the bridge's n side, beside the sink
@@ -186,10 +200,13 @@ trunk VSS 1.0 $low $ota 0.6
 trunk GATE [expr {$xota + 0.5}] $high $ota
 trunk WAKEB [expr {$xota + 1.5}] $high $ota
 
-# compensation capacitor over the OTA, its plates tied onto FR's riser at the pair and GATE's trunk
+# compensation capacitor over the OTA, four units of comp um a side, its plates tied onto FR's
+# riser at the pair and GATE's trunk
+set comp 25
+set hcomp [expr {($comp + 1.8) / 2.0 - 0.3}]
 set y5 [expr {[dict get $ota FR] - 0.3}]
-set ycomp [expr {$y5 - 1.3 - 13.1}]
-lassign [mim XCC 25 4 1 90.0 $ycomp top] y5 y6
+set ycomp [expr {$y5 - 1.3 - $hcomp}]
+lassign [mim XCC $comp 4 1 90.0 $ycomp top 38.0 [expr {$xota + 1.3}]] y5 y6
 tie 39.0 $y5 bottom
 tie [expr {$xota + 0.5}] $y6 top
 
@@ -197,7 +214,7 @@ tie [expr {$xota + 0.5}] $y6 top
 lassign [mim XCBP 30 1 1 19.0 [expr {$highbase - 1.5 - 15.6}] top] y5 y6
 drop VBP 10.0 $y5 $high bottom
 drop VDDH 28.0 $y6 $high top
-lassign [mim XCCP 30 1 1 145.0 [expr {$ycomp - 13.1 - 5.8 - 15.6}] top] y5 y6
+lassign [mim XCCP 30 1 1 145.0 [expr {$ycomp - $hcomp - 5.8 - 15.6}] top] y5 y6
 drop VCP 150.0 $y5 $high bottom
 drop VDDH 158.0 $y6 $high top
 lassign [mim XCCN 26 2 1 88.0 [expr {$ya + 0.5 + 13.6}] bottom] y5 y6
