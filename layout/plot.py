@@ -1,5 +1,6 @@
-# Made docs/layout.png: renders the built stim_core GDS with KLayout's layout view.
-# Usage: $PYTHON_EXE layout/plot.py build/layout/stim_core.gds docs/layout.png
+# Made docs/layout.png: renders the built pixel tile, enlarged, under the strip of four tiles,
+# with KLayout's layout view.
+# Usage: $PYTHON_EXE layout/plot.py build/layout/stim_pixel.gds build/layout/stim_strip.gds docs/layout.png
 import sys
 
 import klayout.db as db
@@ -20,12 +21,29 @@ LAYERS = [
     ((126, 0), 0xa04000),  # TopMetal1
 ]
 
-source, target = sys.argv[1:3]
+tile_gds, strip_gds, target = sys.argv[1:4]
+
+# one layout: the strip on top, the tile four times larger below it
+layout = db.Layout()
+layout.read(strip_gds)
+strip = layout.top_cell()
+tile = layout.cell("stim_pixel")
+if tile is None:
+    sys.exit(f"no stim_pixel cell in {strip_gds}")
+check = db.Layout()
+check.read(tile_gds)
+if check.top_cell().name != "stim_pixel":
+    sys.exit(f"{tile_gds} is not the stim_pixel tile")
+sheet = layout.create_cell("sheet")
+height = tile.dbbox().height()
+sheet.insert(db.DCellInstArray(strip.cell_index(), db.DTrans(0, 0)))
+sheet.insert(db.DCellInstArray(tile.cell_index(), db.DCplxTrans(4.0, 0, False, 0, -4.4 * height)))
+
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
-index = view.load_layout(source, True)
+index = view.show_layout(layout, True)
 view.clear_layers()
 for (layer, datatype), colour in LAYERS:
     props = lay.LayerPropertiesNode()
@@ -35,6 +53,7 @@ for (layer, datatype), colour in LAYERS:
     props.dither_pattern = 5 if layer in (31, 67, 126) else 0
     view.insert_layer(view.end_layers(), props)
 view.max_hier()
+view.select_cell(sheet.cell_index(), index)
 view.zoom_fit()
-view.save_image(target, 700, 1000)
+view.save_image(target, 800, 1000)
 print(f"wrote {target}")

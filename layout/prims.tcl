@@ -156,12 +156,13 @@ proc trunk {net x a b {w 0.2}} {
     }
 }
 
-# draws each track of a channel between its outermost risers, rails left to rail
-proc tracks {channel {skip {}}} {
+# draws each track of a channel between its outermost risers, rails left to rail; widths
+# holds the wide ones
+proc tracks {channel {skip {}} {widths {}}} {
     global ends
     dict for {net yt} $channel {
         if {$net in $skip || ![dict exists $ends "$net@$yt"]} continue
-        set hw 0.12
+        set hw [expr {[dict exists $widths $net] ? [dict get $widths $net] / 2.0 : 0.12}]
         set xs [dict get $ends "$net@$yt"]
         rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - $hw}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + $hw}]
@@ -230,8 +231,10 @@ proc fingers {name type w l x0 y0 pitch patterns nets taps} {
         } else {
             lappend straps $ga [expr {$y + $yg}] $gb [expr {$y - $yg}]
         }
+        # the source strap is wide, so that fingers along the row see one source level
+        set hs [expr {max(0.25, min(1.5, 0.125 * $w - 0.4))}]
         foreach {net yy} $straps {
-            set hw [expr {$net eq $ga || $net eq $gb ? 0.15 : 0.25}]
+            set hw [expr {$net eq $ga || $net eq $gb ? 0.15 : ($yy == $yss ? $hs : 0.25)}]
             rect metal3 [expr {$x0 - 0.25}] [expr {$yy - $hw}] [expr {$slot + 0.25}] [expr {$yy + $hw}]
             cut via3 $slot $yy
             lappend pads [list $net $slot $yy]
@@ -240,7 +243,9 @@ proc fingers {name type w l x0 y0 pitch patterns nets taps} {
         for {set c 0} {$c <= 2 * $n + 2} {incr c} {
             set xc [expr {$x0 + $c * $p}]
             if {$c % 2 || $c == 0 || $c == 2 * $n + 2} {
-                cut via2 $xc $yss
+                # a column of cuts down the wide source strap, so that no finger's source
+                # sits behind one via's resistance
+                rect via2 [expr {$xc - 0.12}] [expr {$yss - $hs + 0.1}] [expr {$xc + 0.12}] [expr {$yss + $hs - 0.1}]
             } else {
                 set dev [string index $pattern [expr {$c / 2 - 1}]]
                 cut via2 $xc [expr {$dev eq "A" ? $ya : $yb}]

@@ -37,7 +37,7 @@ set yunit 3.2
 set rpitch 2.7
 set ylow 0.8
 set yhigh [expr {$yunit + 5 * $rpitch + 2.7}]
-set low [channel [expr {$yhigh + 0.8}] $pitch {TOPH TOPH/s TOPL TOPL/s VSS:1.2 RNG RNGB VNS VCN NCH NREF SRC N1 N2 SNK PK}]
+set low [channel [expr {$yhigh + 0.8}] $pitch {TOPH TOPH/s TOPL TOPL/s VSS:2.0 RNG RNGB VNS VCN NCH NREF SRC N1 N2 SNK PK}]
 set ya [expr {$ytop + 1.0}]
 set ysink [expr {$ya + 10.4}]
 set mid [channel [expr {$ysink + 22.4 + 11.2}] $pitch {DRAIN MOUT CH REF GATE SENSE WAKEB}]
@@ -45,7 +45,7 @@ set ymir [expr {$ytop + 12.0}]
 set high [channel [expr {$ymir + 12.5}] $pitch {GATE SENSE WAKEB A1 A2 VCP PCHB PREFB SHB VBPS VBP WAKE VIN VDDH:1.2}]
 set highbase [expr {$ymir + 12.5}]
 set yp [expr {$ytop + 6.8}]
-set ota [channel [expr {$yp + 7.4}] $pitch {TAIL P1 P2 XA VBPX FL FR D1 MID VCPI GATE VNB VNC VSS WAKEB}]
+set ota [channel [expr {$yp + 7.4}] $pitch {TAIL P1 P2 XA VBPX FL FR D1 MID VCPI GATE VNB VNC VSS:1.0 WAKEB}]
 set yn [expr {$ytop + 6.6}]
 
 # range units: dummy, U1, U3, U4, U2, dummy
@@ -70,7 +70,8 @@ set heads {
     {TOPH VSS  left}
     {VSS  VSS  {}}
 }
-set lanes {left {TOPH 2.1 TOPL 1.3} right {VSS 1.3 TOPL 2.1}}
+set lanes {left {TOPH 2.1 TOPL 1.3} right {VSS 1.3 TOPL 2.5}}
+set senses {left 2.9 right 3.3}
 set midl {}
 set k 0
 foreach h $heads {
@@ -87,28 +88,45 @@ foreach h $heads {
     }
     foreach xh [list $xl $xr] net [list $left $right] side {left right} {
         set s [expr {$side eq "left" ? -1 : 1}]
-        rect via2 [expr {$xh - 0.12}] [expr {$yb - 0.85}] [expr {$xh + 0.12}] [expr {$yb + 0.1}]
-        set yf [expr {$yb - 0.375}]
+        # a sensed head keeps its top end for the sense cut
+        set top [expr {$side eq $sensed ? 0.35 : 0.88}]
+        rect via2 [expr {$xh - 0.12}] [expr {$yb - 0.88}] [expr {$xh + 0.12}] [expr {$yb + $top}]
+        set yf [expr {$yb - 0.265}]
+
+        # the head's metal widened outwards for more cuts, where the leg's current leaves it
+        set xo [expr {$xh + $s * 1.2}]
+        rect metal1 [expr {min($xh, $xo)}] [expr {$yb - 0.93}] [expr {max($xh, $xo)}] [expr {$yb + 0.93}]
+        rect metal2 [expr {min($xh, $xo)}] [expr {$yb - 0.93}] [expr {max($xh, $xo)}] [expr {$yb + 0.93}]
+        set xa [expr {$xh + $s * 0.35}]
+        rect via1 [expr {min($xa, $xo - $s * 0.05)}] [expr {$yb - 0.88}] [expr {max($xa, $xo - $s * 0.05)}] [expr {$yb + 0.88}]
+        rect via2 [expr {min($xa, $xo - $s * 0.05)}] [expr {$yb - 0.88}] [expr {max($xa, $xo - $s * 0.05)}] [expr {$yb + $top}]
         if {$net eq "MIDL"} {
-            rect metal3 [expr {$xh - 0.8}] [expr {$yb - 0.85}] [expr {$xh + 0.2}] [expr {$yb + 0.1}]
+            rect metal3 [expr {$xh - 1.2}] [expr {$yb - 0.9}] [expr {$xh + 0.2}] [expr {$yb + $top + 0.02}]
             lappend midl $yf
             continue
         }
         set xs [expr {$xh + $s * [dict get $lanes $side $net]}]
-        rect metal3 [expr {min($xh, $xs) - 0.3}] [expr {$yb - 0.85}] [expr {max($xh, $xs) + 0.3}] [expr {$yb + 0.1}]
-        rect via3 [expr {$xs - 0.12}] [expr {$yb - 0.8}] [expr {$xs + 0.12}] [expr {$yb + 0.05}]
-        rect metal4 [expr {$xs - 0.22}] [expr {$yb - 0.85}] [expr {$xs + 0.22}] [expr {$yb + 0.1}]
+        rect metal3 [expr {min($xh, $xs) - 0.4}] [expr {$yb - 0.9}] [expr {max($xh, $xs) + 0.4}] [expr {$yb + $top + 0.02}]
+        rect via3 [expr {$xs - 0.35}] [expr {$yb - 0.85}] [expr {$xs + 0.35}] [expr {$yb + $top - 0.03}]
+        rect metal4 [expr {$xs - 0.4}] [expr {$yb - 0.9}] [expr {$xs + 0.4}] [expr {$yb + $top + 0.02}]
         hook $low [list [list $net $xs $yf]]
         if {$side eq $sensed} {
-            set xt [expr {$xh + $s * 2.9}]
-            cut via2 $xh [expr {$yb + 0.6}]
-            rect metal3 [expr {min($xh, $xt) - 0.15}] [expr {$yb + 0.45}] [expr {max($xh, $xt) + 0.15}] [expr {$yb + 0.75}]
-            cut via3 $xt [expr {$yb + 0.6}]
-            hook $low [list [list $net/s $xt [expr {$yb + 0.6}]]]
+            set xt [expr {$xh + $s * [dict get $senses $side]}]
+            cut via2 $xh [expr {$yb + 0.75}]
+            rect metal3 [expr {min($xh, $xt) - 0.15}] [expr {$yb + 0.62}] [expr {max($xh, $xt) + 0.15}] [expr {$yb + 0.88}]
+            cut via3 $xt [expr {$yb + 0.75}]
+            hook $low [list [list $net/s $xt [expr {$yb + 0.75}]]]
         }
     }
     incr k
 }
+
+# the star: one wide riser from the legs' returns to the VSS rail, where the tile's VSS pin is
+set xstar [expr {$xr + 1.3}]
+set yv [dict get $low VSS]
+rect metal4 [expr {$xstar - 0.5}] [expr {$ylow - 0.3}] [expr {$xstar + 0.5}] [expr {$yv + 1.0}]
+rect metal4 [expr {$xstar - 0.5}] [expr {$yv - 1.0}] [expr {$xstar + 1.5}] [expr {$yv + 1.0}]
+rect via3 [expr {$xstar - 0.4}] [expr {$yv - 0.85}] [expr {$xstar + 1.4}] [expr {$yv + 0.85}]
 
 # U3 and U4 joined at their heads
 if {[llength $midl] > 1} {
@@ -132,7 +150,7 @@ set row_a {
 devrow $row_a [expr {$xl - 0.5}] [expr {$ya + 13.6}] $mid $low 0.6
 
 # sink, common centroid
-set sink [fingers MSNK nmos 20 10 [expr {$xr - 104.25}] $ysink 22.4 {ABBA BAAB} {VSS N1 N2 MOUT MOUT VSS} {0}]
+set sink [fingers MSNK nmos 20 10 [expr {$xr - 104.75}] $ysink 22.4 {ABBA BAAB} {VSS N1 N2 MOUT MOUT VSS} {0}]
 split_hook $sink $mid $low
 
 # mirror cascodes, the bridge's p side and the shorting switch, beside the mirror
@@ -149,6 +167,13 @@ devrow $row_b 122.0 $ymir $mid $high
 # mirror, common centroid in one row
 set mirror [fingers MMIR pmos 20 6 2.5 $ymir 22.4 {ABBAABBA} {VDDH A1 A2 DRAIN DRAIN VDDH} {0}]
 split_hook $mirror $mid $high
+
+# VDDH fed at both ends of the mirror's source strap
+set yss [expr {$ymir - 5.0}]
+rect metal3 1.7 [expr {$yss - 1.5}] 2.6 [expr {$yss + 1.5}]
+rect via3 1.9 [expr {$yss - 1.3}] 2.3 [expr {$yss + 1.3}]
+hook $high [list [list VDDH 2.0 $yss]]
+rect metal4 1.7 [expr {$yss - 1.4}] 2.3 [dict get $high VDDH]
 
 # the mirror's tap strip is above it; this one below keeps every finger within 20 um of a tie
 set xm [expr {2.5 + 18 * 6.38}]
@@ -224,7 +249,7 @@ drop VSS 100.0 $y6 $low top
 # rails and pins
 set pins {VDDH VSS VIN VBP VCP VCN VBPS VNS RNG RNGB PCHB PREFB NCH NREF SHB WAKE WAKEB CH REF}
 foreach net {VSS RNG RNGB VNS VCN NCH NREF} {
-    rail $low $net 0 $width [expr {$net eq "VSS" ? 1.2 : 0.24}]
+    rail $low $net 0 $width [expr {$net eq "VSS" ? 2.0 : 0.24}]
 }
 foreach net {VDDH PCHB PREFB SHB VCP VBP VBPS WAKE WAKEB} {
     rail $high $net 0 $width [expr {$net eq "VDDH" ? 1.2 : 0.24}]
@@ -234,13 +259,15 @@ dict lappend ends "VIN@[dict get $high VIN]" 1.5
 tracks $low {VSS RNG RNGB VNS VCN NCH NREF}
 tracks $mid
 tracks $high {VDDH PCHB PREFB SHB VCP VBP VBPS WAKE WAKEB}
-tracks $ota
+tracks $ota {} {VSS 1.0}
 
-# ports, in subcircuit order: a rail is its pin; VIN, CH and REF are pins at their tracks'
-# left ends, and their places go to a file for the strip's labels
+# ports, in subcircuit order: a rail is its pin; VIN, CH and REF are pins at their tracks' left
+# ends, and VSS is the star's landing on its rail, the ground that VIN is referred to. Their
+# places go to a file for the strip's labels.
 set places [open stim_pixel_pins.tcl w]
 set index 1
 foreach net $pins {
+    set layer metal3
     if {[dict exists $low $net]} {
         set yt [dict get $low $net]
     } elseif {$net in {CH REF}} {
@@ -248,18 +275,23 @@ foreach net $pins {
     } else {
         set yt [dict get $high $net]
     }
-    set w [expr {$net in {VDDH VSS} ? 0.6 : 0.12}]
+    set w [expr {$net eq "VDDH" ? 0.6 : 0.12}]
     if {$net in {VIN CH REF}} {
         set x1 [expr {[tcl::mathfunc::min {*}[dict get $ends "$net@$yt"]] - 0.2}]
         set x2 [expr {$x1 + 0.6}]
+    } elseif {$net eq "VSS"} {
+        set layer metal4
+        set w 0.9
+        set x1 [expr {$xstar - 0.4}]
+        set x2 [expr {$xstar + 1.4}]
     } else {
         set x1 0
         set x2 $width
     }
     box values [grid $x1] [grid [expr {$yt - $w}]] [grid $x2] [grid [expr {$yt + $w}]]
-    label $net c metal3
+    label $net c $layer
     port make $index
-    puts $places "set place($net) {[box values]}"
+    puts $places "set place($net) {[box values] $layer}"
     incr index
 }
 close $places

@@ -16,21 +16,25 @@ for {set k 0} {$k < 4} {incr k} {
     identify x[expr {$k + 1}]
 }
 
-# ports: the rails once across the strip, each tile's VIN, CH and REF
+# ports: the rails once across the strip, VSS at the first tile's star, each tile's VIN, CH and REF
 set index 1
 foreach net {VDDH VSS VBP VCP VCN VBPS VNS RNG RNGB PCHB PREFB NCH NREF SHB WAKE WAKEB} {
-    lassign $place($net) x1 y1 x2 y2
-    box values 0 $y1 [expr {4 * $width}] $y2
-    label $net c metal3
+    lassign $place($net) x1 y1 x2 y2 layer
+    if {$net ne "VSS"} {
+        set x1 0
+        set x2 [expr {4 * $width}]
+    }
+    box values $x1 $y1 $x2 $y2
+    label $net c $layer
     port make $index
     incr index
 }
 for {set k 0} {$k < 4} {incr k} {
     foreach net {VIN CH REF} {
-        lassign $place($net) x1 y1 x2 y2
+        lassign $place($net) x1 y1 x2 y2 layer
         set dx [expr {$k * $width}]
         box values [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2
-        label $net[expr {$k + 1}] c metal3
+        label $net[expr {$k + 1}] c $layer
         port make $index
         incr index
     }

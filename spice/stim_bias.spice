@@ -15,7 +15,7 @@ XMP1 VCP VCP VDDH VDDH sg13_hv_pmos w=1u l=6u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * VCN, sink cascode gate
 XMP2 VCN VBP VDDH VDDH sg13_hv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; half unit, 2.5 uA
-XMN3 VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=7u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; W/L 1/14 at 2.5 uA sets 1.45 V
+XMN3 VCN VCN VSS VSS sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; W/L 1/10 at 2.5 uA keeps the input cascode saturated at 25 uA, fast
 
 * sleep bias, VBPS and VNS
 XMNS VBPS IBIAS VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; W/L 1/100 of the receiver: 50 nA
