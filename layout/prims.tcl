@@ -136,7 +136,6 @@ proc hook {channel pads} {
         lassign $pad net x y
         if {![dict exists $channel $net]} { error "no track for $net at $x $y" }
         set yt [dict get $channel $net]
-        puts "RISER $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] 0.2"
         rect metal4 [expr {$x - 0.1}] [expr {min($y, $yt) - 0.15}] [expr {$x + 0.1}] [expr {max($y, $yt) + 0.15}]
         cut via3 $x $yt
         dict lappend ends "$net@$yt" $x
@@ -148,7 +147,6 @@ proc trunk {net x a b {w 0.2}} {
     global ends
     set ya [dict get $a $net]
     set yb [dict get $b $net]
-    puts "RISER $net $x [expr {min($ya, $yb)}] [expr {max($ya, $yb)}] $w"
     rect metal4 [expr {$x - $w / 2}] [expr {min($ya, $yb) - 0.15}] [expr {$x + $w / 2}] [expr {max($ya, $yb) + 0.15}]
     foreach yt [list $ya $yb] {
         cut via3 $x $yt
@@ -310,7 +308,6 @@ proc drop {net x y channel plate {w 0.6}} {
         cut via5 $x $y 0.31
     }
     cut via4 $x $y
-    puts "RISER $net $x [expr {min($y, $yt)}] [expr {max($y, $yt)}] $w"
     rect metal4 [expr {$x - $w / 2}] [expr {min($y, $yt) - 0.3}] [expr {$x + $w / 2}] [expr {max($y, $yt) + 0.3}]
     cut via3 $x $yt
     dict lappend ends "$net@$yt" $x
