@@ -20,7 +20,7 @@ xsink 0 mout snk vcn stim_sink
 * sink output held at 1.2 V through its ammeter
 VSNK snk 0 1.2
 
-.save i(vsnk) i(iref) v(in) v(snk)
+.save i(vsnk) i(iref) v(in) v(snk) v(vcn) v(vcp)
 .control
 * copy error: sink current over the input current, less one (the 10 MOhm's share included)
 * each current in uA, then its copy error
@@ -33,6 +33,11 @@ foreach iu 0.5 2 2.5 10 25 100 111
   echo "iref_ua = $iu"
   print copy_pct
 end
+
+* cascode gate levels
+let vcn_v = v(vcn)
+let vcp_v = v(vcp)
+print vcn_v vcp_v
 
 * output resistance at 111 uA from a sweep of SNK
 alter iref dc=111u

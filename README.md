@@ -36,7 +36,8 @@ docs/datasheet.md the datasheet, docs/array.md a row of 32 pixels pulsing togeth
    GATE     SENSE (Kelvin sw)   (nMOS 1:1 wide-swing cascode: the one current source)
      ^        |
  VIN -> stim_ota (+), (-) <- INN == SENSE (joined in stim_pixel; apart in stim_core)
- stim_pixel (one an electrode): stim_core above, with its sleep devices on WAKE/WAKEB, and stim_short
+ stim_pixel (one an electrode, drawn as one tile): stim_core above, with its sleep devices on
+   WAKE/WAKEB, stim_short and the bias decoupling
  stim_row (one a row of pixels):
    IBIAS -> stim_bias -> VBP VCP VCN, and VBPS VNS (the pixels' sleep bias)
    PCH PREF NCH NREF SHORT RANGE WAKE (1.2 V) -> stim_lvlshift x7 -> 3.3 V lines of the row
@@ -144,9 +145,11 @@ only, in a venv of its own), and the IHP SG13G2 kit under $PDK_ROOT.
   (tests/: the bench measurements on synthetic records of known figures), runs
   `signoff run` on each configuration in signoff/ (failing on SIGNOFF FAIL or ERROR), and prints
   signoff/pending. `.ci/run` installs what it uses and calls `make test`.
-- `make layout` draws stim_core (layout/stim_core.tcl in Magic, from the kit's generators) and
-  adds EXTBlock over its rppd bodies (layout/extblock.py in KLayout): build/layout/stim_core.gds.
-  `$PYTHON_EXE layout/plot.py build/layout/stim_core.gds docs/layout.png` redraws the picture.
+- `make layout` draws the pixel tile and its LEF (layout/stim_pixel.tcl in Magic, from the kit's
+  generators, with layout/prims.tcl) and the strip of four tiles (layout/stim_strip.tcl), and
+  adds EXTBlock over their rppd bodies (layout/extblock.py in KLayout): build/layout/stim_pixel.gds,
+  stim_pixel.lef and stim_strip.gds. `$PYTHON_EXE layout/plot.py build/layout/stim_pixel.gds
+  build/layout/stim_strip.gds docs/layout.png` redraws the picture.
 - `make model` runs the model bench at the four corners; `make model_sweep` and `make
   model_frame` run the model's 256-step linearity sweep and a 32-row frame (docs/model.md).
 - `make flow` runs the sequencer through the stock OpenROAD flow into build/flow; `make
@@ -168,7 +171,8 @@ only, in a venv of its own), and the IHP SG13G2 kit under $PDK_ROOT.
 - spice/: stim_row and stim_pixel (a row's shared blocks and one electrode's circuit), then one hand-written subcircuit a file, with the reason for each size beside the device:
   stim_bias, stim_ota, stim_rset, stim_mirror, stim_sink, stim_hbridge, stim_short,
   stim_lvlshift, stim_vddl_det, stim_wdog (leaves); stim_core and stim_channel (parents; stim_channel
-  holds one kit inverter, on the shorting input).
+  holds one kit inverter, on the shorting input); stim_strip (four pixels along a row, the
+  schematic of the abutted tiles).
 - rtl/stim_seq.sv (the sequencer), rtl/stim_seq_cosim.sv (its one-vector wrapper for d_cosim).
 - tb/: stim_seq_tb.sv (the sequencer's self-checking testbench), stim_seq_reset_tb.sv (its reset
   test) and run_seq.sh, which builds and runs both (docs/seq.md).
@@ -185,10 +189,11 @@ only, in a venv of its own), and the IHP SG13G2 kit under $PDK_ROOT.
 - flow/: config.mk, stim_seq.sdc, pdn.tcl, make_tracks.tcl, fastroute.tcl (the sequencer's
   settings for the stock flow), run.sh (the flow bench), slack.tcl and figures.py (its figures),
   cell_models.py (the kit's cell models in a form Icarus reads, for the gate-level pulse).
-- layout/: stim_core.tcl (the Magic script of the core), extblock.py, plot.py.
+- layout/: stim_pixel.tcl (the Magic script of the pixel tile), prims.tcl (its drawing
+  primitives), stim_strip.tcl (four tiles abutted), extblock.py, plot.py.
 - signoff/: stim.limits.toml (the locked limits, an exact copy), stim.toml (cells, benches,
-  faults), stim_pixel.toml (DRC, LVS and the loop's phase margin on the drawn pixel, and its
-  layout fault), pending (what is not met or not built, with reasons).
+  faults), stim_pixel.toml (DRC, LVS, LEF and the loop's phase margin on the drawn pixel, DRC
+  and LVS of the strip of four, and the layout fault), pending (what is not met or not built, with reasons).
 - tests/: test_measure.py, test_seq.py (the sequencer testbench's charge measurement and its
   failures on missing or broken inputs), test_model.py, test_flow.py, test_plots.py,
   test_cell_models.py, cases/ (synthetic records and test inputs the project wrote;

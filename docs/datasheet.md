@@ -7,8 +7,8 @@ then anodic, and a shorting switch ties both electrodes to VDDH between pulses. 
 phases draw the same sink, their amplitudes match by construction, and mirror or resistor errors
 move both phases together. A SystemVerilog sequencer times each pulse from a 1 MHz clock.
 
-The IP is delivered as hand-written SPICE subcircuits (spice/), the drawn core (layout/, a Magic
-script from the kit's device generators), the sequencer's RTL with its flow scripts (rtl/,
+The IP is delivered as hand-written SPICE subcircuits (spice/), the drawn pixel tile with its LEF
+(layout/, a Magic script from the kit's device generators), the sequencer's RTL with its flow scripts (rtl/,
 flow/), and a real-number SystemVerilog model for array simulation (model/).
 
 ## Block diagram
@@ -260,14 +260,25 @@ its clk_ok.
 
 ## Layout
 
-stim_core measures 201.2 x 252.2 um (50,755 um2). Its sink and mirror are drawn as common-
-centroid arrays with dummies, its range legs as interdigitated rppd units between dummies, its
-OTA input pair in common centroid, and its sense taps on their own tracks. It passed DRC and
-LVS as a cell of its own, and its extraction carries 2,594 fF of wiring capacitance.
-`signoff run signoff/stim_pixel.toml` checks both on the pixel tile that holds it. The other
+The pixel (stim_pixel: the core, its sleep devices, the shorting switch and the bias
+decoupling) is one tile of 162.0 x 144.5 um, 23,406 um2 (LVS of signoff/stim_pixel.toml). Its
+sink and mirror are common-centroid arrays with dummies, its range legs interdigitated rppd
+units between dummies that return to one star, its OTA input pair and fold sinks in common
+centroid, and its capacitors stand over its devices. Every row line crosses the tile on a Metal3
+rail from edge to edge, so tiles abut along a row; a strip of four abutted tiles passes DRC and
+LVS, and the tile's LEF passes the LEF check of the same run. The tile's extraction carries
+WIRING_FF fF of wiring capacitance, and every bench of signoff/stim.toml simulates it. The other
 cells are not drawn.
 
-![stim_core](layout.png)
+| pin | layer | where |
+|---|---|---|
+| VSS | Metal4 | the legs' star on the VSS rail, at the tile's right; VIN is referred to it |
+| VDDH, VBP, VCP, VBPS, PCHB, PREFB, SHB, WAKE, WAKEB | Metal3 | rails across the tile, upper channel |
+| VCN, VNS, RNG, RNGB, NCH, NREF | Metal3 | rails across the tile, lower channel (with the VSS rail) |
+| VIN | Metal3 | left end of its track, upper channel |
+| CH, REF | Metal3 | left ends of their tracks, middle channel |
+
+![The strip of four tiles, and one tile enlarged](layout.png)
 
 ## Imbalance over the corners
 
@@ -277,8 +288,8 @@ cells are not drawn.
 
 - Noise. ngspice has no periodic noise analysis, and no .noise estimate was made.
 - Mismatch at corners other than tt, and at the crossings of docs/crossings.md.
-- Layout of the bias, shifters, shorting switch, detector and watchdog, and of the whole
-  channel; their figures are schematic with estimated wire loads.
+- Layout of the bias, shifters, detector and watchdog (the row's cells); their figures are
+  schematic with estimated wire loads.
 - Electrodes other than the specification's three-element model, and pulse widths other than
   100 us.
 - Temperatures outside 0 to 85 C, ESD, latch-up and ageing.

@@ -30,8 +30,8 @@ Every bias comes from the 5 uA IBIAS input, and no loop is self-biased, so the c
 start-up circuit. The VBP unit is an hv pMOS w=5u l=2u at VDDH, so every such device on VBP
 carries 5 uA. VCP, the mirror's cascode gate, comes from a 1u/6u pMOS diode at 2.5 uA and sits
 about 1.7 V below VDDH, tracking the process (hand calculation: 1.69 V tt, 1.73 V ss, 1.67 V
-ff). VCN, the sink's cascode gate, comes from a 0.5u/7u nMOS diode at 2.5 uA, about 1.45 V at
-tt, which puts the sink's bottom devices at about 0.4 V of Vds. The cell draws 5 (IBIAS) + 5
+ff). VCN, the sink's cascode gate, comes from a 0.5u/5u nMOS diode at 2.5 uA: 1.37 V at tt,
+1.41 V at slow, 1.35 V at fast and 1.39 V at skew (blocks_mirror_chain, vcn_v). The cell draws 5 (IBIAS) + 5
 (VBP) + 2.5 (VCP) + 2.5 (VCN) = 15 uA against a budget of 20 uA. The 1.9 pF capacitors on VCP and
 VCN hold the cascode gates against the Cgd kicks of the switched nodes (diode impedance about
 200 kOhm, tau about 0.4 us).
@@ -75,11 +75,20 @@ The cascodes are short and narrow (20u/0.5u, two fingers, in both mirrors), beca
 charge lands on the row's VCP and VCN lines whenever a row of pixels wakes or switches (the
 pixel and its row, below). The nMOS cascode keeps its W/L of 40 and the pMOS one goes from 80 to
 40, so only the pMOS cascode's overdrive grows, by about the square root of 2. The shorter
-output cascode lowers the sink's output resistance: at 111 uA blocks_mirror_chain gives 23.2
+output cascode lowers the sink's output resistance: at 111 uA blocks_mirror_chain gave 23.2
 MOhm with SNK at 1.1 V and 29.5 MOhm at 1.5 V at tt (39.6 and 58.2 MOhm with the earlier 80u/1u
-and 40u/1u cascodes), and 22.3 and 27.4 MOhm at slow, against the 10 MOhm that the imbalance
-budget asks. The lowest SNK that holds the current (snk_min_v) moved from 0.381 V to 0.378 V at
-tt.
+and 40u/1u cascodes), and 22.3 and 27.4 MOhm at slow, with VCN from the earlier 0.5u/7u diode.
+
+VCN's diode went from 0.5u/7u (1.53 V at tt) to 0.5u/5u with the drawn pixel. At fast the
+sink's input cascode left saturation at 25 uA: the chain's copy error was 0.157 % at 25 uA
+against 0.031 % at 100 uA (blocks_mirror_chain, fast), the range ratio sat 0.16 % below its
+typical value, and the worst of mc's 30 samples at fast read 3.9825, a margin of 2.3 to the
+ratio's 1 % limit. With 0.5u/5u the copy errors at 25 and 100 uA are 0.059 and 0.036 % at fast
+and 0.023 and 0.027 % at tt, and mc's worst sample at fast is 3.9851. The lower VCN costs
+output resistance: 12.1 and 14.9 MOhm with SNK at 1.1 and 1.5 V at tt, 10.7 and 13.1 MOhm at
+slow, still above the 10 MOhm that the imbalance budget asks. A 0.5u/5.5u diode (tried with mc
+at fast) keeps 14.7 MOhm at slow but leaves mc's worst sample at 3.9839, under a margin of 2.5.
+The lowest SNK that holds the current (snk_min_v) is 0.386 V at tt.
 
 ## Switches (stim_hbridge, stim_short)
 
@@ -444,29 +453,69 @@ is not built (signoff/pending).
 The sequencer is verified in Icarus by a self-checking testbench around the channel model and a
 reset test (tb/, the seq bench). docs/seq.md lists what they check and their results.
 
-## Layout of stim_core
+## Layout of the pixel
 
-The core is drawn by layout/stim_core.tcl from the kit's generators and nothing else, as a stack
-of device rows. Each row has a channel of Metal3 tracks above it, reached by Metal4 risers; nets
-that leave a channel run on Metal4 columns along the right edge, where the ports are labelled
-(the bridge's at the bottom, the rest at the top). From the bottom:
+The pixel (stim_pixel: the core, its sleep devices, stim_short and the bias decoupling) is one
+tile, drawn by layout/stim_pixel.tcl from the kit's generators with the primitives of
+layout/prims.tcl (a rectangle, a via, a guarded device with its straps, a tap, a row of matched
+fingers, a MIM array with its plate bars). Devices stand in rows; between rows run channels of
+Metal3 tracks at 0.5 um pitch, each listed by hand in the script, and every device terminal
+reaches its track by a Metal4 riser straight up or down. Where risers come into one channel from
+both sides, the nets that only one side uses take that side's end of the channel, and the rows'
+devices are placed so that no two risers of different nets meet. From the bottom:
 
 | row | devices | matching |
 |---|---|---|
-| sink | four rows of single-finger 10u/10u devices, two fingers to each shared drain | ABBA / BAAB / ABBA / BAAB, a shorted dummy at every row end, substrate taps between rows |
-| H-bridge, beside the sink | N_CH, P_CH, P_REF, N_REF | the REF half a mirror image of the CH half |
-| mirror | two rows of 10u/6u fingers, cascodes beside | ABBAABBA / BAABBAAB, n-well tap between the rows |
-| range set | M_SET between the two force switches, sense switches outside | REF-side devices mirrored |
-| range legs | six horizontal rppd bars: dummy, U1, U3, U4, U2, dummy | the 10 kOhm and 40 kOhm legs share one centroid |
-| OTA | an nMOS row, then a pMOS row with the compensation capacitor (2 x 2 units) beside it | input pair ABBA with end dummies |
+| range legs | six rppd bars, dummy, U1, U3, U4, U2, dummy | both legs share one centroid; dummies shorted to the tap strips |
+| low channel | the VSS, RNG, RNGB, VNS, VCN, NCH and NREF rails; the legs' tops, SRC, N1, N2, SNK, PK | |
+| range set and sink | M_SET between the force switches, sense switches outside, parking, sink cascodes, the bridge's n side; beside them the sink, two rows of 20u/10u fingers | sink ABBA / BAAB with a shorted dummy at each row end |
+| mid channel | DRAIN, MOUT, CH, REF, GATE, SENSE, WAKEB | |
+| mirror | one row of 20u/6u fingers; beside it the mirror cascodes, the bridge's p side and the shorting switch | ABBAABBA; the REF half of the bridge and of the shorting switch mirrors the CH half |
+| high channel | the VDDH, PCHB, PREFB, SHB, VCP, VBP, VBPS, WAKE and WAKEB rails; VIN, GATE, SENSE, A1, A2 | |
+| OTA, p side | input pair (ABBA, end dummies), its mirror, output stage, sleep and bias devices | |
+| ota channel | the OTA's nets, a 1 um VSS track | |
+| OTA, n side | fold sinks MN1A, MN2A, the cascodes, MN2B, MN1B, then the bias and output sinks | fold sinks ABBA around their cascodes |
 
-Each leg's top head carries a force via and a separate sense via; the sense wire is its own
-track and column to its switch, so it carries no force current (the layout fault
-tests/faults/sense_tap_force_side.patch moves that tap to the force side, and LVS catches it).
-Every other device has its own guard ring, so a substrate tie lies within 20 um of every device.
-The CH and REF tracks sit symmetrically between their own gate tracks: CH and REF see 4.2 and
-3.5 fF to their N gates and 4.9 and 5.1 fF to their P gates in the extraction.
+Every row line crosses the tile on a Metal3 rail from edge to edge, so tiles abut along a row with
+no wiring between them; the strip of four (layout/stim_strip.tcl, spice/stim_strip.spice) checks
+their junctions. VIN, CH and REF are pins at their tracks' left ends. The MIM capacitors stand
+over the devices: the compensation capacitor (four 25 um units) over the OTA, its plates barred
+and tied by vias onto FR's riser at the input pair and GATE's trunk; the decoupling (30 um units
+on VBP and VCP, two 26 um units on VCN) over the mirror and the sink, barred and dropped onto
+their rails where no riser crosses. The VCN decoupling's top plate is on VSS.
 
-The core measures 201.2 um x 252.2 um (50,755 um2, stim_core.area_um2 from LVS of the core
-alone) and its extraction carries 2,594 fF of wiring capacitance
-(stim_core.wiring_fF), in place of the estimates the schematics carried.
+### The legs' returns (R25)
+
+Each leg's top is sensed at its head by a wire of its own, apart from the force wire (the layout
+fault tests/faults/sense_tap_force_side.patch moves the sense tap to the force side, and LVS
+catches it). U1, U2 and U4 return on the right, where one 1 um Metal4 star collects them and
+lands on the VSS rail through a via array; the tile's VSS pin is that landing, the ground that VIN
+is referred to, and the sink's return lands on the rail beside it on a riser of its own. Every
+head that carries a leg's current is widened outwards in Metal1 and Metal2, with cuts in every
+layer up to the star (Magic's extraction puts 9 Ohm on each via cut, 88 mOhm/sq on Metal3 and
+Metal4). The mirror's and the sink's source straps are 3 um wide with a column of cuts at every
+source, and the mirror's strap is fed from both ends, so that the fingers see one source level.
+
+A resistance-and-capacitance extraction of the tile (a scratch copy of signoff/stim.toml with
+parasitics = "rc" for stim_pixel, `signoff sim ... dc mc --corner tt`, outside CI) agrees with
+the capacitance-only one, which signs the rows, within 0.05 %:
+
+| figure, tt | capacitance only | with resistance | difference |
+|---|---|---|---|
+| full scale, 100 uA range, uA | 100.06 | 100.02 | -0.040 % |
+| full scale, 25 uA range, uA | 25.013 | 25.006 | -0.028 % |
+| range ratio | 4.0003 | 3.9999 | -0.010 % |
+| mc range ratio, lowest / highest of 30 | 3.9863 / 4.0093 | 3.9859 / 4.0088 | -0.010 / -0.012 % |
+| mc full scale sigma, 100 / 25 uA range, uA | 0.232 / 0.0806 | 0.232 / 0.0806 | 0 |
+
+The first drawing read 0.41 % low on the 100 uA range's full scale with resistance: single via
+cuts and 0.2 um risers on the legs' returns, and the pin at the far end of the VSS rail, behind
+the sink's return (docs/failures.md, entry 43).
+
+### Size
+
+The tile measures 162.0 x 144.5 um, 23,406 um2 (stim_pixel.area_um2 from LVS), within the
+25,000 um2 budget; the 16,900 um2 stretch is not met (signoff/pending). The range legs (155 um
+bars) set the width, the sink's two 22 um rows and the mirror's one most of the height. A tile at
+the stretch needs the matched devices at about two thirds of their area, and mc's range ratio at
+fast already sits at a margin of 2.7 with today's areas.

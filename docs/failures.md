@@ -411,3 +411,57 @@ from the schematic unless said otherwise.
   row unpowered (entry 28), on the edge of convergence.
 - Fix: the supplies and IBIAS ramp over 2 us. The first 40 s of each of the eight runs were
   checked by hand before the whole set was rerun, and all eight finished.
+
+## 39. The first tile was over its area budget
+- Seen: the first drawing of the pixel tile, clean in DRC and LVS, measured 166 x 160 um,
+  26,567 um2 (stim_pixel.area_um2), against 25,000 um2.
+- Cause: the channels' tracks at 0.6 um pitch, the range bars at 3.0 um, the rows placed at fixed
+  heights with slack, and the range set in a row of its own.
+- Fix: tracks at 0.5 um, bars at 2.7 um, each row placed from the channel below it, the range
+  set beside the sink, the mirror beside its cascodes and the bridge's p side: 162 x 142.9 um,
+  23,153 um2; 23,406 um2 after the return paths of entry 43.
+
+## 40. The MIM top plates were left open
+- Seen: LVS of the tile found eight cap_cmim where the schematic has four parallel sets, and
+  DRC found TopMetal1 notches (TM1.b) at every plate tab.
+- Cause: the generator's TopMetal1 tab starts 0.8 um beyond the plate's TopMetal1, so a bar on
+  the tabs alone does not reach the plates.
+- Fix: each tab is drawn 2 um into the plate before it runs out to the bar.
+
+## 41. Risers from two rows met in a channel
+- Seen: LVS merged the OTA's D1, FL and FR into one net; DRC reported only one Metal4 spacing
+  error nearby, because overlapping wires are no spacing error.
+- Cause: risers coming up from the OTA's p row and down from its n row to the same channel lay
+  at the same x and overlapped over the height between their tracks.
+- Fix: the nets that only one row uses take that row's end of the channel, and the n row's
+  spacing was chosen so that no riser of a shared net meets another (a listing of every riser
+  against every other, run by hand while drawing).
+
+## 42. The range bars at 2.7 um pitch were the closest EXTBlock allows
+- Seen: DRC of the tile with the bars at 2.6 um: EXTB.b, EXTBlock space 0.24 um against 0.31 um.
+- Cause: the EXTBlock added over each bar grows it by 0.18 um a side.
+- Fix: 2.7 um pitch.
+
+## 43. The legs' returns read 0.41 % low with wire resistance
+- Seen: dc on a resistance-and-capacitance extraction of the first tile at tt: full scale 99.625
+  against 100.04 uA, 24.970 against 25.014 uA, range ratio 3.9897 against 3.9993.
+- Cause: every return head had two via cuts at each layer (9 Ohm a cut in the extraction), the
+  star was a 0.2 um riser, and the tile's VSS pin lay at the rail's far end, so the sink's
+  current crossed the rail between the legs' star and the pin. Zeroing VSS's wire resistance by
+  hand in the extracted netlist recovered 0.39 % of the 0.41 %.
+- Fix, in three steps, each rerun by dc on the resistance extraction (full scale 100 uA range,
+  difference to capacitance only): a 1 um star with a via array at its landing and the VSS pin
+  there (-0.16 %); each return head widened outwards with cut arrays in every layer (-0.058 %);
+  uncut heads used to their full height, a 1 um VSS track under the OTA, whose fold sinks moved
+  the offset by 0.06 mV, and the mirror's source strap fed from both ends (-0.047 %); -0.040 %
+  with the bias change of entry 44 (docs/design.md, the legs' returns).
+
+## 44. The range ratio's mismatch samples at fast kept a margin of only 2.3
+- Seen: mc's 30 samples on the tile's extraction at fast: range ratio 3.9825 to 4.005, against
+  3.9873 to 4.0108 at tt; 3.9825 leaves 2.3 times its distance to the 3.96 limit.
+- Cause: at fast the sink's input cascode leaves saturation at 25 uA with VCN from a 0.5u/7u
+  diode: the chain's copy error at 25 uA is 0.157 % against 0.031 % at 100 uA
+  (blocks_mirror_chain), which moves the ratio down by about 0.13 % at that corner alone.
+- Fix: VCN's diode at 0.5u/5u (1.53 V to 1.37 V at tt): mc's worst sample at fast 3.9851, a margin
+  of 2.7; the sink's output resistance at SNK = 1.1 V falls to 10.7 MOhm at slow, above the
+  10 MOhm that the imbalance budget asks.

@@ -2,9 +2,9 @@
 
 Each finding of the design review (R1 to R12 before any circuit, R13 to R22 after the first
 channel, R23 to R31 on the signed-off channel and the pixel-and-row plan, R32 and R33 on the pixel and its row) is restated here in the project's words, with the run that shows it handled, or 'open'
-with the reason. "Whole run" is `signoff run signoff/stim.toml` (all four corners, the core
-extracted); a bench name with a corner is `signoff sim signoff/stim.toml BENCH --corner C`, also
-on the extracted core unless the bench includes the block schematics itself (the blocks_*
+with the reason. "Whole run" is `signoff run signoff/stim.toml` (all four corners, the pixel or,
+before the tile, the core extracted); a bench name with a corner is `signoff sim signoff/stim.toml BENCH --corner C`, also
+on the extracted pixel unless the bench includes the block schematics itself (the blocks_*
 benches). The crossings are in docs/crossings.md.
 
 | # | finding | handled by | shown by | status |
@@ -33,12 +33,12 @@ benches). The crossings are in docs/crossings.md.
 | R22 | A cascode bias switched with RANGE, or one that follows the current on the input sides only, brings its own errors and a self-biased loop. | No bias change made. | - | not taken up |
 | R23 | The watchdog's clearing devices took their gates from the CLK pin, so a clock stopped between the rails held both timers cleared. | One Schmitt receiver in stim_wdog (an inverter latched by a keeper) clears and sets both timers and clocks the sequencer through CLKI. | blocks_wdog, every corner (schematic): clock stopped at VDDL/2 through 1 kOhm trips in 4.83 to 5.29 us (row wdog_trip_mid, limit 10 us); high and low stops 5.33 to 5.91 us; three CLKOK falls, none while running. clock_stop_mid, tt, once outside CI: safe state 4.99 us after the last edge, -28.4 mV 500 us after shorting begins, no phase after the clock returns. | handled |
 | R24 | Awake between pulses, the channel drew 56 uA at VIN = 0 and 256 uA at VIN = 1.0 V. | The pixel sleeps on the sequencer's wake (docs/design.md, the pixel and its row). | idle, every corner: pixel asleep 0.070 to 0.085 uA (row pixel_sleep, limit 0.5, stretch 0.1); row 18.95 uA at tt (row row_current, limit 20); channel 20.1 uA at tt. Before, at tt: 56.40 / 56.47 uA at VIN = 0 and 256.63 / 106.63 uA at VIN = 1.0 V (100 / 25 uA range; idle with VIN and RANGE altered, on the landed channel). | handled |
-| R25 | The range legs are Kelvin-sensed at their tops only and return through one narrow VSS column. | - | - | open: the redraw of the legs belongs to the drawn pixel (order of work 5, signoff/pending) |
+| R25 | The range legs are Kelvin-sensed at their tops only and return through one narrow VSS column. | The drawn pixel (layout/stim_pixel.tcl): U1, U2 and U4 return on one side to one 1 um Metal4 star that lands on the VSS rail through a via array, where the tile's VSS pin is; the sink returns beside it on its own riser; every head that carries a leg's current is widened with cut arrays in every layer; the sense taps keep their own wires (docs/design.md, the legs' returns). | dc and mc at tt on a resistance-and-capacitance extraction of the tile against the capacitance-only one (scratch configuration, outside CI): full scale 100.02 / 100.06 uA and 25.006 / 25.013 uA, range ratio 3.9999 / 4.0003, mc range ratio 3.9859 to 4.0088 / 3.9863 to 4.0093, full-scale sigma 0.232 / 0.232 and 0.0806 / 0.0806 uA: all within 0.05 %. | handled |
 | R26 | The model's low-code charge is unverified, and no model figure moves under the range-bank fault. | The model bench prints model_ratio, a row of 4.00 within 1 % at every corner, and the range-bank fault's failing row is model_ratio. | model: model_ratio 3.9941 to 3.9998 at the four corners; with tests/faults/range_leg_parallel.patch 1.9994 to 1.9999 (docs/model.md). | handled in part: transistor pulses at low codes in the model bench open (signoff/pending) |
 | R27 | The reset timing was measured at the sequencer's logic pins. | reset_mid_pulse measures at the switch gates' half swing. | reset_mid_pulse, tt: N_CH's gate falls 6.7 ns, P_REF's gate rises 2.4 ns and SHB falls 6.9 ns after RST_N falls; busy held 501 us. | handled |
 | R28 | Waking at the lowest codes, the mirror's and sink's gates start from the rails and the cathodic phase loses charge. | Both gates parked near their thresholds by 10 nA while asleep; 20 settling cycles kept. | wake_hi, wake_lo: woken pulses at codes 1, 2, 4, 16 and 255 against pixels awake throughout; worst margin 0.017 of the budget (25 uA range, code 1, slow), 0.0092 at fast, 0.014 at tt, 0.0066 at skew, on VINs held from the sampling instant (R32). | handled; the model's wake term open (signoff/pending) |
 | R29 | A sleeping OTA with its tail cut draws its pair's gate charge from VIN at each wake. | The tail and fold keep about 10 nA a unit asleep. | wake_hi, wake_lo: 0.034 to 0.061 pC drawn through the VIN pin (limit 0.1 pC). VIN there came from a source behind 10 kOhm that refilled the hold, so its figure of VIN at the cathodic edge said nothing (R32). | handled in part; the held VIN is R32 |
-| R30 | A 16,900 um2 tile at today's device areas would cost the range ratio's margin. | - | - | open: the pixel tile is order of work 5 (signoff/pending) |
+| R30 | A 16,900 um2 tile at today's device areas would cost the range ratio's margin. | The pixel drawn as one tile at today's matched areas, with the compensation and decoupling capacitors over its devices: 162.0 x 144.5 um, 23,406 um2 (stim_pixel.area_um2, LVS); a strip of four abutted tiles, clean in DRC and LVS; LEF checked (signoff/stim_pixel.toml). VCN's diode resized so that the ratio holds its margin at fast (docs/failures.md, entry 44). | mc, 30 samples on the tile's extraction, outside CI (`signoff sim signoff/stim.toml mc --corner tt,slow,fast,skew`): range ratio 3.9863 to 4.0093 (tt), 3.9866 to 4.0094 (slow), 3.9851 to 4.0069 (fast), 3.9858 to 4.0096 (skew), a margin of at least 2.7 to the 1 % limit. | handled within 25,000 um2; the 16,900 um2 stretch is open (signoff/pending) |
 | R31 | A compliance flag armed through a whole phase trips at every phase end. | - | - | open: the modes and the compliance flag are order of work 6 (signoff/pending) |
 | R32 | Asleep, the OTA's input device on VIN is off, and a wake pushes its charge into VIN; on a passive 2 pF hold that moves VIN by about 17 mV, and the wake benches refilled the hold from an ideal source. | The sequencer's hold output: the imaging pixel drives VIN until hold rises at the last settle cycle, 19 us after WAKE and 2 us before the cathodic edge, and holds it passively from there. The wake benches hold each pixel's VIN on 2 pF behind a kit transmission gate opened at that instant, through to the end of the anodic phase. | wake_hi, wake_lo, four corners: VIN's largest move from 100 ns after the sampling instant to the end of the anodic phase at most 0.58 mV at slow, full scale, and 0.017 to 0.18 mV at the other corners (limit 1 mV), the woken and the awake pixels alike; charge drawn from WAKE to the sampling instant 0.034 to 0.059 pC (limit 0.1 pC); wake margin at most 0.017. Before, the decks that `signoff sim` wrote at tt with the hold moved to 1 us before WAKE (by hand): VIN at the cathodic edge 16.0, 16.5 and 22.7 mV above its level at WAKE at codes 1, 16 and 255 (a peak of 135 mV 0.24 us after WAKE), the first 20 us of a code-1 pulse 40.5 against 8.3 pC on the 100 uA range, wake margin 64.5 (100 uA) and 16.2 (25 uA), vin_err_mv 135 and 158. | handled |
 | R33 | The row's bias lines never carried 32 pixels, and the eight-pixel bench measured from the cathodic edge, missing the wake: with 32 pixels every pixel's cascodes, OTA bias node and sink output move VBP, VCP and VCN at once. | Mirror and sink cascodes cut to 20u/0.5u, and each pixel decouples VBP, VCP and VCN (1.36, 1.36 and 2.04 pF of cap_cmim); docs/design.md, bias lines of a row. | array, tt (32 pixels on every row line, 24 of them reduced; window from WAKE to 30 us into shorting): VBP 26.6 mV, VCP 12.6 mV, VCN 21.3 mV against 50 mV (313.7, 225.3 and 587.4 mV before); full-scale pixels 0.0025 % and -0.25 pC, as pulse_hi alone; docs/array.md. array, slow (`--corner slow --samples 0 -j 1`): VBP 22.3 mV, VCP 9.4 mV, VCN 17.6 mV; full-scale pixels 0.0013 % and +0.15 pC. | handled at tt and slow |
