@@ -19,10 +19,13 @@ proc split_hook {pads a b} {
 
 # device row left to right from x: name type w l nf drain gate source bulk, one gap apart
 proc devrow {table x y a b {gap 1.2}} {
+    global terminals
     foreach {name type w l nf d g s bulk} $table {
         set half [halfwidth $l $nf]
         set x [expr {$x + $half}]
-        split_hook [mos X$name $type $w $l $nf $x $y [list $d $g $s $bulk]] $a $b
+        set pads [mos X$name $type $w $l $nf $x $y [list $d $g $s $bulk]]
+        dict set terminals $name $pads
+        split_hook $pads $a $b
         set x [expr {$x + $half + $gap}]
     }
     return $x
@@ -30,19 +33,21 @@ proc devrow {table x y a b {gap 1.2}} {
 
 # rows and channels, bottom up
 # The low channel's rails carry the range set, the sink and the bridge's n side, the high
-# channel's the bridge's p side, the shorting switch, the mirror's cascode and the OTA. Where
-# risers from both sides meet in a channel, the nets that only one side uses take its end.
+# channel's the bridge's p side, the shorting switch, the mirror's cascode and the OTA. The
+# switching rails lie apart from the bias rails and VIN, with a supply rail or a quiet track
+# between, since a rail couples about 28 fF to its neighbour across the tile. Where risers from
+# both sides meet in a channel, the nets that only one side uses take its end.
 set pitch 0.5
 set yunit 3.2
 set rpitch 2.7
 set ylow 0.8
 set yhigh [expr {$yunit + 5 * $rpitch + 2.7}]
-set low [channel [expr {$yhigh + 0.8}] $pitch {TOPH TOPH/s TOPL TOPL/s VSS:2.0 RNG RNGB VNS VCN NCH NREF SRC N1 N2 SNK PK}]
+set low [channel [expr {$yhigh + 0.8}] $pitch {TOPH TOPH/s TOPL TOPL/s VNS VCN VSS:2.0 N1 N2 RNG RNGB NCH NREF PK SRC SNK}]
 set ya [expr {$ytop + 1.0}]
 set ysink [expr {$ya + 10.4}]
 set mid [channel [expr {$ysink + 22.4 + 11.2}] $pitch {DRAIN MOUT GATE SENSE WAKEB CH REF}]
 set ymir [expr {$ytop + 12.0}]
-set high [channel [expr {$ymir + 12.5}] $pitch {GATE SENSE WAKEB A1 A2 VCP PCHB PREFB SHB VBPS VBP WAKE VIN VDDH:1.2}]
+set high [channel [expr {$ymir + 12.5}] $pitch {GATE SENSE WAKEB PCHB PREFB SHB WAKE A1 A2 VDDH:1.2 VCP VBP VBPS VIN}]
 set highbase [expr {$ymir + 12.5}]
 set yp [expr {$ytop + 6.8}]
 set ota [channel [expr {$yp + 7.4}] $pitch {TAIL P1 P2 XA VBPX FL FR D1 MID VCPI GATE VNB VNC VSS:1.0 WAKEB}]
@@ -225,15 +230,23 @@ trunk VSS 1.0 $low $ota 0.6
 trunk GATE [expr {$xota + 0.5}] $high $ota
 trunk WAKEB [expr {$xota + 1.5}] $high $ota
 
-# compensation capacitor over the OTA, four units of comp um a side, its plates tied onto FR's
-# riser at the pair and GATE's trunk
+# compensation capacitor over the OTA, four units of comp um a side, clear of the high
+# channel's rails; its plates tied onto the n row's FR riser at MN2A and GATE riser at MOL
 set comp 25
 set hcomp [expr {($comp + 1.8) / 2.0 - 0.3}]
-set y5 [expr {[dict get $ota FR] - 0.3}]
-set ycomp [expr {$y5 - 1.3 - $hcomp}]
-lassign [mim XCC $comp 4 1 90.0 $ycomp top 38.0 [expr {$xota + 1.3}]] y5 y6
-tie 39.0 $y5 bottom
-tie [expr {$xota + 0.5}] $y6 top
+proc padx {name net} {
+    global terminals
+    foreach pad [dict get $terminals $name] {
+        if {[lindex $pad 0] eq $net} { return [lindex $pad 1] }
+    }
+    error "$name has no pad on $net"
+}
+set xfr [padx MN2A FR]
+set xgate [padx MOL GATE]
+set ycomp [expr {$yn + 1.5 - 3.2 - $hcomp}]
+lassign [mim XCC $comp 4 1 90.0 $ycomp top [expr {$xfr - 0.8}] [expr {$xgate + 0.8}]] y5 y6
+tie $xfr $y5 bottom
+tie $xgate $y6 top
 
 # decoupling, VBP and VCP against VDDH, VCN against VSS, dropped where no riser crosses
 lassign [mim XCBP 30 1 1 19.0 [expr {$highbase - 1.5 - 15.6}] top] y5 y6

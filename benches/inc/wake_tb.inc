@@ -27,6 +27,7 @@ VDDLC vddl 0 PWL(0 0 2u {vddl})
 VDDLG vddlg 0 PWL(0 0 2u {vddl})
 IB vddh ib PWL(0 0 2u 5u)
 RIB vddh ib 10meg
+Cw_ib ib 0 0.2p ; estimate: the IBIAS line from the bias generator
 
 * logic, timed as the sequencer times a pulse from WAKE
 * The pixels sleep from power-up until tw, as the sequencer leaves them after a pulse. HOLD rises
