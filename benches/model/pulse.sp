@@ -45,7 +45,8 @@ CWREF ref 0 1p
 
 .save i(vit) v(short) v(nch) v(pch) v(e) v(ref)
 .control
-tran 0.2u $&tstop
+* steps of at most 20 ns, which carry the unpowered start through the supplies' ramp
+tran 0.2u $&tstop 0 20n
 let vdl = v(e) - v(ref)
 set wr_singlescale
 set wr_vecnames
