@@ -16,7 +16,6 @@ VDDLC vddl 0 PWL(0 0 0.5u {vddl})
 VDDLG vddlg 0 PWL(0 0 0.5u {vddl})
 IB vddh ibias 5u
 RIB vddh ibias 10meg
-Cw_ib ibias 0 0.2p ; estimate: the IBIAS line from the bias generator
 
 * full scale from the pixel
 VPIX pix 0 1.0

@@ -467,22 +467,29 @@ devices are placed so that no two risers of different nets meet. From the bottom
 | row | devices | matching |
 |---|---|---|
 | range legs | six rppd bars, dummy, U1, U3, U4, U2, dummy | both legs share one centroid; dummies shorted to the tap strips |
-| low channel | the VSS, RNG, RNGB, VNS, VCN, NCH and NREF rails; the legs' tops, SRC, N1, N2, SNK, PK | |
+| low channel | the legs' tops; the VNS, VCN, VSS, RNG, RNGB, NCH and NREF rails; N1, N2, PK, SRC, SNK | |
 | range set and sink | M_SET between the force switches, sense switches outside, parking, sink cascodes, the bridge's n side; beside them the sink, two rows of 20u/10u fingers | sink ABBA / BAAB with a shorted dummy at each row end |
-| mid channel | DRAIN, MOUT, CH, REF, GATE, SENSE, WAKEB | |
+| mid channel | DRAIN, MOUT, GATE, SENSE, WAKEB, CH, REF | |
 | mirror | one row of 20u/6u fingers; beside it the mirror cascodes, the bridge's p side and the shorting switch | ABBAABBA; the REF half of the bridge and of the shorting switch mirrors the CH half |
-| high channel | the VDDH, PCHB, PREFB, SHB, VCP, VBP, VBPS, WAKE and WAKEB rails; VIN, GATE, SENSE, A1, A2 | |
+| high channel | GATE, SENSE; the WAKEB, PCHB, PREFB, SHB and WAKE rails; A1, A2; the VDDH, VCP, VBP and VBPS rails; VIN | |
 | OTA, p side | input pair (ABBA, end dummies), its mirror, output stage, sleep and bias devices | |
 | ota channel | the OTA's nets, a 1 um VSS track | |
 | OTA, n side | fold sinks MN1A, MN2A, the cascodes, MN2B, MN1B, then the bias and output sinks | fold sinks ABBA around their cascodes |
 
 Every row line crosses the tile on a Metal3 rail from edge to edge, so tiles abut along a row with
 no wiring between them; the strip of four (layout/stim_strip.tcl, spice/stim_strip.spice) checks
-their junctions. VIN, CH and REF are pins at their tracks' left ends. The MIM capacitors stand
-over the devices: the compensation capacitor (four 25 um units) over the OTA, its plates barred
-and tied by vias onto FR's riser at the input pair and GATE's trunk; the decoupling (30 um units
-on VBP and VCP, two 26 um units on VCN) over the mirror and the sink, barred and dropped onto
-their rails where no riser crosses. The VCN decoupling's top plate is on VSS.
+their junctions. Two rails side by side couple about 28 fF across the tile (the extraction), so
+the switching rails (PCHB, PREFB, SHB, WAKE, WAKEB, NCH, NREF) lie apart from the bias rails and
+VIN, with VDDH, VSS or a quiet track between: VNS and VCN sit beside VSS, VCP, VBP, VBPS and VIN
+above VDDH, and CH and REF at the top of the middle channel, away from the mirror's and the
+sink's gates. In the extraction no bias line or loop node sees more than 3 fF from a line that
+switches at a phase edge; WAKEB, which switches only at wake and sleep, sees 11 fF to SENSE and
+6 fF to DRAIN and GATE, and RNG 21 fF to the sink's N2. VIN, CH and REF are pins at their
+tracks' left ends. The MIM capacitors stand over the devices: the compensation capacitor (four
+25 um units) over the OTA, clear of the high channel's rails, its plates barred and tied by vias
+onto the n row's FR riser at MN2A and GATE riser at MOL; the decoupling (30 um units on VBP and
+VCP, two 26 um units on VCN) over the mirror and the sink, barred and dropped onto their rails
+where no riser crosses. The VCN decoupling's top plate is on VSS.
 
 ### The legs' returns (R25)
 

@@ -465,3 +465,28 @@ from the schematic unless said otherwise.
 - Fix: VCN's diode at 0.5u/5u (1.53 V to 1.37 V at tt): mc's worst sample at fast 3.9851, a margin
   of 2.7; the sink's output resistance at SNK = 1.1 V falls to 10.7 MOhm at slow, above the
   10 MOhm that the imbalance budget asks.
+
+## 45. Neighbouring rails kicked the bias lines and the held VIN
+- Seen: wake_lo and wake_hi at fast on the tile: VIN moved 1.69 mV (limit 1 mV), the woken and
+  the awake pixel alike, at the shorting switch's turn-off 1 us after the sampling instant
+  (VIN written out by hand from the deck that signoff sim wrote). The extraction gave 28 fF
+  between each pair of neighbouring rails: PCHB to VCP, NCH to VCN, WAKE to VBP, SHB to VBPS,
+  RNGB to VNS.
+- Cause: the rails run side by side across the whole tile, and the rail order had put switching
+  lines next to bias lines; SHB's edge kicked VBPS and the OTA's tail, and through the input
+  pair the hold.
+- Fix: the switching rails apart from the bias rails and VIN, with VDDH, VSS or a quiet track
+  between, and the compensation capacitor's bottom plate moved off the high channel: VIN moves
+  0.30 and 0.51 mV at fast (wake_hi, wake_lo), and no bias line sees more than 3 fF from a line
+  that switches at a phase edge.
+
+## 46. Power-up stops at IBIAS came back with the tile
+- Seen: in the first clean-clone run on the tile, wake_hi at tt and skew stopped at about
+  1.2 us, and the model bench on the range-bank fault at skew at 0.39 us, each "timestep too
+  small" at IBIAS; an IBIAS wire estimate of 0.2 pF moved the stop at tt by 4 ns and cured
+  skew only.
+- Cause: the unpowered start on the edge of convergence (entries 28, 33 and 38), tipped by the
+  extraction's changed netlist.
+- Fix: rshunt=1e15 among stim.toml's simulator options (1 fA per volt at every node, far under
+  the pA that the hold's rows resolve), which carried wake_hi through at tt; and steps of at
+  most 20 ns in the model's pulse deck, which carried the faulted channel through at skew.
