@@ -14,8 +14,18 @@
 VDDH vddh 0 PWL(0 0 0.5u {vdd})
 VDDLC vddl 0 PWL(0 0 0.5u {vddl})
 VDDLG vddlg 0 PWL(0 0 0.5u {vddl})
-IB vddh ibias 5u
+IB vddh ibias PWL(0 0 0.5u 5u)
 RIB vddh ibias 10meg
+
+* breakpoints every 20 ns through the supplies' ramp, where IBIAS's diode is on the edge of
+* convergence
+VBRK brk 0 PWL(0n 0 20n 0 40n 0 60n 0 80n 0 100n 0 120n 0 140n 0
++ 160n 0 180n 0 200n 0 220n 0 240n 0 260n 0 280n 0 300n 0 320n 0 340n 0
++ 360n 0 380n 0 400n 0 420n 0 440n 0 460n 0 480n 0 500n 0 520n 0 540n 0
++ 560n 0 580n 0 600n 0 620n 0 640n 0 660n 0 680n 0 700n 0 720n 0 740n 0
++ 760n 0 780n 0 800n 0 820n 0 840n 0 860n 0 880n 0 900n 0 920n 0 940n 0
++ 960n 0 980n 0 1000n 0)
+RBRK brk 0 1meg
 
 * full scale from the pixel
 VPIX pix 0 1.0
@@ -44,8 +54,7 @@ CWREF ref 0 1p
 
 .save i(vit) v(short) v(nch) v(pch) v(e) v(ref)
 .control
-* steps of at most 20 ns, which carry the unpowered start through the supplies' ramp
-tran 0.2u $&tstop 0 20n
+tran 0.2u $&tstop
 let vdl = v(e) - v(ref)
 set wr_singlescale
 set wr_vecnames

@@ -112,12 +112,17 @@ typical row. At VIN = 0 the channel carries 0.70 nA (tt) to 3.0 nA (fast) on the
 Rows of the project's own in the same run: rppd unit sigma/mean 0.087 % (budget 0.1 %) and OTA
 offset sigma 1.02 mV (budget 3 mV), 30 samples each, on the blocks' schematics.
 
-`signoff run signoff/stim_pixel.toml` checks DRC, LVS and the loop's phase margin on the drawn
-pixel, the core with its shorting switch and bias decoupling as one tile. The core measures
-201.2 x 252.2 um (50,755 um2), and its extraction carries 2,594 fF of wiring capacitance in place
-of the schematics' estimates.
+The pixel is drawn as one tile (layout/stim_pixel.tcl, from the kit's generators): 162.0 x
+144.5 um, 23,406 um2 from LVS, within the 25,000 um2 budget (the 16,900 um2 stretch is open,
+signoff/pending). Its row lines cross it on rails from edge to edge, so tiles abut along a row;
+the capacitors stand over its devices, and its range legs return to one star with via arrays on
+every head. `signoff run signoff/stim_pixel.toml` checks DRC, LVS, the LEF and the loop's phase
+margin on the tile, and DRC and LVS on a strip of four abutted tiles. The tile's extraction
+carries 2,611 fF of wiring capacitance, and every bench of signoff/stim.toml simulates it. With
+wire resistance extracted as well, dc and mc at tt agree with the capacitance-only figures
+within 0.05 % (docs/design.md, layout of the pixel).
 
-![stim_core](docs/layout.png)
+![The strip of four tiles, and one tile enlarged](docs/layout.png)
 
 Every row also holds at six crossings of supply, temperature, process and passives
 (docs/crossings.md). The design review's findings and the figures that show each handled,

@@ -483,10 +483,16 @@ from the schematic unless said otherwise.
 ## 46. Power-up stops at IBIAS came back with the tile
 - Seen: in the first clean-clone run on the tile, wake_hi at tt and skew stopped at about
   1.2 us, and the model bench on the range-bank fault at skew at 0.39 us, each "timestep too
-  small" at IBIAS; an IBIAS wire estimate of 0.2 pF moved the stop at tt by 4 ns and cured
-  skew only.
+  small" at IBIAS. In the second, with rshunt added, wake_hi stopped at skew at 1.55 us and the
+  faulted model bench at fast; with cshunt as well, wake_hi and wake_lo stopped at fast at
+  0.79 us and the faulted model bench at skew.
 - Cause: the unpowered start on the edge of convergence (entries 28, 33 and 38), tipped by the
-  extraction's changed netlist.
-- Fix: rshunt=1e15 among stim.toml's simulator options (1 fA per volt at every node, far under
-  the pA that the hold's rows resolve), which carried wake_hi through at tt; and steps of at
-  most 20 ns in the model's pulse deck, which carried the faulted channel through at skew.
+  extraction's changed netlist. Each change tried (an IBIAS wire estimate of 0.2 pF, steps of at
+  most 20 ns in the model's pulse deck, a larger gmin, IBIAS ramped with the supplies) cured one
+  stop and left or made another.
+- Fix: rshunt=1e15 and cshunt=1e-16 among stim.toml's simulator options (1 fA per volt and 0.1 fF
+  at every node, far under what the rows resolve), IBIAS ramped with the supplies, and a
+  breakpoint every 20 ns through the supplies' ramp in the wake benches and the model's pulse
+  deck, which holds the steps short there and nowhere else. With these, wake_hi, wake_lo and the
+  model bench ran at the four corners, and the model bench on the range-bank fault at the four
+  corners (`signoff sim`), before the clean-clone run of docs/ci-times.md.
