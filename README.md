@@ -62,53 +62,54 @@ latch, so it trips while every shifter can still flip; it releases 40 to 80 mV h
 
 ## Results
 
-The table below is from a clean-clone run of `.ci/run` on commit 49a09ef (`signoff run
+The table below is from a clean-clone run of `.ci/run` on commit baf1503 (`signoff run
 signoff/stim.toml`, the whole sign-off, all four corners, 30 mismatch samples at tt where a row
-asks), read from build/signoff/stim/spec/values.csv, after the bias repair and the hold strobe: spec 41 of 41
-items passed. The core is simulated from its extraction (capacitance only), the other blocks
+asks), read from build/signoff/stim/spec/values.csv: spec 41 of 41 items passed, faults 3 of 3.
+The pixel is simulated from its drawn tile's extraction (capacitance only), the other blocks
 from their schematics with estimated wire loads; the tool labels every row 'schematic'
 (signoff/pending, tool row). Corners: tt (tt, 3.3 V, 27 C, VDDL 1.2 V); slow (ss, 3.0 V, 0 C,
 rppd bcs, VDDL 1.08 V); fast (ff, 3.6 V, 85 C, rppd wcs, VDDL 1.32 V); skew (sf, 3.6 V, 0 C,
-VDDL 1.08 V). Every row is met.
+VDDL 1.08 V). Every row is met, and every locked row at least 2.5 times inside its limit (the
+loop's phase margin, a floor, is 87.4 deg against 60).
 
 | row | limit | bench | tt | slow | fast | skew |
 |---|---|---|---|---|---|---|
-| charge imbalance, 100 uA range, % | <= 0.5 | pulse_hi | 0.0025 | 0.0018 | 0.0040 | 0.0041 |
-| charge imbalance, 25 uA range, % | <= 0.5 | pulse_lo | 0.0141 | 0.0134 | 0.0146 | 0.0171 |
-| imbalance in 4 mismatch samples, 100 / 25 uA, % (own rows) | <= 0.5 | pulse_hi, pulse_lo | 0.0012 to 0.0027 / 0.0126 to 0.0143 | | | |
-| residual double-layer voltage, 100 uA range, mV | <= 2 | pulse_hi | 0.0271 | 0.0351 | 0.0228 | 0.0252 |
-| residual double-layer voltage, 25 uA range, mV | <= 2 | pulse_lo | 0.0053 | 0.0064 | 0.0045 | 0.0047 |
-| droop over a 100 uA phase, % | <= 1 | pulse_hi | 0.0090 | 0.0143 | 0.0060 | 0.0084 |
-| rise, stretch, 100 uA range, us | <= 2 | pulse_hi | 0.039 | 0.038 | 0.042 | 0.036 |
-| rise, stretch, 25 uA range, us | <= 2 | pulse_lo | 0.067 | 0.063 | 0.077 | 0.062 |
-| cathodic charge at full scale, 100 uA range (function_typ), nC | 10 +- 5 %, tt | pulse_hi | 10.006 | | | |
+| charge imbalance, 100 uA range, % | <= 0.5 | pulse_hi | 0.0018 | 0.0113 | 0.0013 | 0.0005 |
+| charge imbalance, 25 uA range, % | <= 0.5 | pulse_lo | 0.0118 | 0.0122 | 0.0143 | 0.0151 |
+| imbalance in 4 mismatch samples, 100 / 25 uA, % (own rows) | <= 0.5 | pulse_hi, pulse_lo | 0.0005 to 0.0031 / 0.0113 to 0.0125 | | | |
+| residual double-layer voltage, 100 uA range, mV | <= 2 | pulse_hi | 0.0293 | 0.0410 | 0.0241 | 0.0270 |
+| residual double-layer voltage, 25 uA range, mV | <= 2 | pulse_lo | 0.0056 | 0.0066 | 0.0046 | 0.0049 |
+| droop over a 100 uA phase, % | <= 1 | pulse_hi | 0.0153 | 0.0304 | 0.0101 | 0.0144 |
+| rise, stretch, 100 uA range, us | <= 2 | pulse_hi | 0.039 | 0.038 | 0.043 | 0.035 |
+| rise, stretch, 25 uA range, us | <= 2 | pulse_lo | 0.067 | 0.062 | 0.073 | 0.059 |
+| cathodic charge at full scale, 100 uA range (function_typ), nC | 10 +- 5 %, tt | pulse_hi | 10.008 |  |  |  |
 | pulse function (function_ok) | = 1 | pulse_hi | 1 | 1 | 1 | 1 |
-| INL, 100 uA range, % FS | <= 1 | dc | 0.023 | 0.005 | 0.096 | 0.040 |
-| INL, 25 uA range, % FS | <= 1 | dc | 0.062 | 0.017 | 0.169 | 0.084 |
-| range ratio | 4.00 +- 1 % | dc | 3.9993 | 3.9997 | 3.9935 | 3.9996 |
-| range ratio in 30 mismatch samples | 4.00 +- 1 % | mc | 3.9882 to 4.0112 | | | |
-| supply current between pulses, VIN = 0, clock watchdog included, uA | <= 100, tt | idle | 20.22 | | | |
-| loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V), deg | >= 60 | loop | 88.6 | 89.3 | 87.7 | 88.5 |
-| loop phase margin, 25 uA range, deg | >= 60 | loop | 87.9 | 88.8 | 87.0 | 87.8 |
-| model phase charge against transistors, 100 uA range, % | <= 2 | model | 0.0043 | 0.0054 | 0.0049 | 0.0047 |
-| model phase charge against transistors, 25 uA range, % | <= 2 | model | 0.0052 | 0.0052 | 0.0052 | 0.0055 |
-| model range ratio (own row) | 4.00 +- 1 % | model | 3.9993 | 3.9998 | 3.9935 | 3.9996 |
-| pixel asleep, uA (own row) | <= 0.5 | idle | 0.0748 | 0.0697 | 0.0847 | 0.0731 |
-| row between pulses, uA (own row) | <= 20, tt | idle | 18.95 | | | |
-| woken pulse margin, 100 / 25 uA (own rows) | <= 1 | wake_hi, wake_lo | 4e-06 / 0.0087 | 4e-06 / 0.011 | 0 / 0.0057 | 0.00017 / 0.0032 |
-| held VIN move, 100 / 25 uA, mV (own rows) | <= 1 | wake_hi, wake_lo | 0.009 / 0.009 | 0.578 / 0.578 | 0.178 / 0.178 | 0.010 / 0.010 |
-| VIN charge to the sampling instant, 100 / 25 uA, pC (own rows) | <= 0.1 | wake_hi, wake_lo | 0.053 / 0.053 | 0.049 / 0.049 | 0.059 / 0.059 | 0.054 / 0.054 |
+| INL, 100 uA range, % FS | <= 1 | dc | 0.012 | 0.006 | 0.072 | 0.036 |
+| INL, 25 uA range, % FS | <= 1 | dc | 0.033 | 0.005 | 0.151 | 0.064 |
+| range ratio | 4.00 +- 1 % | dc | 4.0003 | 4.0004 | 3.9985 | 4.0003 |
+| range ratio in 30 mismatch samples | 4.00 +- 1 % | mc | 3.9861 to 4.0132 | | | |
+| supply current between pulses, VIN = 0, clock watchdog included, uA | <= 100, tt | idle | 20.22 |  |  |  |
+| loop phase margin, 100 uA range (worst of VIN 0.05, 0.5, 1.0 V), deg | >= 60 | loop | 89.6 | 90.2 | 88.8 | 89.6 |
+| loop phase margin, 25 uA range, deg | >= 60 | loop | 88.3 | 89.2 | 87.4 | 88.3 |
+| model phase charge against transistors, 100 uA range, % | <= 2 | model | 0.0037 | 0.0055 | 0.0047 | 0.0042 |
+| model phase charge against transistors, 25 uA range, % | <= 2 | model | 0.0055 | 0.0056 | 0.0052 | 0.0058 |
+| model range ratio (own row) | 4.00 +- 1 % | model | 4.0004 | 4.0006 | 3.9984 | 4.0003 |
+| pixel asleep, uA (own row) | <= 0.5 | idle | 0.0747 | 0.0696 | 0.0846 | 0.0730 |
+| row between pulses, uA (own row) | <= 20, tt | idle | 18.95 |  |  |  |
+| woken pulse margin, 100 / 25 uA (own rows) | <= 1 | wake_hi, wake_lo | 2e-05 / 0.0051 | 1.1e-05 / 0.0079 | 2e-05 / 0.0033 | 2e-05 / 0.0027 |
+| held VIN move, 100 / 25 uA, mV (own rows) | <= 1 | wake_hi, wake_lo | 0.155 / 0.432 | 0.580 / 0.580 | 0.300 / 0.506 | 0.174 / 0.448 |
+| VIN charge to the sampling instant, 100 / 25 uA, pC (own rows) | <= 0.1 | wake_hi, wake_lo | 0.038 / 0.038 | 0.034 / 0.035 | 0.044 / 0.044 | 0.039 / 0.039 |
 
-The same run gives: full-scale sigma/mean 0.19 % (100 uA) and 0.28 % (25 uA) over 30 samples;
+The same run gives: full-scale sigma/mean 0.19 % (100 uA) and 0.32 % (25 uA) over 30 samples;
 seq_bench 0 failures, seq_reset 0 unknown outputs; flow 0 route violations, slack 0.435 ns
 (slow) and 0.151 ns (fast); watchdog trips 5.33 to 5.91 us (stopped high or low) and 4.83 to
-5.29 us (held at VDDL/2); rppd unit sigma/mean 0.087 %, OTA offset sigma 1.02 mV. The older
-schematic-core figures below predate the split and were not rerun.
+5.29 us (held at VDDL/2); rppd unit sigma/mean 0.087 %, OTA offset sigma 1.02 mV. Mismatch at
+slow and fast on the tile, outside CI, is in docs/review.md (R30). The older schematic-core
+figures below predate the split and were not rerun.
 
-Full-scale currents (dc, extracted, the clean-clone whole run of commit 49a09ef): 100.04 / 25.015
-uA at tt, 111.60 / 27.90 at slow, 89.98 / 22.53 at fast, 100.48 / 25.12 at skew. The absolute
-amplitude follows rppd's sheet resistance; the specification sets no absolute accuracy, and the charges in brackets are not held to the
-typical row. At VIN = 0 the channel carries 0.70 nA (tt) to 3.0 nA (fast) on the 100 uA range.
+Full-scale currents (dc, the same run): 100.06 / 25.013 uA at tt, 111.62 / 27.90 at slow,
+89.99 / 22.51 at fast, 100.50 / 25.12 at skew. The absolute amplitude follows rppd's sheet
+resistance; the specification sets no absolute accuracy. At VIN = 0 the channel carries 0.70 nA (tt) to 3.0 nA (fast) on the 100 uA range.
 Rows of the project's own in the same run: rppd unit sigma/mean 0.087 % (budget 0.1 %) and OTA
 offset sigma 1.02 mV (budget 3 mV), 30 samples each, on the blocks' schematics.
 

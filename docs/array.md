@@ -113,6 +113,11 @@ measured from the cathodic edge) gave 1.00, 8.79 and 305 mV on VBP, VCP and VCN 
 
 ## Not run
 
+The bench on the drawn pixel tile (`signoff sim signoff/stim.toml array --corner tt --samples 0`,
+the eight whole pixels from the tile's extraction) was started on the final tile and had not
+finished when this change closed; the figures above are the drawn core's (signoff/pending,
+array.tile_run).
+
 The slow corner of the 32-pixel bench before the repair was stopped after nearly three hours to
 free the machine and not run again; the one after the repair is above.
 With all eight whole pixels at full scale (`--at code_min=255`, tt, before the repair) the lines

@@ -66,32 +66,34 @@ together.
 
 ## Clean-clone CI
 
-`.ci/run` on a fresh clone of commit c29ec3a, with nothing else running on the eight cores, took
-28 min 20 s (1700 s) and ended SIGNOFF PASS on both configurations: pytest 11 s, the spec check
-1372 s, the faults 277 s and stim_core.toml about 40 s. The same run of commit 49a09ef (only
-documents, plots and signoff/pending's text differ) took 31 min 27 s beside the 32-pixel array
-bench at slow, which held one core throughout, with values.csv the same to the digit. Each
-bench's wall time a run in the idle-machine run, from the run folders' command and log times:
+`.ci/run` on a fresh clone of commit baf1503 (the drawn tile) took 26 min 5 s (1565 s) and ended
+SIGNOFF PASS on both configurations: pytest 97 tests in 11 s, the spec check of stim.toml 1262
+s, its faults 239 s and stim_pixel.toml (DRC, LVS, LEF and extraction of the tile and the strip
+of four, the loop at four corners, the layout fault) about 90 s. The 32-pixel array bench ran
+beside it at the lowest priority (nice 19), holding a core only where the run left one idle.
+Each bench's wall time a run, from the run folders' command and log times:
 
 | bench | runs | s a run | minutes |
 |---|---|---|---|
-| pulse_hi | 4 corners, 4 samples at tt | 286 to 325 | 15 |
-| pulse_lo | 4 corners, 4 samples at tt | 280 to 317 | 15 |
-| wake_hi | 4 corners | 191 (fast) to 436 (slow) | 18 |
-| wake_lo | 4 corners | 185 (fast) to 415 (slow) | 18 |
-| idle | 4 corners | 362 to 475 | 15 |
-| model | 4 corners | 97 to 121 | 8 |
-| flow | once | 74 | 5 |
-| loop | 4 corners | 18 to 23 | 2 |
-| dc | 4 corners | 9 to 11 | 2 |
-| mc | 30 samples at tt | 6 to 9 | 2 |
-| blocks_wdog | 4 corners | 8 to 9 | 2 |
+| pulse_hi | 4 corners, 4 samples at tt | 261 to 311 | 15 |
+| pulse_lo | 4 corners, 4 samples at tt | 260 to 311 | 15 |
+| wake_hi | 4 corners | 160 (skew) to 391 (fast) | 18 |
+| wake_lo | 4 corners | 150 (tt) to 374 (fast) | 18 |
+| idle | 4 corners | 338 to 407 | 15 |
+| model | 4 corners | 99 to 122 | 8 |
+| flow | once | 88 | 5 |
+| loop | 4 corners | 23 to 26 | 2 |
+| dc | 4 corners | 9 to 10 | 2 |
+| mc | 30 samples at tt | 7 to 10 | 2 |
+| blocks_wdog | 4 corners | 10 to 11 | 2 |
 | seq, blocks_rppd_unit, blocks_ota_offset | once, 30, 30 | 1 or less | 2, 1, 1 |
-| faults: range_leg_parallel (model, 4 corners), ota_comp_cap_small (loop), seq_dead_cycle_dropped | | 275, 64, 1 | - |
+
+The earlier run of commit c29ec3a (the drawn core, before the tile) took 28 min 20 s on an idle
+machine, with the spec check at 1372 s and the faults at 277 s.
 
 The spec check starts its runs in the order of its rows, the locked ones first, so the eight
 mismatch samples of the pulse benches (own rows) start last and end the check. The idle bench,
 100 us of five extracted channels' worth of devices (9,366 circuit equations), took 334 s alone at
 tt on an idle machine (11,228 time points, 3.4 Newton iterations a point, two thirds of the time
-in the devices' load), against the 88 s recorded above for an earlier form of it. What made it
-slower was not found.
+in the devices' load), against the 88 s recorded above for an earlier form of it, both on the
+drawn core. What made it slower was not found.

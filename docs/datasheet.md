@@ -94,44 +94,44 @@ The four corners of the characterisation are tt (tt devices, 3.3 V, 27 C, VDDL 1
 
 Minimum, typical (tt) and maximum over the four corners. Unless a row says otherwise, each
 figure is from the whole sign-off run of a clean clone's `.ci/run` (`signoff run
-signoff/stim.toml`, commit 49a09ef, its run folders and values.csv), with stim_core simulated
-from its extracted layout (capacitance only) and the other cells from their schematics with
-estimated wire loads. Full scale is VIN = 1.000 V.
+signoff/stim.toml`, commit baf1503, its run folders and values.csv), with the pixel simulated
+from its drawn tile's extraction (capacitance only) and the other cells from their schematics
+with estimated wire loads. Full scale is VIN = 1.000 V.
 
 | parameter | condition | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|
-| full-scale current | 100 uA range | 89.98 | 100.04 | 111.60 | uA | dc |
-| full-scale current | 25 uA range | 22.53 | 25.015 | 27.90 | uA | dc |
-| range ratio | | 3.9935 | 3.9993 | 3.9997 | | dc |
-| INL | 100 uA range | 0.005 | 0.023 | 0.096 | % FS | dc |
-| INL | 25 uA range | 0.017 | 0.062 | 0.169 | % FS | dc |
+| full-scale current | 100 uA range | 89.99 | 100.06 | 111.62 | uA | dc |
+| full-scale current | 25 uA range | 22.51 | 25.013 | 27.90 | uA | dc |
+| range ratio | | 3.9985 | 4.0003 | 4.0004 | | dc |
+| INL | 100 uA range | 0.006 | 0.012 | 0.072 | % FS | dc |
+| INL | 25 uA range | 0.005 | 0.033 | 0.151 | % FS | dc |
 | current at VIN = 0 | 100 / 25 uA range | 0.48 / 0.12 | 0.70 / 0.18 | 2.96 / 0.88 | nA | dc |
-| charge imbalance | 100 uA range, full scale | 0.0018 | 0.0025 | 0.0041 | % | pulse_hi |
-| charge imbalance | 25 uA range, full scale | 0.0134 | 0.0141 | 0.0171 | % | pulse_lo |
-| cathodic phase charge | 100 uA range, full scale | 9.00 | 10.006 | 11.16 | nC | pulse_hi |
-| residual double-layer voltage | 500 us after shorting begins, 100 / 25 uA | 0.023 / 0.0045 | 0.027 / 0.0053 | 0.035 / 0.0064 | mV | pulse_hi, pulse_lo |
-| droop over a phase | 100 uA range | 0.0060 | 0.0090 | 0.0143 | % | pulse_hi |
-| rise to 90 % and settled | 100 / 25 uA range | 0.036 / 0.062 | 0.039 / 0.067 | 0.042 / 0.077 | us | pulse_hi, pulse_lo |
-| loop phase margin | 100 / 25 uA, VIN 0.05 to 1.0 V | 87.7 / 87.0 | 88.6 / 87.9 | 89.8 / 89.8 | deg | loop |
+| charge imbalance | 100 uA range, full scale | 0.0005 | 0.0018 | 0.0113 | % | pulse_hi |
+| charge imbalance | 25 uA range, full scale | 0.0118 | 0.0118 | 0.0151 | % | pulse_lo |
+| cathodic phase charge | 100 uA range, full scale | 9.00 | 10.008 | 11.16 | nC | pulse_hi |
+| residual double-layer voltage | 500 us after shorting begins, 100 / 25 uA | 0.024 / 0.0046 | 0.029 / 0.0056 | 0.041 / 0.0066 | mV | pulse_hi, pulse_lo |
+| droop over a phase | 100 uA range | 0.0101 | 0.0153 | 0.0304 | % | pulse_hi |
+| rise to 90 % and settled | 100 / 25 uA range | 0.035 / 0.059 | 0.039 / 0.067 | 0.043 / 0.073 | us | pulse_hi, pulse_lo |
+| loop phase margin | 100 / 25 uA, VIN 0.05 to 1.0 V | 88.8 / 87.4 | 89.6 / 88.3 | 90.2 / 89.2 | deg | loop |
 | shorting switch resistance | each | 404 | 511 | 688 | Ohm | model (fit of the dc grid) |
-| supply current between pulses | VIN = 0, VDDH and VDDL, clock watchdog included, pixel asleep | 19.34 | 20.22 | 21.05 | uA | idle |
-| pixel asleep | from VDDH, VIN = 0 and 1.0 V, both ranges | 0.069 | 0.075 | 0.085 | uA | idle |
+| supply current between pulses | VIN = 0, VDDH and VDDL, clock watchdog included, pixel asleep | 19.35 | 20.22 | 21.05 | uA | idle |
+| pixel asleep | from VDDH, VIN = 0 and 1.0 V, both ranges | 0.070 | 0.075 | 0.085 | uA | idle |
 | row between pulses | bias, seven shifters, detector, IBIAS included | 18.11 | 18.95 | 19.88 | uA | idle |
-| charge a wake draws from VIN | WAKE to the sampling instant, through 10 kOhm and a sample switch, codes 1 to 255 | 0.049 | 0.053 | 0.059 | pC | wake_hi, wake_lo |
-| VIN moved after the sampling instant | 2 pF passive hold, to the end of the anodic phase, codes 1 to 255 | 0.0092 | 0.0092 | 0.578 | mV | wake_hi, wake_lo |
-| full-scale sigma / mean | 30 mismatch samples, 100 / 25 uA | | 0.19 / 0.28 | | % | mc (tt) |
-| range ratio under mismatch | 30 samples | 3.9882 | | 4.0112 | | mc (tt) |
-| imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0012 / 0.0126 | | 0.0027 / 0.0143 | % | pulse_hi, pulse_lo (tt) |
+| charge a wake draws from VIN | WAKE to the sampling instant, through 10 kOhm and a sample switch, codes 1 to 255 | 0.034 | 0.038 | 0.044 | pC | wake_hi, wake_lo |
+| VIN moved after the sampling instant | 2 pF passive hold, to the end of the anodic phase, codes 1 to 255 | 0.155 | 0.432 | 0.580 | mV | wake_hi, wake_lo |
+| full-scale sigma / mean | 30 mismatch samples, 100 / 25 uA | | 0.19 / 0.32 | | % | mc (tt) |
+| range ratio under mismatch | 30 samples | 3.9861 | | 4.0132 | | mc (tt) |
+| imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0005 / 0.0113 | | 0.0031 / 0.0125 | % | pulse_hi, pulse_lo (tt) |
 | VDDL-absent threshold | VDDL falling | 0.629 | 0.753 | 0.843 | V | blocks_vddl_det (schematic) |
 | VDDL-absent threshold | VDDL rising | 0.712 | 0.812 | 0.892 | V | blocks_vddl_det (schematic) |
-| clock-loss trip | after the last clock edge, clock stopped high / low | 5.59 / 5.33 | 5.88 / 5.48 | 5.91 / 5.79 | us | blocks_wdog (schematic) |
+| clock-loss trip | after the last clock edge, clock stopped high / low | 5.60 / 5.33 | 5.89 / 5.48 | 5.91 / 5.79 | us | blocks_wdog (schematic) |
 | clock watchdog current | clock running | 0.80 | 0.90 | 0.95 | uA | blocks_wdog (schematic) |
-| model against transistors | phase charge at full scale, 100 / 25 uA | 0.0043 / 0.0052 | 0.0043 / 0.0052 | 0.0054 / 0.0055 | % | model |
+| model against transistors | phase charge at full scale, 100 / 25 uA | 0.0037 / 0.0052 | 0.0037 / 0.0055 | 0.0055 / 0.0058 | % | model |
 
 The VDDL-absent thresholds are from `signoff sim signoff/stim.toml blocks_vddl_det --corner
 tt,slow,fast,skew` (not part of the whole run); the rest are from the whole run. The wake rows'
-VIN move is largest at slow (0.578 mV, signoff/pending, the VIN pin's current at slow) and
-0.178 mV at fast.
+VIN move is largest at slow (0.580 mV, signoff/pending, the VIN pin's current at slow) and
+0.506 mV at fast.
 
 Imbalance figures below about 0.002 % lie at the level of the transient's own numerical error:
 tying the sequencer's CLKOK high through a kit cell in place of a direct connection moved the
@@ -139,7 +139,7 @@ tying the sequencer's CLKOK high through a kit cell in place of a direct connect
 0.0013 %, with every other figure unchanged to the digits shown.
 
 A run named model is the model bench of the same whole run: its fit of the DC grid of the
-channel (extracted core) at each corner. A run named blocks_* is `signoff sim
+channel (extracted pixel) at each corner. A run named blocks_* is `signoff sim
 signoff/stim.toml BENCH --corner tt,slow,fast,skew` on the block's schematic alone.
 
 The amplitude follows the rppd sheet resistance, which the kit moves by about 10 % at its
@@ -300,5 +300,5 @@ cells are not drawn.
 
 The plots of this datasheet are made by docs/plot_datasheet.py (`make plots`) and
 layout/plot.py. The transfer, pulse and imbalance plots now shown were made by docs/plot_datasheet.py from the
-run folders and values.csv of the clean-clone whole run of commit 49a09ef (dc and pulse_hi at tt,
+run folders and values.csv of the clean-clone whole run of commit baf1503 (dc and pulse_hi at tt,
 every corner for the imbalance).

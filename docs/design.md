@@ -505,15 +505,18 @@ source, and the mirror's strap is fed from both ends, so that the fingers see on
 
 A resistance-and-capacitance extraction of the tile (a scratch copy of signoff/stim.toml with
 parasitics = "rc" for stim_pixel, `signoff sim ... dc mc --corner tt`, outside CI) agrees with
-the capacitance-only one, which signs the rows, within 0.05 %:
+the capacitance-only one, which signs the rows (the clean-clone run of commit baf1503), within
+0.05 %:
 
 | figure, tt | capacitance only | with resistance | difference |
 |---|---|---|---|
 | full scale, 100 uA range, uA | 100.06 | 100.02 | -0.040 % |
 | full scale, 25 uA range, uA | 25.013 | 25.006 | -0.028 % |
-| range ratio | 4.0003 | 3.9999 | -0.010 % |
-| mc range ratio, lowest / highest of 30 | 3.9863 / 4.0093 | 3.9859 / 4.0088 | -0.010 / -0.012 % |
-| mc full scale sigma, 100 / 25 uA range, uA | 0.232 / 0.0806 | 0.232 / 0.0806 | 0 |
+| range ratio | 4.0003 | 3.9998 | -0.012 % |
+| mc range ratio, lowest / highest of 30 | 3.9861 / 4.0132 | 3.9858 / 4.0127 | -0.008 / -0.012 % |
+| mc full scale, 100 uA range, lowest / highest, uA | 99.545 / 100.296 | 99.498 / 100.25 | -0.047 / -0.046 % |
+| mc full scale, 25 uA range, lowest / highest, uA | 24.824 / 25.138 | 24.817 / 25.13 | -0.028 / -0.032 % |
+| mc full scale sigma, 100 / 25 uA range, uA | 0.194 / 0.0798 | 0.194 / 0.0798 | 0 |
 
 The first drawing read 0.41 % low on the 100 uA range's full scale with resistance: single via
 cuts and 0.2 um risers on the legs' returns, and the pin at the far end of the VSS rail, behind
@@ -525,4 +528,5 @@ The tile measures 162.0 x 144.5 um, 23,406 um2 (stim_pixel.area_um2 from LVS), w
 25,000 um2 budget; the 16,900 um2 stretch is not met (signoff/pending). The range legs (155 um
 bars) set the width, the sink's two 22 um rows and the mirror's one most of the height. A tile at
 the stretch needs the matched devices at about two thirds of their area, and mc's range ratio at
-fast already sits at a margin of 2.7 with today's areas.
+fast already sits at a margin of 2.6 with today's areas (3.9848, `signoff sim signoff/stim.toml
+mc --corner slow,fast`, 30 samples on the tile).

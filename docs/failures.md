@@ -463,7 +463,8 @@ from the schematic unless said otherwise.
   diode: the chain's copy error at 25 uA is 0.157 % against 0.031 % at 100 uA
   (blocks_mirror_chain), which moves the ratio down by about 0.13 % at that corner alone.
 - Fix: VCN's diode at 0.5u/5u (1.53 V to 1.37 V at tt): mc's worst sample at fast 3.9851, a margin
-  of 2.7; the sink's output resistance at SNK = 1.1 V falls to 10.7 MOhm at slow, above the
+  of 2.7 (3.9848, 2.6, on the final tile, whose extraction orders the devices, and so the samples'
+  draws, differently); the sink's output resistance at SNK = 1.1 V falls to 10.7 MOhm at slow, above the
   10 MOhm that the imbalance budget asks.
 
 ## 45. Neighbouring rails kicked the bias lines and the held VIN
