@@ -17,10 +17,11 @@ on VINs held passively from there, lose at most 0.017 of their budget, and the h
 at most 0.58 mV (wake benches). The watchdog now sees the clock through one Schmitt receiver, which
 also clocks the sequencer. All 32 pixels of a row wake and switch together, so each pixel
 holds its own bias lines (1.36, 1.36 and 2.04 pF on VBP, VCP and VCN) and the mirrors' cascodes
-are small: with 32 pixels on the row's lines the bias lines move at most 26.6 mV at tt and
-22.3 mV at slow, where they moved up to 587 mV before at tt (array bench, extracted core). The
-core with its sleep devices is drawn by a Magic script, passes DRC and LVS, and every bench
-that uses it simulates its extraction; the pixel's decoupling capacitors are not drawn yet. docs/design.md holds the arithmetic,
+are small: with 32 pixels on the row's lines the bias lines move at most 30.8 mV at tt on the
+drawn tile (26.6 mV at tt and 22.3 mV at slow on the earlier drawn core), where they moved up to
+587 mV before the repair (array bench). The whole pixel, with its decoupling capacitors, is one
+drawn tile of 23,406 um2 that abuts along a row; it passes DRC, LVS and the LEF check, and every
+bench that uses it simulates its extraction. docs/design.md holds the arithmetic,
 docs/datasheet.md the datasheet, docs/array.md a row of 32 pixels pulsing together. What is not met or not built stands in `signoff/pending`.
 
 ## Block diagram

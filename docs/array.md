@@ -111,12 +111,36 @@ The reduced pixels carry 103 uA in the cathodic phase (reduced_ua).
 The eight-pixel bench before it (8 whole pixels, the switch gates of 24 more as kit devices,
 measured from the cathodic edge) gave 1.00, 8.79 and 305 mV on VBP, VCP and VCN at tt.
 
-## Not run
+## On the drawn tile
 
-The bench on the drawn pixel tile (`signoff sim signoff/stim.toml array --corner tt --samples 0`,
-the eight whole pixels from the tile's extraction) was started on the final tile and had not
-finished when this change closed; the figures above are the drawn core's (signoff/pending,
-array.tile_run).
+The same deck with the eight whole pixels simulated from the drawn tile's extraction (`signoff
+sim signoff/stim.toml array --corner tt --samples 0 --out build/array_tile`, the tile of commit
+40da1e6, which later commits do not change, and the simulator options of that commit, without
+rshunt and cshunt), read from its run.log. It took 1 h 49 min of wall time on one core, of which
+32 min paused for a clean-clone run and the rest partly at the lowest priority beside others.
+
+| bias line, largest move from WAKE to 30 us into shorting, tt | drawn core, after the repair | drawn tile | limit |
+|---|---|---|---|
+| VBP, mV (vbp_dev_mv) | 26.6, 23 ns after WAKE | 30.8, 139 ns after WAKE | 50 |
+| VCP, mV (vcp_dev_mv) | 12.6, 13 ns after WAKE | 12.6, 13 ns after WAKE | 50 |
+| VCN, mV (vcn_dev_mv) | 21.3, 49 ns after WAKE | 17.0, 49 ns after WAKE | 50 |
+
+| pixel | code | imbalance, %, core / tile | net charge, pC, core / tile | rise, us, core / tile |
+|---|---|---|---|---|
+| 0 | 1 | 0.427 / 0.362 | -0.171 / -0.144 | 0.851 / 0.681 |
+| 1 | 2 | 0.226 / 0.195 | -0.180 / -0.154 | 0.524 / 0.450 |
+| 2 | 4 | 0.123 / 0.108 | -0.195 / -0.170 | 0.321 / 0.270 |
+| 3 | 16 | 0.0403 / 0.0364 | -0.254 / -0.229 | 0.130 / 0.126 |
+| 4 | 64 | 0.0152 / 0.0142 | -0.381 / -0.358 | 0.068 / 0.066 |
+| 5 | 128 | 0.0099 / 0.0094 | -0.496 / -0.470 | 0.051 / 0.050 |
+| 6, 7 | 255 | 0.0025 / 0.0011 | -0.250 / +0.110 | 0.038 / 0.040 |
+
+On the tile the largest residual of the eight is 0.029 mV, the row draws 18.95 uA between pulses
+and each pixel asleep 0.0746 uA, and the reduced pixels (schematics, as before) carry 103 uA in
+the cathodic phase. VBP's largest move grew from 26.6 to 30.8 mV and now comes 139 ns after WAKE;
+every line stays inside its 50 mV. The slow corner was not run on the tile.
+
+## Not run
 
 The slow corner of the 32-pixel bench before the repair was stopped after nearly three hours to
 free the machine and not run again; the one after the repair is above.

@@ -157,8 +157,9 @@ A full-scale pulse on the 100 uA range at 20 Hz adds the phases' own 100 uA x 3.
 20 Hz = 1.3 uW, and the 222 cycles awake, with the OTA's 33 uA and M_SET's branch and its copy
 (2 x 100 uA), another 3.4 uW: about 7 uW a pixel at full scale, 7 mW for 32 x 32 pixels. These
 are hand calculations from idle and blocks_vccs at tt (schematic OTA current). The array bench
-(docs/array.md, `make array`, tt and slow, extracted core) measures a row of eight pixels
-between pulses at 18.95 uA for the row and 0.0746 uA a pixel at tt.
+(docs/array.md, `make array`, tt on the drawn tile) measures a row of 32 pixels between pulses
+at 18.95 uA for the row and 0.0746 uA a pixel at tt, and the bias lines' largest move with all of
+them pulsing at 30.8 mV (VBP), against 50 mV.
 
 ## Pulse timing
 
