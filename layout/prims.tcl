@@ -154,23 +154,24 @@ proc trunk {net x a b {w 0.2}} {
     }
 }
 
-# draws each track of a channel between its outermost risers, rails left to rail; widths
-# holds the wide ones
-proc tracks {channel {skip {}} {widths {}}} {
-    global ends
+# draws each track of a channel, other than its rails, between its outermost risers
+proc tracks {channel} {
+    global ends widths rails
     dict for {net yt} $channel {
-        if {$net in $skip || ![dict exists $ends "$net@$yt"]} continue
-        set hw [expr {[dict exists $widths $net] ? [dict get $widths $net] / 2.0 : 0.12}]
+        if {"$net@$yt" in $rails || ![dict exists $ends "$net@$yt"]} continue
+        set hw [expr {[dict get $widths "$net@$yt"] / 2.0}]
         set xs [dict get $ends "$net@$yt"]
         rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$yt - $hw}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$yt + $hw}]
     }
 }
 
-# channel from a base y and a pitch, nets listed bottom up; NET:W spaces a track W wide.
-# Returns the channel; its top is in the global ytop.
+# channel from a base y and a pitch, nets listed bottom up; NET:W makes a track W wide.
+# Returns the channel; its top is in the global ytop, each track's width in widths.
+set widths {}
+set rails {}
 proc channel {y0 pitch nets} {
-    global ytop
+    global ytop widths
     set channel {}
     set y $y0
     foreach entry $nets {
@@ -178,16 +179,20 @@ proc channel {y0 pitch nets} {
         if {$w eq ""} { set w 0.24 }
         set y [expr {$y + $w / 2.0}]
         dict set channel $net $y
+        dict set widths "$net@$y" $w
         set y [expr {$y + $w / 2.0 + $pitch - 0.24}]
     }
     set ytop [expr {$y - $pitch + 0.24}]
     return $channel
 }
 
-# metal3 track across the whole tile
-proc rail {channel net x1 x2 w} {
+# metal3 track from x1 to x2 at its channel width, which tracks then leaves alone
+proc rail {channel net x1 x2} {
+    global widths rails
     set yt [dict get $channel $net]
+    set w [dict get $widths "$net@$yt"]
     rect metal3 $x1 [expr {$yt - $w / 2.0}] $x2 [expr {$yt + $w / 2.0}]
+    lappend rails "$net@$yt"
 }
 
 # Common-centroid rows of nf=1 fingers: pairs around shared drains after the pattern's letters,
@@ -298,16 +303,11 @@ proc mim {name u nx ny x y side {x1 ""} {x2 ""}} {
     return [list $y5 $y6]
 }
 
-# metal4 drop from a MIM bar at x, y to a track: via4 on the bottom plate's bar, or TopVia1 and
-# a metal5 pad under the top plate's bar
+# metal4 drop from a MIM bar at x, y to a track, tied to the bar as tie does
 proc drop {net x y channel plate {w 0.6}} {
     global ends
     set yt [dict get $channel $net]
-    if {$plate eq "top"} {
-        rect metal5 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
-        cut via5 $x $y 0.31
-    }
-    cut via4 $x $y
+    tie $x $y $plate
     rect metal4 [expr {$x - $w / 2}] [expr {min($y, $yt) - 0.3}] [expr {$x + $w / 2}] [expr {max($y, $yt) + 0.3}]
     cut via3 $x $yt
     dict lappend ends "$net@$yt" $x

@@ -262,17 +262,16 @@ drop VSS 100.0 $y6 $low top
 # rails and pins
 set pins {VDDH VSS VIN VBP VCP VCN VBPS VNS RNG RNGB PCHB PREFB NCH NREF SHB WAKE WAKEB CH REF}
 foreach net {VSS RNG RNGB VNS VCN NCH NREF} {
-    rail $low $net 0 $width [expr {$net eq "VSS" ? 2.0 : 0.24}]
+    rail $low $net 0 $width
 }
 foreach net {VDDH PCHB PREFB SHB VCP VBP VBPS WAKE WAKEB} {
-    rail $high $net 0 $width [expr {$net eq "VDDH" ? 1.2 : 0.24}]
+    rail $high $net 0 $width
 }
 # VIN's pin at the tile's left
 dict lappend ends "VIN@[dict get $high VIN]" 1.5
-tracks $low {VSS RNG RNGB VNS VCN NCH NREF}
-tracks $mid
-tracks $high {VDDH PCHB PREFB SHB VCP VBP VBPS WAKE WAKEB}
-tracks $ota {} {VSS 1.0}
+foreach channel [list $low $mid $high $ota] {
+    tracks $channel
+}
 
 # ports, in subcircuit order: a rail is its pin; VIN, CH and REF are pins at their tracks' left
 # ends, and VSS is the star's landing on its rail, the ground that VIN is referred to. Their
