@@ -229,11 +229,9 @@ stage to the safe state (bridge off, shorting on, 25 uA range) and holds VGOOD l
 the sequencer. Its falling threshold comes from a replica of a shifter's latch, so it trips
 while every shifter can still flip. At the skew corner, on the extracted core, with the
 clock watchdog on the sequencer's clock pin, in both supply orders with 10 us and 1 ms ramps
-(power_up_h10u, _l10u, _h1m, _l1m), the largest tissue current was 7.3 pA, the N gates stayed
-below 58 mV, the double layer within 0.2 nV, and the sequencer held busy for 501.0 to 515.3 us
-after its release. A VDDL sag to 0.7 V in the middle of a cathodic phase (power_up_sag,
-skew) forced the safe state 11.1 ns after VDDL crossed 0.833 V. With VDDH up and VDDL absent the
-channel draws 104.4 uA from VDDH.
+(power_up_h10u, _l10u, _h1m, _l1m), the N gates stayed below 58 mV, and the sequencer held busy
+for 501.0 to 515.3 us after its release. A VDDL sag to 0.7 V in the middle of a cathodic phase
+(power_up_sag, skew) forced the safe state 11.1 ns after VDDL crossed 0.833 V.
 
 A reset (rst_n, VGOOD or CLKOK low) turns the bridge off and shorting on at once, without a
 clock, and holds busy for 500 cycles after its release, so a pulse cut short is never resumed.

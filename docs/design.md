@@ -168,8 +168,7 @@ so the edges stay close to those of a single device. When forced, the device fro
 supply is off, so a floating latch cannot open a current path (1.6 pA per shifter with VDDL at
 0 V at skew, blocks_vddl_det). N gates go low and P gates high. The shorting shifter takes SHORT
 through a kit inverter on VDDL and drives SHB from OUT, so its forced state is shorting on. The
-range shifter is forced too, to the 25 uA range, which gives it a defined state and keeps the
-channel's VDDH current with VDDL absent at about 106 uA with VIN = 1.0 V.
+range shifter is forced too, to the 25 uA range, which gives it a defined state.
 
 The detector copies the shifter's balance: two pull-downs with VDDL on their gates (0.26u and
 0.18u wide, L 0.45u) against one pull-up of 0.5u/20u, a ratio of 39 to 1, 0.73 of the shifter's

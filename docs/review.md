@@ -23,7 +23,7 @@ benches). The crossings are in docs/crossings.md.
 | R12 | A first-crossing rise would measure the wiring spike. | rise_us is the settling time into +-10 % of the value 50 us into the phase; the sink's own rise is printed beside it. | pulse benches, every corner (whole run): rise 0.036 to 0.042 us (100 uA) and 0.062 to 0.077 us (25 uA); sink_rise_us 0.044 to 0.079 us. | handled |
 | R13 | The mirrors' cascode gates are set for 111 uA, so at small currents the input cascodes leave saturation and the copy gain moves with amplitude. | Printed; VCN's diode lowered for the ratio at fast (docs/failures.md, entry 44), which lowered the low-code figures too; no further bias change made (see R22). | dc, every corner (whole run of commit baf1503): copy error at 2, 10 and 100 % of full scale, 100 uA range: 0.50, 0.18, 0.063 % (tt), 0.11, 0.062, 0.050 % (slow), 1.57, 0.79, 0.073 % (fast), 0.85, 0.43, 0.076 % (skew); 25 uA range: 0.69, 0.38, 0.055 % (tt), 0.22, 0.088, 0.041 % (slow), 1.85, 1.28, 0.11 % (fast), 1.12, 0.63, 0.068 % (skew). INL at most 0.15 % FS. | printed; the aim (0.2 % from 5 % of full scale) is open (signoff/pending) |
 | R14 | At the hot corners the OTA's output could not go low enough, so the loop stopped regulating at VIN = 0 and M_SET leaked up to 130 nA. | A class-A output stage on the OTA that reaches VSS (docs/failures.md, entry 10). | dc, every corner (whole run): current at VIN = 0 of 0.70, 0.48, 2.96, 2.28 nA (100 uA range) and 0.18, 0.12, 0.88, 0.57 nA (25 uA) at tt, slow, fast, skew; at most 3.6 nA at the crossings. | handled |
-| R15 | With VDDH up and VDDL at 0 V, the shifters' latches float near 2.2 V, their output stages draw 170 to 200 uA, and only chance keeps the bridge off. | The VDDL-absent detector, stim_vddl_det, forces every shifter's output gates to the safe state, and its VGOOD holds the sequencer in reset. | power_up_h10u, power_up_l10u, power_up_h1m, power_up_l1m (both supply orders, 10 us and 1 ms ramps), skew: largest tissue current 7.3 pA, double layer within 0.2 nV of 0 1 ms after the supplies settle, N gates at most 58 mV, P gate drive at most 0.42 V; VDDH current with VDDL absent 104.4 uA (VIN = 1.0 V on the forced 25 uA range); shorting on at the end and busy held 501.0 to 515.3 us after the sequencer's release. With VDDL up first, VGOOD waits for VDDH to reach 1.28 V. blocks_vddl_det: forced shifters draw 1.6 pA each with VDDL at 0 V at skew. | handled |
+| R15 | With VDDH up and VDDL at 0 V, the shifters' latches float near 2.2 V, their output stages draw 170 to 200 uA, and only chance keeps the bridge off. | The VDDL-absent detector, stim_vddl_det, forces every shifter's output gates to the safe state, and its VGOOD holds the sequencer in reset. | power_up_h10u, power_up_l10u, power_up_h1m, power_up_l1m (both supply orders, 10 us and 1 ms ramps), skew: N gates at most 58 mV, P gate drive at most 0.42 V; shorting on at the end and busy held 501.0 to 515.3 us after the sequencer's release. With VDDL up first, VGOOD waits for VDDH to reach 1.28 V. blocks_vddl_det: forced shifters draw 1.6 pA each with VDDL at 0 V at skew. | handled |
 | R16 | After the all-off gap CH floats near 2.1 V, so P_CH steps it about 1.1 V and the anodic edge carries 1.0 to 1.4 pC more charge than the cathodic one, more with more capacitance on CH and REF. | P_REF held on through the gap (docs/failures.md, entry 9, with three attempts). | pulse_hi, every corner (whole run): edge difference 0.50, 0.48, 0.42, 0.51 pC at tt, slow, fast, skew (was 1.06 to 1.42); after the pixel and row split and the bias repair -0.146, -0.128, -0.092 and 0.075 pC (100 uA) and 0.141, 0.157, 0.160 and 0.248 pC (25 uA) (edge_diff_pc, clean-clone whole run of commit 49a09ef). edge_charge_5pf, tt: 2.46 pC and imbalance 0.0026 % with 5 pF on each of CH and REF (5.36 pC and 0.056 % before, schematic). edge_charge_10pct, tt: edge difference 0.014 pC and imbalance 0.0057 % at 10 % of full scale. | handled: within 0.5 pC at every corner since the bias repair |
 | R17 | The N switch dropped 0.124 V at ss, 3.0 V, 85 C with rppd wcs, against 0.10 V, and its comment claimed a resistance measured at a lower SNK. | N switches widened from 5 um to 9 um (two fingers); the comment now names SNK at 1.5 V. | blocks_switches at the crossings: N switch at most 797 Ohm with SNK at 1.5 V at ss, 3.0 V, 85 C (limit 900). | handled |
 | R18 | A pull-down on a latch node cannot override a driven input, so forcing the latch leaves an N switch on while VDDL is present. | FRC gates each shifter's output stage, never its latch. | power_up_sag, skew: with every input driven, VDDL falling to 0.7 V mid-cathodic reaches the safe state 11.1 ns after VDDL crosses the 0.833 V threshold (FRC 9.9 ns); the double layer -246.9 mV at the sag, -24.4 mV 500 us later. | handled |
