@@ -154,8 +154,9 @@ set row_a {
 }
 devrow $row_a [expr {$xl - 0.5}] [expr {$ya + 13.6}] $mid $low 0.6
 
-# sink, common centroid
-set sink [fingers MSNK nmos 20 10 [expr {$xr - 104.75}] $ysink 22.4 {ABBA BAAB} {VSS N1 N2 MOUT MOUT VSS} {0}]
+# sink, common centroid; a substrate tap strip above each row keeps every part of its 20 um
+# fingers within 20 um of a tie
+set sink [fingers MSNK nmos 20 10 [expr {$xr - 104.75}] $ysink 22.4 {ABBA BAAB} {VSS N1 N2 MOUT MOUT VSS} {0 1}]
 split_hook $sink $mid $low
 
 # mirror cascodes, the bridge's p side and the shorting switch, beside the mirror

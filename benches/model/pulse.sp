@@ -8,13 +8,15 @@
 .param tsh0=20u tcs=21u tce={tcs+tph} tas={tce+10u} tae={tas+tph} tsh1={tae+1u}
 .csparam tstop={tsh1+2u}
 
-* supplies, up in the first 0.5 us, and bias
+* supplies and bias: VDDL up in the first 0.5 us, then VDDH and IBIAS by 0.9 us
 * The run starts from the channel unpowered, because the powered channel's operating point is
 * fragile: with the 25 uA leg wired as one unit, gmin and source stepping both failed at skew.
-VDDH vddh 0 PWL(0 0 0.5u {vdd})
+* VDDL comes first so that the VDDL-absent detector does not force and then release in mid-ramp,
+* where at skew the release can stop the transient (timestep too small at IBIAS).
+VDDH vddh 0 PWL(0 0 0.5u 0 0.9u {vdd})
 VDDLC vddl 0 PWL(0 0 0.5u {vddl})
 VDDLG vddlg 0 PWL(0 0 0.5u {vddl})
-IB vddh ibias PWL(0 0 0.5u 5u)
+IB vddh ibias PWL(0 0 0.5u 0 0.9u 5u)
 RIB vddh ibias 10meg
 
 * breakpoints every 20 ns through the supplies' ramp, where IBIAS's diode is on the edge of

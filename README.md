@@ -120,7 +120,7 @@ signoff/pending). Its row lines cross it on rails from edge to edge, so tiles ab
 the capacitors stand over its devices, and its range legs return to one star with via arrays on
 every head. `signoff run signoff/stim_pixel.toml` checks DRC, LVS, the LEF and the loop's phase
 margin on the tile, and DRC and LVS on a strip of four abutted tiles. The tile's extraction
-carries 2,611 fF of wiring capacitance, and every bench of signoff/stim.toml simulates it. With
+carries 2,616 fF of wiring capacitance, and every bench of signoff/stim.toml simulates it. With
 wire resistance extracted as well, dc and mc at tt agree with the capacitance-only figures
 within 0.05 % (docs/design.md, layout of the pixel).
 

@@ -266,7 +266,7 @@ units between dummies that return to one star, its OTA input pair and fold sinks
 centroid, and its capacitors stand over its devices. Every row line crosses the tile on a Metal3
 rail from edge to edge, so tiles abut along a row; a strip of four abutted tiles passes DRC and
 LVS, and the tile's LEF passes the LEF check of the same run. The tile's extraction carries
-2,611 fF of wiring capacitance, and every bench of signoff/stim.toml simulates it. The other
+2,616 fF of wiring capacitance, and every bench of signoff/stim.toml simulates it. The other
 cells are not drawn.
 
 | pin | layer | where |

@@ -467,7 +467,7 @@ devices are placed so that no two risers of different nets meet. From the bottom
 |---|---|---|
 | range legs | six rppd bars, dummy, U1, U3, U4, U2, dummy | both legs share one centroid; dummies shorted to the tap strips |
 | low channel | the legs' tops; the VNS, VCN, VSS, RNG, RNGB, NCH and NREF rails; N1, N2, PK, SRC, SNK | |
-| range set and sink | M_SET between the force switches, sense switches outside, parking, sink cascodes, the bridge's n side; beside them the sink, two rows of 20u/10u fingers | sink ABBA / BAAB with a shorted dummy at each row end |
+| range set and sink | M_SET between the force switches, sense switches outside, parking, sink cascodes, the bridge's n side; beside them the sink, two rows of 20u/10u fingers, each with a substrate tap strip above it, so that no part of a finger lies more than 20 um from a tie | sink ABBA / BAAB with a shorted dummy at each row end |
 | mid channel | DRAIN, MOUT, GATE, SENSE, WAKEB, CH, REF | |
 | mirror | one row of 20u/6u fingers; beside it the mirror cascodes, the bridge's p side and the shorting switch | ABBAABBA; the REF half of the bridge and of the shorting switch mirrors the CH half |
 | high channel | GATE, SENSE; the WAKEB, PCHB, PREFB, SHB and WAKE rails; A1, A2; the VDDH, VCP, VBP and VBPS rails; VIN | |
