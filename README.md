@@ -63,9 +63,9 @@ latch, so it trips while every shifter can still flip; it releases 40 to 80 mV h
 
 ## Results
 
-The table below is from a clean-clone run of `.ci/run` on commit baf1503 (`signoff run
-signoff/stim.toml`, the whole sign-off, all four corners, 30 mismatch samples at tt where a row
-asks), read from build/signoff/stim/spec/values.csv: spec 41 of 41 items passed, faults 3 of 3.
+The table below is from `signoff run signoff/stim.toml` on commit beade5d (the whole sign-off,
+all four corners, 30 mismatch samples at tt where a row asks), read from
+build/signoff/stim/spec/values.csv: spec 41 of 41 items passed, faults 3 of 3.
 The pixel is simulated from its drawn tile's extraction (capacitance only), the other blocks
 from their schematics with estimated wire loads; the tool labels every row 'schematic'
 (signoff/pending, tool row). Corners: tt (tt, 3.3 V, 27 C, VDDL 1.2 V); slow (ss, 3.0 V, 0 C,
@@ -75,14 +75,14 @@ loop's phase margin, a floor, is 87.4 deg against 60).
 
 | row | limit | bench | tt | slow | fast | skew |
 |---|---|---|---|---|---|---|
-| charge imbalance, 100 uA range, % | <= 0.5 | pulse_hi | 0.0018 | 0.0113 | 0.0013 | 0.0005 |
-| charge imbalance, 25 uA range, % | <= 0.5 | pulse_lo | 0.0118 | 0.0122 | 0.0143 | 0.0151 |
-| imbalance in 4 mismatch samples, 100 / 25 uA, % (own rows) | <= 0.5 | pulse_hi, pulse_lo | 0.0005 to 0.0031 / 0.0113 to 0.0125 | | | |
-| residual double-layer voltage, 100 uA range, mV | <= 2 | pulse_hi | 0.0293 | 0.0410 | 0.0241 | 0.0270 |
+| charge imbalance, 100 uA range, % | <= 0.5 | pulse_hi | 0.0018 | 0.0113 | 0.0003 | 0.0005 |
+| charge imbalance, 25 uA range, % | <= 0.5 | pulse_lo | 0.0118 | 0.0122 | 0.0136 | 0.0151 |
+| imbalance in 4 mismatch samples, 100 / 25 uA, % (own rows) | <= 0.5 | pulse_hi, pulse_lo | 0.0005 to 0.0031 / 0.0114 to 0.0124 | | | |
+| residual double-layer voltage, 100 uA range, mV | <= 2 | pulse_hi | 0.0293 | 0.0410 | 0.0248 | 0.0270 |
 | residual double-layer voltage, 25 uA range, mV | <= 2 | pulse_lo | 0.0056 | 0.0066 | 0.0046 | 0.0049 |
 | droop over a 100 uA phase, % | <= 1 | pulse_hi | 0.0153 | 0.0304 | 0.0101 | 0.0144 |
-| rise, stretch, 100 uA range, us | <= 2 | pulse_hi | 0.039 | 0.038 | 0.043 | 0.035 |
-| rise, stretch, 25 uA range, us | <= 2 | pulse_lo | 0.067 | 0.062 | 0.073 | 0.059 |
+| rise, stretch, 100 uA range, us | <= 2 | pulse_hi | 0.040 | 0.038 | 0.043 | 0.035 |
+| rise, stretch, 25 uA range, us | <= 2 | pulse_lo | 0.067 | 0.061 | 0.074 | 0.059 |
 | cathodic charge at full scale, 100 uA range (function_typ), nC | 10 +- 5 %, tt | pulse_hi | 10.008 |  |  |  |
 | pulse function (function_ok) | = 1 | pulse_hi | 1 | 1 | 1 | 1 |
 | INL, 100 uA range, % FS | <= 1 | dc | 0.012 | 0.006 | 0.072 | 0.036 |
@@ -97,7 +97,7 @@ loop's phase margin, a floor, is 87.4 deg against 60).
 | model range ratio (own row) | 4.00 +- 1 % | model | 4.0004 | 4.0006 | 3.9984 | 4.0003 |
 | pixel asleep, uA (own row) | <= 0.5 | idle | 0.0747 | 0.0696 | 0.0846 | 0.0730 |
 | row between pulses, uA (own row) | <= 20, tt | idle | 18.95 |  |  |  |
-| woken pulse margin, 100 / 25 uA (own rows) | <= 1 | wake_hi, wake_lo | 2e-05 / 0.0051 | 1.1e-05 / 0.0079 | 2e-05 / 0.0033 | 2e-05 / 0.0027 |
+| woken pulse margin, 100 / 25 uA (own rows) | <= 1 | wake_hi, wake_lo | 1.4e-05 / 0.0046 | 2e-05 / 0.0079 | 8e-06 / 0.0033 | 1e-05 / 0.0030 |
 | held VIN move, 100 / 25 uA, mV (own rows) | <= 1 | wake_hi, wake_lo | 0.155 / 0.432 | 0.580 / 0.580 | 0.300 / 0.506 | 0.174 / 0.448 |
 | VIN charge to the sampling instant, 100 / 25 uA, pC (own rows) | <= 0.1 | wake_hi, wake_lo | 0.038 / 0.038 | 0.034 / 0.035 | 0.044 / 0.044 | 0.039 / 0.039 |
 

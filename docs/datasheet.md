@@ -93,8 +93,8 @@ The four corners of the characterisation are tt (tt devices, 3.3 V, 27 C, VDDL 1
 ## Electrical characteristics
 
 Minimum, typical (tt) and maximum over the four corners. Unless a row says otherwise, each
-figure is from the whole sign-off run of a clean clone's `.ci/run` (`signoff run
-signoff/stim.toml`, commit baf1503, its run folders and values.csv), with the pixel simulated
+figure is from the whole sign-off run (`signoff run signoff/stim.toml` on commit beade5d, its
+run folders and values.csv), with the pixel simulated
 from its drawn tile's extraction (capacitance only) and the other cells from their schematics
 with estimated wire loads. Full scale is VIN = 1.000 V.
 
@@ -106,12 +106,12 @@ with estimated wire loads. Full scale is VIN = 1.000 V.
 | INL | 100 uA range | 0.006 | 0.012 | 0.072 | % FS | dc |
 | INL | 25 uA range | 0.005 | 0.033 | 0.151 | % FS | dc |
 | current at VIN = 0 | 100 / 25 uA range | 0.48 / 0.12 | 0.70 / 0.18 | 2.96 / 0.88 | nA | dc |
-| charge imbalance | 100 uA range, full scale | 0.0005 | 0.0018 | 0.0113 | % | pulse_hi |
+| charge imbalance | 100 uA range, full scale | 0.0003 | 0.0018 | 0.0113 | % | pulse_hi |
 | charge imbalance | 25 uA range, full scale | 0.0118 | 0.0118 | 0.0151 | % | pulse_lo |
 | cathodic phase charge | 100 uA range, full scale | 9.00 | 10.008 | 11.16 | nC | pulse_hi |
-| residual double-layer voltage | 500 us after shorting begins, 100 / 25 uA | 0.024 / 0.0046 | 0.029 / 0.0056 | 0.041 / 0.0066 | mV | pulse_hi, pulse_lo |
+| residual double-layer voltage | 500 us after shorting begins, 100 / 25 uA | 0.025 / 0.0046 | 0.029 / 0.0056 | 0.041 / 0.0066 | mV | pulse_hi, pulse_lo |
 | droop over a phase | 100 uA range | 0.0101 | 0.0153 | 0.0304 | % | pulse_hi |
-| rise to 90 % and settled | 100 / 25 uA range | 0.035 / 0.059 | 0.039 / 0.067 | 0.043 / 0.073 | us | pulse_hi, pulse_lo |
+| rise to 90 % and settled | 100 / 25 uA range | 0.035 / 0.059 | 0.040 / 0.067 | 0.043 / 0.074 | us | pulse_hi, pulse_lo |
 | loop phase margin | 100 / 25 uA, VIN 0.05 to 1.0 V | 88.8 / 87.4 | 89.6 / 88.3 | 90.2 / 89.2 | deg | loop |
 | shorting switch resistance | each | 404 | 511 | 688 | Ohm | model (fit of the dc grid) |
 | supply current between pulses | VIN = 0, VDDH and VDDL, clock watchdog included, pixel asleep | 19.35 | 20.22 | 21.05 | uA | idle |
@@ -121,7 +121,7 @@ with estimated wire loads. Full scale is VIN = 1.000 V.
 | VIN moved after the sampling instant | 2 pF passive hold, to the end of the anodic phase, codes 1 to 255 | 0.155 | 0.432 | 0.580 | mV | wake_hi, wake_lo |
 | full-scale sigma / mean | 30 mismatch samples, 100 / 25 uA | | 0.19 / 0.32 | | % | mc (tt) |
 | range ratio under mismatch | 30 samples | 3.9861 | | 4.0132 | | mc (tt) |
-| imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0005 / 0.0113 | | 0.0031 / 0.0125 | % | pulse_hi, pulse_lo (tt) |
+| imbalance under mismatch | 4 samples, 100 / 25 uA | 0.0005 / 0.0114 | | 0.0031 / 0.0124 | % | pulse_hi, pulse_lo (tt) |
 | VDDL-absent threshold | VDDL falling | 0.629 | 0.753 | 0.843 | V | blocks_vddl_det (schematic) |
 | VDDL-absent threshold | VDDL rising | 0.712 | 0.812 | 0.892 | V | blocks_vddl_det (schematic) |
 | clock-loss trip | after the last clock edge, clock stopped high / low | 5.60 / 5.33 | 5.89 / 5.48 | 5.91 / 5.79 | us | blocks_wdog (schematic) |
@@ -298,6 +298,6 @@ cells are not drawn.
   phase starts (docs/design.md, net charge of a pulse; signoff/pending).
 
 The plots of this datasheet are made by docs/plot_datasheet.py (`make plots`) and
-layout/plot.py. The transfer, pulse and imbalance plots now shown were made by docs/plot_datasheet.py from the
-run folders and values.csv of the clean-clone whole run of commit baf1503 (dc and pulse_hi at tt,
-every corner for the imbalance).
+layout/plot.py. The transfer, pulse and imbalance plots now shown were made by `make plots` on
+commit beade5d: dc and pulse_hi at tt from its own `signoff sim`, and the imbalance at every
+corner from the values.csv of the whole run of the same commit.
