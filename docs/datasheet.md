@@ -94,9 +94,8 @@ The four corners of the characterisation are tt (tt devices, 3.3 V, 27 C, VDDL 1
 
 Minimum, typical (tt) and maximum over the four corners. Unless a row says otherwise, each
 figure is from the whole sign-off run (`signoff run signoff/stim.toml` on commit beade5d, its
-run folders and values.csv), with the pixel simulated
-from its drawn tile's extraction (capacitance only) and the other cells from their schematics
-with estimated wire loads. Full scale is VIN = 1.000 V.
+run folders and values.csv), with the pixel simulated from its drawn tile's extraction
+(capacitance only) and the other cells from their schematics with estimated wire loads. Full scale is VIN = 1.000 V.
 
 | parameter | condition | min | typ | max | unit | run |
 |---|---|---|---|---|---|---|

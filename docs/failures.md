@@ -497,3 +497,27 @@ from the schematic unless said otherwise.
   deck, which holds the steps short there and nowhere else. With these, wake_hi, wake_lo and the
   model bench ran at the four corners, and the model bench on the range-bank fault at the four
   corners (`signoff sim`), before the clean-clone run of docs/ci-times.md.
+
+## 47. The sink's upper row was out of a tie's reach
+- Seen: a check of LU.b read for each part of N+ active outside NWell (a tie within 20 um) found
+  one miss in stim_pixel at (105.65, 73.05) and four in stim_strip, one a tile. The kit's deck as
+  signoff runs it had passed both, because it drops only a whole shape that does not touch the
+  tie grown by 20 um.
+- Cause: fingers drew the sink's tap strip after row 0 alone. Row 1's 20 um fingers end 20.9 um
+  above that strip (ysink + 32.4 against ysink + 11.5 in layout/stim_pixel.tcl), with no tie above.
+- Fix: a tap strip after each row ({0 1}), 1.2 um above row 1 as the first is above row 0, its
+  VSS pad in the first strip's column. Size, area and pins are unchanged; the extraction's wiring
+  went from 2,611 to 2,616 fF.
+
+## 48. Model bench stopped where the VDDL-absent detector released in mid-ramp
+- Seen: with the tap strip of entry 47, `signoff run signoff/stim.toml` stopped the model bench
+  at skew in edge_lo at 0.39 us, "timestep too small" at IBIAS. With a 0.2 pF IBIAS wire
+  estimate tried instead, the range-bank fault's pulse_hi stopped at skew at 0.389 us.
+- Cause: with VDDH and VDDL rising together, VDDL crosses the detector's threshold at skew near
+  0.39 us and the detector releases while both supplies still ramp. IBIAS is only the first
+  unconverged node ngspice names. A kit pMOS mirror feeding IBIAS moved the stop to its
+  reference node, and itl4, gmin, pivrel and the sparse solver left it where it was.
+- Fix: benches/model/pulse.sp raises VDDL in 0 to 0.5 us, then VDDH and IBIAS by 0.9 us, so the
+  detector never forces. The pulse it measures starts at 21 us as before. The whole run and the
+  clean-clone run of the same netlist then passed at every corner, faults included.
+

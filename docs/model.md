@@ -89,10 +89,10 @@ one pulse on each range at VIN = 1.0 V) and compares it with a whole-channel pul
 at the same corner (`benches/model/pulse.sp`: stim_channel with the extracted core and the
 electrode model, VDDL rising from zero in the first 0.5 us and VDDH and IBIAS after it by
 0.9 us, logic through kit buffers on the sequencer's cycle timing, run to 2 us after shorting
-begins). Phase charges use the windows of
-the specification, section 3. err is the larger of the cathodic and anodic differences in % of
-the transistors' phase charge (the row's limit is 2 %). The figures below are from `signoff sim
-signoff/stim.toml model --corner tt,slow,fast,skew -j 1 --out build/model4` (extracted core).
+begins). Phase charges use the windows of the specification, section 3. err is the larger of
+the cathodic and anodic differences in % of the transistors' phase charge (the row's limit is
+2 %). The figures below are from `signoff sim signoff/stim.toml model --corner
+tt,slow,fast,skew -j 1 --out build/model4` (extracted core).
 
 | corner | range | transistors, cathodic / anodic, nC | model, cathodic / anodic, nC | err, % | imbalance transistors / model, % |
 |---|---|---|---|---|---|
